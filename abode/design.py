@@ -1,0 +1,154 @@
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from abode.kit import KIT
+
+MOS_KINDS = ("nmos", "pmos")
+DEVICES = {
+    "mps": "pmos", "mp": "pmos", "mn": "nmos", "mns": "nmos", "mtp": "pmos", "mtn": "nmos",
+    "mbp": "pmos", "mbn": "nmos",
+    "mpv": "pmos", "mpm": "pmos", "mnd": "nmos", "rdeg": "rppd",
+    "mpb": "pmos", "rb": "rppd", "mpt": "pmos", "mi": "pmos", "ml": "nmos", "mon": "nmos", "mop": "pmos",
+}
+TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
+
+# Control range bounds: a charge pump on the 1.08 V supply must drive VCTRL.
+VC_MIN = 0.1
+VC_MAX = 1.0
+VC_SPAN_MIN = 0.3
+VC_RATIO_MIN = 3.0
+
+
+class DesignError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int = 1
+    b: int = 0
+
+
+@dataclass(frozen=True)
+class Tune:
+    points: int
+    settle_ns: float
+    periods: int
+    step_ps: float
+    f_floor_ghz: tuple
+
+
+@dataclass(frozen=True)
+class Design:
+    path: Path
+    name: str
+    kit: str
+    topology: str
+    stages: int
+    f_ref_ghz: float
+    vc_lo: float
+    vc_hi: float
+    tune: Tune
+    devices: dict = field(default_factory=dict)
+
+    def control_points(self):
+        count = self.tune.points
+        return [round(self.vc_lo + (self.vc_hi - self.vc_lo) * k / (count - 1), 6) for k in range(count)]
+
+
+def _number(table, key, where, kind=float, positive=True):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+        raise DesignError(f"{where}: {key} must be a {'whole ' if kind is int else ''}number, not {value!r}")
+    if positive and value <= 0:
+        raise DesignError(f"{where}: {key} must be positive, not {value!r}")
+    return kind(value)
+
+
+def _device(name, table, where):
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: [device.{name}] is not a table")
+    kind = table.get("kind")
+    if kind != DEVICES[name]:
+        raise DesignError(f"{where}: device {name} must be {DEVICES[name]}, not {kind!r}")
+    w = _number(table, "w", f"{where} device {name}")
+    l = _number(table, "l", f"{where} device {name}")
+    if kind in MOS_KINDS:
+        if l < 0.13:
+            raise DesignError(f"{where}: device {name} has l {l} um, below the 0.13 um of sg13_lv_{kind}")
+        return Device(name, kind, w, l, ng=_number(table, "ng", f"{where} device {name}", int))
+    bends = table.get("b", 0)
+    if not isinstance(bends, int) or isinstance(bends, bool) or bends < 0:
+        raise DesignError(f"{where}: device {name} b must be a whole number of bends, not {bends!r}")
+    return Device(name, kind, w, l, b=bends)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except FileNotFoundError:
+        raise DesignError(f"design file {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DesignError(f"design file {path} cannot be read: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+
+    where = str(path)
+    kit = data.get("kit")
+    if kit != KIT:
+        raise DesignError(f"{where}: kit {kit!r} is not on this machine; only {KIT} is")
+    name = data.get("name")
+    if not isinstance(name, str) or not name.isidentifier():
+        raise DesignError(f"{where}: name must be a plain identifier, not {name!r}")
+    topology = data.get("topology")
+    if topology != "starved":
+        raise DesignError(f"{where}: topology {topology!r} is not built; only 'starved' is")
+    stages = _number(data, "stages", where, int)
+    if stages < 3 or stages % 2 == 0:
+        raise DesignError(f"{where}: stages must be odd and at least 3, not {stages}")
+    f_ref = _number(data, "f_ref_ghz", where)
+
+    control = data.get("control")
+    if not isinstance(control, dict):
+        raise DesignError(f"{where}: no [control] table")
+    vc_lo = _number(control, "vc_lo", f"{where} [control]")
+    vc_hi = _number(control, "vc_hi", f"{where} [control]")
+    if not (VC_MIN <= vc_lo < vc_hi <= VC_MAX):
+        raise DesignError(f"{where}: control range {vc_lo} to {vc_hi} V is not inside {VC_MIN} to {VC_MAX} V")
+    if vc_hi - vc_lo < VC_SPAN_MIN - 1e-9 or vc_hi < VC_RATIO_MIN * vc_lo - 1e-9:
+        raise DesignError(f"{where}: control range {vc_lo} to {vc_hi} V must be {VC_SPAN_MIN} V wide "
+                          f"with VC_HI at least {VC_RATIO_MIN} times VC_LO")
+
+    bench = data.get("bench", {}).get("tune", {})
+    if not isinstance(bench, dict):
+        raise DesignError(f"{where}: [bench.tune] is not a table")
+    values = {**TUNE_DEFAULTS, **bench}
+    floor = values.get("f_floor_ghz")
+    if (not isinstance(floor, list) or len(floor) != 2
+            or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in floor)):
+        raise DesignError(f"{where} [bench.tune]: f_floor_ghz must be two positive numbers (VC_LO and VC_HI ends)")
+    tune = Tune(_number(values, "points", f"{where} [bench.tune]", int),
+                _number(values, "settle_ns", f"{where} [bench.tune]"),
+                _number(values, "periods", f"{where} [bench.tune]", int),
+                _number(values, "step_ps", f"{where} [bench.tune]"),
+                (float(floor[0]), float(floor[1])))
+    if tune.points < 3:
+        raise DesignError(f"{where} [bench.tune]: points must be at least 3")
+
+    entries = data.get("device")
+    if not isinstance(entries, dict):
+        raise DesignError(f"{where}: no [device.NAME] tables")
+    unknown = sorted(set(entries) - set(DEVICES))
+    missing = sorted(set(DEVICES) - set(entries))
+    if unknown or missing:
+        raise DesignError(f"{where}: devices unknown {unknown}, missing {missing}")
+    devices = {name: _device(name, entries[name], where) for name in DEVICES}
+
+    return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, devices)

@@ -1,0 +1,331 @@
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+COLUMNS = ("time", "v(out)", "v(vc)", "v(vdd)", "i(vdd)")
+MIN_ROWS = 8
+HYSTERESIS = 0.1  # fraction of vdd below vdd/2 that re-arms the crossing detector
+FFT_POINTS = 4096
+TUNE_FILE = re.compile(r"tune_(\d\d)\.dat")
+
+
+class InputError(ValueError):
+    """A waveform file or folder that is missing, unreadable or malformed."""
+
+
+class NoFigure(Exception):
+    """A readable waveform that gives no figure. The message is the reason."""
+
+
+class Window(NamedTuple):
+    start: float
+    stop: float
+    periods: int
+    frequency: float
+
+
+class Point(NamedTuple):
+    f_zc: float
+    f_fft: float
+    i_core_ma: float
+
+
+class Bracket(NamedTuple):
+    value: float
+    lower: int
+    upper: int
+    pairs: int
+
+
+# READING
+
+def read_wrdata(path, columns=COLUMNS):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: cannot be read ({error})") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        raise InputError(f"{path}: empty")
+
+    header = lines[0][1]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise InputError(f"{path}: no column {', '.join(missing)}")
+    if len(set(header)) != len(header):
+        raise InputError(f"{path}: repeated column names in {' '.join(header)}")
+
+    body = lines[1:]
+    for number, fields in body:
+        if len(fields) != len(header):
+            raise InputError(f"{path} line {number}: {len(fields)} fields, {len(header)} expected")
+    if len(body) < MIN_ROWS:
+        raise InputError(f"{path}: {len(body)} rows of data, at least {MIN_ROWS} needed")
+
+    try:
+        data = np.array([fields for _, fields in body], dtype=float)
+    except ValueError:
+        for number, fields in body:
+            try:
+                [float(field) for field in fields]
+            except ValueError:
+                raise InputError(f"{path} line {number}: not a number in {' '.join(fields)!r}") from None
+        raise InputError(f"{path}: numbers that numpy cannot read") from None
+    finite = np.isfinite(data).all(axis=1)
+    if not finite.all():
+        number, fields = body[int(np.argmin(finite))]
+        raise InputError(f"{path} line {number}: not a finite number in {' '.join(fields)!r}")
+
+    wave = {name: data[:, header.index(name)] for name in columns}
+    if "time" in wave:
+        step = np.diff(wave["time"])
+        if np.any(step <= 0):
+            number = body[int(np.argmax(step <= 0)) + 1][0]
+            raise InputError(f"{path} line {number}: time does not increase")
+    return wave
+
+
+def control_voltage(wave):
+    return float(np.median(wave["v(vc)"]))
+
+
+# FREQUENCY
+
+def rising_crossings(time, value, level, hysteresis):
+    """Times where value rises through level, interpolated linearly between samples.
+
+    A crossing counts only if value has been below level - hysteresis since the
+    last counted one, so ringing on a slow edge is not counted twice.
+    """
+    offset = value - level
+    below = offset < 0
+    armed = offset < -hysteresis
+    candidates = np.flatnonzero(below[:-1] & ~below[1:])
+
+    crossings = []
+    since = 0
+    for k in candidates:
+        if not armed[since:k + 1].any():
+            continue
+        fraction = -offset[k] / (offset[k + 1] - offset[k])
+        crossings.append(time[k] + fraction * (time[k + 1] - time[k]))
+        since = k + 1
+    return np.array(crossings)
+
+
+def settled_window(time, out, vdd, t_settle=3e-9, periods=10, tolerance=0.002):
+    """Two successive windows of whole periods after t_settle, which must agree."""
+    crossings = rising_crossings(time, out, 0.5 * vdd, HYSTERESIS * vdd)
+    crossings = crossings[crossings >= t_settle]
+    needed = 2 * periods + 1
+    if len(crossings) < needed:
+        raise NoFigure(f"{len(crossings)} rising crossings after {t_settle * 1e9:g} ns, {needed} needed")
+
+    first = periods / (crossings[periods] - crossings[0])
+    second = periods / (crossings[2 * periods] - crossings[periods])
+    spread = max(first, second) / min(first, second) - 1
+    if spread > tolerance:
+        raise NoFigure(
+            f"not settled, {first * 1e-9:.6g} GHz then {second * 1e-9:.6g} GHz over {periods} periods each "
+            f"({spread * 100:.3g} % apart, {tolerance * 100:g} % allowed)")
+
+    start, stop = crossings[0], crossings[2 * periods]
+    return Window(start, stop, 2 * periods, 2 * periods / (stop - start))
+
+
+def fft_frequency(time, value, start, stop, points=FFT_POINTS):
+    """Peak of the Hann-windowed spectrum over [start, stop], interpolated between bins.
+
+    The three-bin estimator is exact for one tone under a periodic Hann window.
+    """
+    grid = start + (stop - start) * np.arange(points) / points
+    samples = np.interp(grid, time, value)
+    samples = samples - samples.mean()
+    hann = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    spectrum = np.abs(np.fft.rfft(samples * hann))
+
+    # DC leaks into bins 0 and 1 after the window
+    k = int(np.argmax(spectrum[2:-1])) + 2
+    below, peak, above = spectrum[k - 1:k + 2]
+    if peak <= 0:
+        raise NoFigure("flat waveform, no spectral peak")
+    delta = 2 * (above - below) / (below + 2 * peak + above)
+    return (k + delta) / (stop - start)
+
+
+def check_agreement(f_zc, f_fft, tolerance=0.01):
+    difference = abs(f_fft - f_zc) / f_zc
+    if difference > tolerance:
+        raise NoFigure(
+            f"FFT {f_fft * 1e-9:.6g} GHz and zero crossing {f_zc * 1e-9:.6g} GHz "
+            f"differ by {difference * 100:.3g} %, {tolerance * 100:g} % allowed")
+
+
+# CURRENT
+
+def window_mean(time, value, start, stop):
+    """Time average of value over [start, stop], trapezoidal, ends interpolated."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def core_current_ma(time, supply_current, start, stop):
+    # the supply source current is negative while it delivers
+    return -1e3 * window_mean(time, supply_current, start, stop)
+
+
+# POINT
+
+def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_tolerance=0.01):
+    time, out = wave["time"], wave["v(out)"]
+    window = settled_window(time, out, wave["v(vdd)"], t_settle, periods, window_tolerance)
+    f_fft = fft_frequency(time, out, window.start, window.stop)
+    check_agreement(window.frequency, f_fft, fft_tolerance)
+    current = core_current_ma(time, wave["i(vdd)"], window.start, window.stop)
+    return Point(window.frequency, f_fft, current)
+
+
+# SWEEP
+
+def _as_array(values):
+    return np.array([np.nan if value is None else value for value in values], dtype=float)
+
+
+def linearity_error_pct(vc, freq, margin=0.1):
+    """Largest deviation from the least-squares line over the middle of the control range.
+
+    The range runs from the lowest to the highest vc given. A point without a
+    frequency (None or nan) inside the middle part leaves no figure.
+    """
+    vc, freq = _as_array(vc), _as_array(freq)
+    if len(vc) != len(freq) or np.isnan(vc).any():
+        raise NoFigure("control voltages and frequencies do not pair up")
+    low, high = vc.min(), vc.max()
+    span = high - low
+    if span <= 0:
+        raise NoFigure("control voltages span no range")
+
+    slack = 1e-6 * span
+    inside = (vc >= low + margin * span - slack) & (vc <= high - margin * span + slack)
+    missing = inside & np.isnan(freq)
+    if missing.any():
+        listed = ", ".join(f"{value:.4g} V" for value in vc[missing])
+        raise NoFigure(f"no frequency at {listed}, inside the middle of the control range")
+    if inside.sum() < 3:
+        raise NoFigure(f"{inside.sum()} points inside the middle of the control range, 3 needed")
+
+    slope, intercept = np.polyfit(vc[inside], freq[inside], 1)
+    line = slope * vc[inside] + intercept
+    if np.any(line <= 0):
+        raise NoFigure("least-squares line is not positive over the middle of the control range")
+    return float(np.max(np.abs(freq[inside] - line) / line) * 100)
+
+
+def interpolate_at_frequency(vc, freq, value, f_ref):
+    """value at f_ref, linear in frequency between neighbours in control voltage.
+
+    Neighbours bracket f_ref when the lower frequency <= f_ref < the higher one,
+    so a point exactly at f_ref belongs to one pair only. When several pairs
+    bracket, the pair at the lowest control voltage is taken.
+    """
+    vc, freq, value = _as_array(vc), _as_array(freq), _as_array(value)
+    order = np.argsort(vc, kind="stable")
+    pairs = []
+    for a, b in zip(order[:-1], order[1:]):
+        if np.isnan(freq[a]) or np.isnan(freq[b]) or np.isnan(value[a]) or np.isnan(value[b]):
+            continue
+        if min(freq[a], freq[b]) <= f_ref < max(freq[a], freq[b]):
+            pairs.append((int(a), int(b)))
+    if not pairs:
+        gaps = int(np.isnan(freq).sum())
+        note = f" ({gaps} points without a frequency)" if gaps else ""
+        raise NoFigure(f"no two neighbouring points bracket {f_ref * 1e-9:g} GHz{note}")
+
+    a, b = pairs[0]
+    result = value[a] + (value[b] - value[a]) * (f_ref - freq[a]) / (freq[b] - freq[a])
+    return Bracket(float(result), a, b, len(pairs))
+
+
+# TUNE BENCH
+
+def tune_files(folder, count):
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise InputError(f"{folder}: no such folder")
+    found = {}
+    for path in folder.iterdir():
+        match = TUNE_FILE.fullmatch(path.name)
+        if match:
+            found[int(match.group(1))] = path
+    if not found:
+        raise InputError(f"{folder}: no tune_NN.dat files")
+    expected = set(range(count))
+    if set(found) != expected:
+        absent = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        parts = []
+        if absent:
+            parts.append("missing " + ", ".join(f"tune_{n:02d}.dat" for n in absent))
+        if extra:
+            parts.append("unexpected " + ", ".join(f"tune_{n:02d}.dat" for n in extra))
+        raise InputError(f"{folder}: {count} points expected, {' and '.join(parts)}")
+    return [found[n] for n in range(count)]
+
+
+def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
+    """Figures of the tune bench as (name, value) pairs, and the reasons for those missing."""
+    waves = [read_wrdata(path) for path in tune_files(folder, count)]
+    vcs = [control_voltage(wave) for wave in waves]
+    for n in range(count):
+        for m in range(n):
+            if abs(vcs[n] - vcs[m]) < 1e-9:
+                raise InputError(f"{folder}: points {m:02d} and {n:02d} share the control voltage {vcs[n]:.6g} V")
+
+    figures, reasons = [], []
+    points = [None] * count
+    for n, wave in enumerate(waves):
+        try:
+            points[n] = measure_point(wave, t_settle, periods)
+        except NoFigure as reason:
+            reasons.append(f"point {n:02d}: {reason}")
+
+    for n, point in enumerate(points):
+        if point is not None:
+            figures += [
+                (f"vc_{n:02d}", vcs[n]),
+                (f"f_zc_ghz_{n:02d}", point.f_zc * 1e-9),
+                (f"f_fft_ghz_{n:02d}", point.f_fft * 1e-9),
+                (f"i_core_ma_{n:02d}", point.i_core_ma),
+            ]
+
+    # ends of the range, found by control voltage
+    for name, n in (("f_low_ghz", int(np.argmin(vcs))), ("f_high_ghz", int(np.argmax(vcs)))):
+        if points[n] is None:
+            reasons.append(f"{name}: point {n:02d} at {vcs[n]:.6g} V has no frequency")
+        else:
+            figures.append((name, points[n].f_zc * 1e-9))
+
+    freq = [None if point is None else point.f_zc for point in points]
+    current = [None if point is None else point.i_core_ma for point in points]
+    try:
+        figures.append(("lin_err_pct", linearity_error_pct(vcs, freq)))
+    except NoFigure as reason:
+        reasons.append(f"lin_err_pct: {reason}")
+    try:
+        bracket = interpolate_at_frequency(vcs, freq, current, f_ref)
+        figures.append(("i_core_ma", bracket.value))
+        if bracket.pairs > 1:
+            reasons.append(
+                f"i_core_ma: frequency is not monotonic in control voltage, {bracket.pairs} pairs bracket "
+                f"{f_ref * 1e-9:g} GHz, points {bracket.lower:02d} and {bracket.upper:02d} at the lowest "
+                f"control voltage are used")
+    except NoFigure as reason:
+        reasons.append(f"i_core_ma: {reason}")
+    return figures, reasons

@@ -1,0 +1,235 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from abode import measure  # noqa: E402
+from abode.design import load  # noqa: E402
+
+VDD = 1.2
+VC = [0.12 + 0.03 * k for k in range(11)]
+F_GHZ = [0.9 + 0.13 * k + (0.02 if k == 6 else 0) for k in range(11)]
+I_MA = [0.15 + 0.045 * k for k in range(11)]
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(e[-+]?\d+)?)$")
+
+
+# SYNTHETIC BENCH OUTPUT
+
+def write_point(path, vc, f_ghz, i_ma, running=True):
+    index = np.arange(3501)
+    time = index * 8e-12 + 2.4e-12 * np.sin(index)
+    if running:
+        out = VDD / 2 + VDD / 2 * np.clip(4 * np.sin(2 * np.pi * f_ghz * 1e9 * (time - 3.1e-9)), -1, 1)
+    else:
+        out = np.full_like(time, VDD)
+    columns = np.column_stack([time, out, np.full_like(time, vc), np.full_like(time, VDD),
+                               np.full_like(time, -i_ma * 1e-3)])
+    header = " " + "".join(f"{name:<18}" for name in measure.COLUMNS)
+    np.savetxt(path, columns, fmt="% .10e", header=header, comments="")
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench")
+    for k in range(11):
+        write_point(folder / f"tune_{k:02d}.dat", VC[k], F_GHZ[k], I_MA[k])
+    return folder
+
+
+@pytest.fixture
+def run_folder(bench, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(bench, folder)
+    return folder
+
+
+def run_post(folder, *options):
+    env = dict(os.environ)
+    env.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, "benches/tune_post.py", *options], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        assert match, f"unparsed line {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def point_names(k):
+    return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}"]
+
+
+ALL_NAMES = [name for k in range(11) for name in point_names(k)] + [
+    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma"]
+
+
+# NORMAL RUN
+
+def test_every_figure(run_folder):
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    assert list(figures) == ALL_NAMES
+
+    for k in range(11):
+        assert figures[f"vc_{k:02d}"] == pytest.approx(VC[k], rel=1e-5)
+        assert figures[f"f_zc_ghz_{k:02d}"] == pytest.approx(F_GHZ[k], rel=1e-5)
+        # resampling 8 ps steps moves the FFT peak by up to about 5e-5
+        assert figures[f"f_fft_ghz_{k:02d}"] == pytest.approx(F_GHZ[k], rel=1e-4)
+        assert figures[f"i_core_ma_{k:02d}"] == pytest.approx(I_MA[k], rel=1e-5)
+    assert figures["f_low_ghz"] == pytest.approx(0.9, rel=1e-5)
+    assert figures["f_high_ghz"] == pytest.approx(2.2, rel=1e-5)
+    assert figures["lin_err_pct"] == pytest.approx(measure.linearity_error_pct(VC, F_GHZ), rel=1e-4)
+    # 1.47 GHz lies between 1.42 GHz (point 04) and 1.55 GHz (point 05)
+    assert figures["i_core_ma"] == pytest.approx(0.33 + 0.045 * 0.05 / 0.13, rel=1e-5)
+
+
+def test_reversed_sweep(run_folder):
+    # VC_HI written first, so the ends are found by control voltage
+    for k in range(11):
+        write_point(run_folder / f"tune_{k:02d}.dat", VC[10 - k], F_GHZ[10 - k], I_MA[10 - k])
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["f_low_ghz"] == pytest.approx(0.9, rel=1e-5)
+    assert figures["f_high_ghz"] == pytest.approx(2.2, rel=1e-5)
+    assert figures["vc_00"] == pytest.approx(0.42, rel=1e-5)
+    assert figures["i_core_ma"] == pytest.approx(0.33 + 0.045 * 0.05 / 0.13, rel=1e-5)
+
+
+# POINTS WITHOUT A FIGURE
+
+@pytest.mark.parametrize("stopped, lost", [
+    (0, ["f_low_ghz"]),
+    (7, ["lin_err_pct"]),
+    (10, ["f_high_ghz"]),
+    (4, ["lin_err_pct", "i_core_ma"]),
+])
+def test_stopped_point(run_folder, stopped, lost):
+    write_point(run_folder / f"tune_{stopped:02d}.dat", VC[stopped], 0, 0, running=False)
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    expected = [name for name in ALL_NAMES if name not in point_names(stopped) + lost]
+    assert list(figures) == expected
+    assert f"point {stopped:02d}: 0 rising crossings after 3 ns, 21 needed" in result.stderr.splitlines()
+    for name in lost:
+        assert f"{name}: " in result.stderr
+
+
+def test_not_monotonic(run_folder):
+    # 1.55 GHz at point 05 and 1.40 GHz at point 06, so three neighbouring pairs bracket 1.47 GHz
+    write_point(run_folder / "tune_06.dat", VC[6], 1.40, I_MA[6])
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["i_core_ma"] == pytest.approx(0.33 + 0.045 * 0.05 / 0.13, rel=1e-5)
+    assert "3 pairs bracket 1.47 GHz, points 04 and 05" in result.stderr
+
+
+def test_reference_above_range(run_folder):
+    result, figures = run_post(run_folder, "--f-ref-ghz", "2.21")
+    assert result.returncode == 0, result.stderr
+    assert "i_core_ma" not in figures
+    assert "i_core_ma: no two neighbouring points bracket 2.21 GHz" in result.stderr
+
+
+def test_fewer_periods_after_later_settling(run_folder):
+    # 28 ns of record at 0.9 GHz holds 21 crossings after 3 ns but not after 6 ns
+    result, figures = run_post(run_folder, "--settle-ns", "6")
+    assert "f_low_ghz" not in figures
+    assert "point 00: 20 rising crossings after 6 ns, 21 needed" in result.stderr
+    result, figures = run_post(run_folder, "--settle-ns", "6", "--periods", "9")
+    assert figures["f_low_ghz"] == pytest.approx(0.9, rel=1e-5)
+
+
+# BAD INPUT
+
+def replace_line(path, number, text):
+    lines = path.read_text().splitlines()
+    lines[number] = text
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_text_row(run_folder):
+    replace_line(run_folder / "tune_04.dat", 100, "Error: timestep too small")
+    result, figures = run_post(run_folder)
+    assert result.returncode == 2
+    assert "tune_04.dat line 101" in result.stderr
+    assert figures == {}
+
+
+def test_empty_file(run_folder):
+    (run_folder / "tune_09.dat").write_text("")
+    result, _ = run_post(run_folder)
+    assert result.returncode == 2
+    assert "tune_09.dat: empty" in result.stderr
+
+
+def test_missing_column(run_folder):
+    path = run_folder / "tune_02.dat"
+    replace_line(path, 0, path.read_text().splitlines()[0].replace("i(vdd)", "i(vddo)"))
+    result, _ = run_post(run_folder)
+    assert result.returncode == 2
+    assert "no column i(vdd)" in result.stderr
+
+
+def test_missing_file(run_folder):
+    (run_folder / "tune_07.dat").unlink()
+    result, figures = run_post(run_folder)
+    assert result.returncode == 2
+    assert "missing tune_07.dat" in result.stderr
+    assert figures == {}
+
+
+def test_unexpected_file(run_folder):
+    shutil.copy(run_folder / "tune_10.dat", run_folder / "tune_11.dat")
+    result, _ = run_post(run_folder)
+    assert result.returncode == 2
+    assert "unexpected tune_11.dat" in result.stderr
+
+
+def test_shared_control_voltage(run_folder):
+    write_point(run_folder / "tune_03.dat", VC[2], F_GHZ[3], I_MA[3])
+    result, _ = run_post(run_folder)
+    assert result.returncode == 2
+    assert "points 02 and 03 share the control voltage" in result.stderr
+
+
+def test_no_files(tmp_path):
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 2
+    assert "no tune_NN.dat files" in result.stderr
+
+
+def test_no_run_folder():
+    result, _ = run_post(None)
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+# SETTINGS FROM THE DESIGN FILE
+
+def test_design_file_sets_the_settling_time(run_folder):
+    result, figures = run_post(run_folder, "--design", "designs/ringvco.toml")
+    assert result.returncode == 0, result.stderr
+    settle = load(ROOT / "designs" / "ringvco.toml").tune.settle_ns
+    # 28 ns of synthetic waveform: the design's settling leaves room for 20 periods only at the top
+    assert "f_low_ghz" not in figures
+    assert figures["f_high_ghz"] == pytest.approx(F_GHZ[10], rel=1e-5)
+    assert "point 00" in result.stderr and f"after {settle:g} ns" in result.stderr
+
+
+def test_missing_design_file_exits_2(run_folder, tmp_path):
+    result, figures = run_post(run_folder, "--design", str(tmp_path / "none.toml"))
+    assert result.returncode == 2
+    assert figures == {}
+    assert "does not exist" in result.stderr

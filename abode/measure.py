@@ -5,6 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 COLUMNS = ("time", "v(out)", "v(vc)", "v(vdd)", "i(vdd)")
+TRACKING = "v(xdut.vr)"  # top of RDEG, which the OTA holds at VCTRL
 MIN_ROWS = 8
 HYSTERESIS = 0.1  # fraction of vdd below vdd/2 that re-arms the crossing detector
 FFT_POINTS = 4096
@@ -30,6 +31,7 @@ class Point(NamedTuple):
     f_zc: float
     f_fft: float
     i_core_ma: float
+    vr_err_mv: float = None
 
 
 class Bracket(NamedTuple):
@@ -81,7 +83,7 @@ def read_wrdata(path, columns=COLUMNS):
         number, fields = body[int(np.argmin(finite))]
         raise InputError(f"{path} line {number}: not a finite number in {' '.join(fields)!r}")
 
-    wave = {name: data[:, header.index(name)] for name in columns}
+    wave = {name: data[:, index] for index, name in enumerate(header)}
     if "time" in wave:
         step = np.diff(wave["time"])
         if np.any(step <= 0):
@@ -118,8 +120,8 @@ def rising_crossings(time, value, level, hysteresis):
     return np.array(crossings)
 
 
-def settled_window(time, out, vdd, t_settle=3e-9, periods=10, tolerance=0.002):
-    """Two successive windows of whole periods after t_settle, which must agree."""
+def window_pair(time, out, vdd, t_settle=3e-9, periods=10):
+    """Frequencies of two successive windows of whole periods after t_settle, and their crossings."""
     crossings = rising_crossings(time, out, 0.5 * vdd, HYSTERESIS * vdd)
     crossings = crossings[crossings >= t_settle]
     needed = 2 * periods + 1
@@ -128,7 +130,17 @@ def settled_window(time, out, vdd, t_settle=3e-9, periods=10, tolerance=0.002):
 
     first = periods / (crossings[periods] - crossings[0])
     second = periods / (crossings[2 * periods] - crossings[periods])
-    spread = max(first, second) / min(first, second) - 1
+    return first, second, crossings[:needed]
+
+
+def window_spread(first, second):
+    return max(first, second) / min(first, second) - 1
+
+
+def settled_window(time, out, vdd, t_settle=3e-9, periods=10, tolerance=0.002):
+    """Two successive windows of whole periods after t_settle, which must agree."""
+    first, second, crossings = window_pair(time, out, vdd, t_settle, periods)
+    spread = window_spread(first, second)
     if spread > tolerance:
         raise NoFigure(
             f"not settled, {first * 1e-9:.6g} GHz then {second * 1e-9:.6g} GHz over {periods} periods each "
@@ -189,7 +201,11 @@ def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_t
     f_fft = fft_frequency(time, out, window.start, window.stop)
     check_agreement(window.frequency, f_fft, fft_tolerance)
     current = core_current_ma(time, wave["i(vdd)"], window.start, window.stop)
-    return Point(window.frequency, f_fft, current)
+    tracking = None
+    if TRACKING in wave:
+        tracking = 1e3 * (window_mean(time, wave[TRACKING], window.start, window.stop)
+                          - window_mean(time, wave["v(vc)"], window.start, window.stop))
+    return Point(window.frequency, f_fft, current, tracking)
 
 
 # SWEEP
@@ -290,8 +306,11 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
 
     figures, reasons = [], []
     points = [None] * count
+    spreads = []
     for n, wave in enumerate(waves):
         try:
+            first, second, _ = window_pair(wave["time"], wave["v(out)"], wave["v(vdd)"], t_settle, periods)
+            spreads.append(window_spread(first, second))
             points[n] = measure_point(wave, t_settle, periods)
         except NoFigure as reason:
             reasons.append(f"point {n:02d}: {reason}")
@@ -304,6 +323,8 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
                 (f"f_fft_ghz_{n:02d}", point.f_fft * 1e-9),
                 (f"i_core_ma_{n:02d}", point.i_core_ma),
             ]
+            if point.vr_err_mv is not None:
+                figures.append((f"vr_err_mv_{n:02d}", point.vr_err_mv))
 
     # ends of the range, found by control voltage
     for name, n in (("f_low_ghz", int(np.argmin(vcs))), ("f_high_ghz", int(np.argmax(vcs)))):
@@ -328,4 +349,15 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
                 f"control voltage are used")
     except NoFigure as reason:
         reasons.append(f"i_core_ma: {reason}")
+
+    # settling and V-to-I tracking over the points that ran
+    if spreads:
+        figures.append(("window_drift_pct", 100 * max(spreads)))
+    else:
+        reasons.append("window_drift_pct: no point has two windows of periods")
+    tracking = [point.vr_err_mv for point in points if point is not None and point.vr_err_mv is not None]
+    if tracking:
+        figures.append(("vr_err_mv", max(tracking, key=abs)))
+    else:
+        reasons.append(f"vr_err_mv: no point with a frequency has a {TRACKING} column")
     return figures, reasons

@@ -18,21 +18,30 @@ VDD = 1.2
 VC = [0.12 + 0.03 * k for k in range(11)]
 F_GHZ = [0.9 + 0.13 * k + (0.02 if k == 6 else 0) for k in range(11)]
 I_MA = [0.15 + 0.045 * k for k in range(11)]
+VR_ERR_MV = [0.5, 1.0, -3.0, 0.2, 0.0, -0.4, 1.5, 2.0, 2.5, -1.0, 0.3]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(e[-+]?\d+)?)$")
 
 
 # SYNTHETIC BENCH OUTPUT
 
-def write_point(path, vc, f_ghz, i_ma, running=True):
+def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=None, step=0.0):
     index = np.arange(3501)
     time = index * 8e-12 + 2.4e-12 * np.sin(index)
     if running:
-        out = VDD / 2 + VDD / 2 * np.clip(4 * np.sin(2 * np.pi * f_ghz * 1e9 * (time - 3.1e-9)), -1, 1)
+        # a frequency step of relative size step at step_at_ns, with the phase kept continuous
+        phase = f_ghz * 1e9 * (time - 3.1e-9)
+        if step_at_ns is not None:
+            phase += step * f_ghz * 1e9 * np.clip(time - step_at_ns * 1e-9, 0, None)
+        out = VDD / 2 + VDD / 2 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1)
     else:
         out = np.full_like(time, VDD)
-    columns = np.column_stack([time, out, np.full_like(time, vc), np.full_like(time, VDD),
-                               np.full_like(time, -i_ma * 1e-3)])
-    header = " " + "".join(f"{name:<18}" for name in measure.COLUMNS)
+    names = list(measure.COLUMNS)
+    columns = [time, out, np.full_like(time, vc), np.full_like(time, VDD), np.full_like(time, -i_ma * 1e-3)]
+    if vr_err_mv is not None:
+        names.append(measure.TRACKING)
+        columns.append(np.full_like(time, vc + vr_err_mv * 1e-3))
+    columns = np.column_stack(columns)
+    header = " " + "".join(f"{name:<18}" for name in names)
     np.savetxt(path, columns, fmt="% .10e", header=header, comments="")
 
 
@@ -40,7 +49,7 @@ def write_point(path, vc, f_ghz, i_ma, running=True):
 def bench(tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench")
     for k in range(11):
-        write_point(folder / f"tune_{k:02d}.dat", VC[k], F_GHZ[k], I_MA[k])
+        write_point(folder / f"tune_{k:02d}.dat", VC[k], F_GHZ[k], I_MA[k], vr_err_mv=VR_ERR_MV[k])
     return folder
 
 
@@ -67,11 +76,11 @@ def run_post(folder, *options):
 
 
 def point_names(k):
-    return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}"]
+    return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}", f"vr_err_mv_{k:02d}"]
 
 
 ALL_NAMES = [name for k in range(11) for name in point_names(k)] + [
-    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma"]
+    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma", "window_drift_pct", "vr_err_mv"]
 
 
 # NORMAL RUN
@@ -233,3 +242,60 @@ def test_missing_design_file_exits_2(run_folder, tmp_path):
     assert result.returncode == 2
     assert figures == {}
     assert "does not exist" in result.stderr
+
+
+# SETTLING AND TRACKING FIGURES
+
+def spread_pct(path):
+    wave = measure.read_wrdata(path)
+    first, second, _ = measure.window_pair(wave["time"], wave["v(out)"], wave["v(vdd)"], 3e-9, 10)
+    return 100 * measure.window_spread(first, second)
+
+
+def test_tracking_and_drift_on_clean_points(run_folder):
+    result, figures = run_post(run_folder)
+    assert figures["vr_err_mv"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["vr_err_mv_08"] == pytest.approx(2.5, abs=1e-6)
+    assert 0 <= figures["window_drift_pct"] < 0.01
+
+
+@pytest.mark.parametrize("larger", [2, 8])
+def test_tracking_takes_the_largest_magnitude(run_folder, larger):
+    # -3.0 mV stands at point 02; a +3.5 mV error placed before or after it must win
+    write_point(run_folder / f"tune_{larger:02d}.dat", VC[larger], F_GHZ[larger], I_MA[larger], vr_err_mv=3.5)
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["vr_err_mv"] == pytest.approx(3.5, abs=1e-6)
+
+
+def test_no_tracking_column(run_folder):
+    for k in range(11):
+        write_point(run_folder / f"tune_{k:02d}.dat", VC[k], F_GHZ[k], I_MA[k])
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert "vr_err_mv" not in figures
+    assert "vr_err_mv: no point with a frequency has a v(xdut.vr) column" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [(2, 8), (8, 2)])
+def test_drift_is_the_worst_point(run_folder, first, second):
+    write_point(run_folder / f"tune_{first:02d}.dat", VC[first], F_GHZ[first], I_MA[first], vr_err_mv=0.0,
+                step_at_ns=9.0, step=0.0005)
+    write_point(run_folder / f"tune_{second:02d}.dat", VC[second], F_GHZ[second], I_MA[second], vr_err_mv=0.0,
+                step_at_ns=9.0, step=0.0012)
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    worst = spread_pct(run_folder / f"tune_{second:02d}.dat")
+    assert spread_pct(run_folder / f"tune_{first:02d}.dat") < worst < 0.2
+    assert figures["window_drift_pct"] == pytest.approx(worst, rel=1e-5)
+    assert f"f_zc_ghz_{second:02d}" in figures
+
+
+def test_unsettled_point_still_sets_the_drift(run_folder):
+    write_point(run_folder / "tune_05.dat", VC[5], F_GHZ[5], I_MA[5], vr_err_mv=0.0, step_at_ns=9.0, step=0.004)
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert "f_zc_ghz_05" not in figures
+    assert figures["window_drift_pct"] == pytest.approx(spread_pct(run_folder / "tune_05.dat"), rel=1e-5)
+    assert figures["window_drift_pct"] > 0.2
+    assert "point 05: not settled" in result.stderr

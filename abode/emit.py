@@ -58,14 +58,14 @@ CL out 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 """
 
 TUNE_POINT = """
 * POINT {index:02d}
 alter vc dc={vc}
 tran {step}p {stop}n
-wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 """
 

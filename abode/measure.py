@@ -6,6 +6,7 @@ import numpy as np
 
 COLUMNS = ("time", "v(out)", "v(vc)", "v(vdd)", "i(vdd)")
 TRACKING = "v(xdut.vr)"  # top of RDEG, which the OTA holds at VCTRL
+BIAS = "v(xdut.vbp)"
 MIN_ROWS = 8
 HYSTERESIS = 0.1  # fraction of vdd below vdd/2 that re-arms the crossing detector
 FFT_POINTS = 4096
@@ -32,6 +33,7 @@ class Point(NamedTuple):
     f_fft: float
     i_core_ma: float
     vr_err_mv: float = None
+    vbp_v: float = None
 
 
 class Bracket(NamedTuple):
@@ -205,7 +207,8 @@ def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_t
     if TRACKING in wave:
         tracking = 1e3 * (window_mean(time, wave[TRACKING], window.start, window.stop)
                           - window_mean(time, wave["v(vc)"], window.start, window.stop))
-    return Point(window.frequency, f_fft, current, tracking)
+    bias = window_mean(time, wave[BIAS], window.start, window.stop) if BIAS in wave else None
+    return Point(window.frequency, f_fft, current, tracking, bias)
 
 
 # SWEEP
@@ -325,6 +328,8 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
             ]
             if point.vr_err_mv is not None:
                 figures.append((f"vr_err_mv_{n:02d}", point.vr_err_mv))
+            if point.vbp_v is not None:
+                figures.append((f"vbp_v_{n:02d}", point.vbp_v))
 
     # ends of the range, found by control voltage
     for name, n in (("f_low_ghz", int(np.argmin(vcs))), ("f_high_ghz", int(np.argmax(vcs)))):

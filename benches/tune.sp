@@ -10,72 +10,72 @@ CL out 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 
 * POINT 00
 alter vc dc=0.12
 tran 5p 70n
-wrdata tune_00.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_00.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 01
 alter vc dc=0.15
 tran 5p 63.9n
-wrdata tune_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 02
 alter vc dc=0.18
 tran 5p 59n
-wrdata tune_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 03
 alter vc dc=0.21
 tran 5p 55n
-wrdata tune_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 04
 alter vc dc=0.24
 tran 5p 51.7n
-wrdata tune_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 05
 alter vc dc=0.27
 tran 5p 48.8n
-wrdata tune_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 06
 alter vc dc=0.3
 tran 5p 46.4n
-wrdata tune_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 07
 alter vc dc=0.33
 tran 5p 44.3n
-wrdata tune_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 08
 alter vc dc=0.36
 tran 5p 42.5n
-wrdata tune_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 09
 alter vc dc=0.39
 tran 5p 40.9n
-wrdata tune_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 10
 alter vc dc=0.42
 tran 5p 39.4n
-wrdata tune_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr)
+wrdata tune_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 .endc
 .end

@@ -38,8 +38,8 @@ def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=
     names = list(measure.COLUMNS)
     columns = [time, out, np.full_like(time, vc), np.full_like(time, VDD), np.full_like(time, -i_ma * 1e-3)]
     if vr_err_mv is not None:
-        names.append(measure.TRACKING)
-        columns.append(np.full_like(time, vc + vr_err_mv * 1e-3))
+        names += [measure.TRACKING, measure.BIAS]
+        columns += [np.full_like(time, vc + vr_err_mv * 1e-3), np.full_like(time, 0.9 - vc)]
     columns = np.column_stack(columns)
     header = " " + "".join(f"{name:<18}" for name in names)
     np.savetxt(path, columns, fmt="% .10e", header=header, comments="")
@@ -76,7 +76,8 @@ def run_post(folder, *options):
 
 
 def point_names(k):
-    return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}", f"vr_err_mv_{k:02d}"]
+    return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}", f"vr_err_mv_{k:02d}",
+            f"vbp_v_{k:02d}"]
 
 
 ALL_NAMES = [name for k in range(11) for name in point_names(k)] + [
@@ -256,6 +257,7 @@ def test_tracking_and_drift_on_clean_points(run_folder):
     result, figures = run_post(run_folder)
     assert figures["vr_err_mv"] == pytest.approx(-3.0, abs=1e-6)
     assert figures["vr_err_mv_08"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["vbp_v_03"] == pytest.approx(0.9 - VC[3], abs=1e-6)
     assert 0 <= figures["window_drift_pct"] < 0.01
 
 

@@ -66,9 +66,9 @@ The plan of the ring VCO was reviewed before any design work by readers who had 
      - A five-transistor OTA with a PMOS pair cannot lift VBP above its own source, near 0.47 V at ff_hot with VCTRL at 0.12 V, so the ring runs near 3 GHz at VC_LO.
      - high
      - The OTA mirrors both NMOS diode currents of the PMOS pair into an output branch (PMOS mirror on VDD, NMOS mirror on VSS) that drives VBP, so VBP can swing to within a saturation voltage of either rail.
-     - Tune bench at ff_hot (row tuning_low). See the datasheet for the VBP and VR figures of the schematic run.
+     - The own row vtoi_tracking (V(vr) within 10 mV of VCTRL at all 11 points and five corners) and tuning_low at ff_hot, both on the extracted netlist. VBP reaches 0.871 V at ff_hot and VC_LO.
    * - 12
      - The tune bench measured 3 ns after the start, while the bias loop was still correcting the kick of the starting ring, so a ring that settles below 2.0 GHz could print 2.0 GHz.
      - medium
      - Measurement starts 15 ns after the start, and a point gets a figure only when two successive 10-period windows agree within 0.2 % and the FFT agrees with the zero crossings within 1 %.
-     - ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and the tune bench on the extracted netlist.
+     - The own row bias_settled (largest window difference at most 0.2 %, 0.0018 % at worst on the extracted netlist), ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).

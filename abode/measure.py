@@ -34,6 +34,7 @@ class Point(NamedTuple):
     i_core_ma: float
     vr_err_mv: float = None
     vbp_v: float = None
+    t_settle: float = None
 
 
 class Bracket(NamedTuple):
@@ -195,6 +196,33 @@ def core_current_ma(time, supply_current, start, stop):
     return -1e3 * window_mean(time, supply_current, start, stop)
 
 
+# BIAS SETTLING
+
+SETTLE_FLOOR_V = 1e-4
+
+
+def settling_time(time, out, vdd, tracked, final_start, final_stop, factor=np.exp(-5), floor=SETTLE_FLOOR_V):
+    """End of the last period whose mean of tracked is still off its final value.
+
+    Means are taken over whole periods from the first rising crossing, so the
+    ring's ripple drops out. A period is off when it differs from the mean over
+    [final_start, final_stop] by more than factor times the first period's
+    difference, or by more than floor where that is larger.
+    """
+    crossings = rising_crossings(time, out, 0.5 * vdd, HYSTERESIS * vdd)
+    crossings = crossings[crossings <= final_stop]
+    if len(crossings) < 3:
+        raise NoFigure(f"{len(crossings)} rising crossings, too few to follow the bias")
+    final = window_mean(time, tracked, final_start, final_stop)
+    means = np.array([window_mean(time, tracked, start, stop) for start, stop in zip(crossings[:-1], crossings[1:])])
+    error = np.abs(means - final)
+    threshold = max(factor * error[0], floor)
+    off = np.flatnonzero(error > threshold)
+    if len(off) == 0:
+        return float(crossings[0])
+    return float(crossings[off[-1] + 1])
+
+
 # POINT
 
 def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_tolerance=0.01):
@@ -208,7 +236,10 @@ def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_t
         tracking = 1e3 * (window_mean(time, wave[TRACKING], window.start, window.stop)
                           - window_mean(time, wave["v(vc)"], window.start, window.stop))
     bias = window_mean(time, wave[BIAS], window.start, window.stop) if BIAS in wave else None
-    return Point(window.frequency, f_fft, current, tracking, bias)
+    settled = None
+    if TRACKING in wave:
+        settled = settling_time(time, out, wave["v(vdd)"], wave[TRACKING], window.start, window.stop)
+    return Point(window.frequency, f_fft, current, tracking, bias, settled)
 
 
 # SWEEP
@@ -330,6 +361,8 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
                 figures.append((f"vr_err_mv_{n:02d}", point.vr_err_mv))
             if point.vbp_v is not None:
                 figures.append((f"vbp_v_{n:02d}", point.vbp_v))
+            if point.t_settle is not None:
+                figures.append((f"t_settle_ns_{n:02d}", point.t_settle * 1e9))
 
     # ends of the range, found by control voltage
     for name, n in (("f_low_ghz", int(np.argmin(vcs))), ("f_high_ghz", int(np.argmax(vcs)))):
@@ -365,4 +398,9 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
         figures.append(("vr_err_mv", max(tracking, key=abs)))
     else:
         reasons.append(f"vr_err_mv: no point with a frequency has a {TRACKING} column")
+    settling = [point.t_settle for point in points if point is not None and point.t_settle is not None]
+    if settling:
+        figures.append(("t_settle_ns", 1e9 * max(settling)))
+    else:
+        reasons.append(f"t_settle_ns: no point with a frequency has a {TRACKING} column")
     return figures, reasons

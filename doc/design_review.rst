@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ring VCO was reviewed before any design work by readers who had only the requirements and the plan. They worked concrete cases through it and reported faults they could show. A second review of the plan added cases 11 and 12. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

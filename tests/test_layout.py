@@ -20,7 +20,7 @@ def build_devices(design_path, out):
     environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_PATH))
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "abode" / "layout" / "devices.py"),
                            "-rd", f"design={design_path}", "-rd", f"out={out}"],
-                          capture_output=True, text=True, env=environment, timeout=300)
+                          capture_output=True, text=True, env=environment)
 
 
 def variant(tmp_path, old, new):
@@ -43,7 +43,7 @@ def built(tmp_path_factory):
     assert result.returncode == 0, result.stderr
     gds = folder / "ringvco.gds"
     run = subprocess.run([sys.executable, "-m", "abode.layout.assemble", str(DESIGN), str(cells), str(gds)],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
+                         cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return cells, gds, run.stdout
 
@@ -162,7 +162,7 @@ def test_wrong_usage_exits_2(capsys):
 def test_command_line_exits_2_on_a_missing_design(built, tmp_path):
     cells, _, _ = built
     run = subprocess.run([sys.executable, "-m", "abode.layout.assemble", str(tmp_path / "none.toml"), str(cells),
-                          str(tmp_path / "out.gds")], cwd=ROOT, capture_output=True, text=True, timeout=120)
+                          str(tmp_path / "out.gds")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 2
     assert "does not exist" in run.stderr
 

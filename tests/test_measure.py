@@ -483,3 +483,55 @@ def test_fft_against_zero_crossing_on_ring(tmp_path):
     # second estimate over a window that is not a whole number of periods
     f_fft = measure.fft_frequency(wave["time"], wave["v(out)"], 3e-9, wave["time"][-1])
     assert f_fft == pytest.approx(point.f_zc, rel=0.01)
+
+
+# BIAS SETTLING
+
+def settling_wave(f_ghz=1.5, tau=2.1e-9, kick=50e-3, ring_after=0.0):
+    time = np.arange(0, 40e-9, 2e-12)
+    out = 0.6 + 0.6 * np.clip(4 * np.sin(2 * np.pi * f_ghz * 1e9 * (time - 0.1e-9)), -1, 1)
+    tracked = 0.3 + kick * np.exp(-time / tau)
+    if ring_after:
+        tracked += 0.5e-3 * np.sin(2 * np.pi * time / 4e-9) * (time > ring_after)
+    return time, out, np.full_like(time, 1.2), tracked
+
+
+def test_settling_takes_five_time_constants():
+    time, out, vdd, tracked = settling_wave()
+    crossings = measure.rising_crossings(time, out, 0.6, 0.12)
+    period = 1 / 1.5e9
+    # per-period means fall by exp(-T/tau) each period, so they stay above exp(-5) of
+    # the first while k < 5 tau / T = 15.75: periods 0 to 15 are off, and the bias is
+    # settled at the start of period 16, 10.67 ns after the first crossing
+    settle = measure.settling_time(time, out, vdd, tracked, 30e-9, 38e-9)
+    assert settle == pytest.approx(crossings[0] + 16 * period, abs=0.05 * period)
+
+
+def test_settling_just_either_side_of_the_threshold():
+    time, out, vdd, tracked = settling_wave()
+    crossings = measure.rising_crossings(time, out, 0.6, 0.12)
+    period = crossings[1] - crossings[0]
+    at = crossings[0] + 15 * period
+    # factors just above and below exp(-14 T / tau) move the end by one period
+    ratio = np.exp(-period / 2.1e-9)
+    loose = measure.settling_time(time, out, vdd, tracked, 30e-9, 38e-9, factor=ratio ** 14 * 1.001)
+    tight = measure.settling_time(time, out, vdd, tracked, 30e-9, 38e-9, factor=ratio ** 14 * 0.999)
+    assert loose == pytest.approx(at - period, abs=0.05 * period)
+    assert tight == pytest.approx(at, abs=0.05 * period)
+
+
+def test_settling_floor_for_a_tiny_kick():
+    time, out, vdd, tracked = settling_wave(kick=1e-5)
+    crossings = measure.rising_crossings(time, out, 0.6, 0.12)
+    assert measure.settling_time(time, out, vdd, tracked, 30e-9, 38e-9) == pytest.approx(crossings[0])
+
+
+def test_settling_sees_late_ringing():
+    time, out, vdd, tracked = settling_wave(ring_after=20e-9)
+    assert measure.settling_time(time, out, vdd, tracked, 30e-9, 38e-9) > 20e-9
+
+
+def test_settling_needs_a_running_ring():
+    time, out, vdd, tracked = settling_wave()
+    with pytest.raises(NoFigure, match="too few"):
+        measure.settling_time(time, np.full_like(time, 1.2), vdd, tracked, 30e-9, 38e-9)

@@ -24,7 +24,7 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(e[-+]?\d+)?)$")
 
 # SYNTHETIC BENCH OUTPUT
 
-def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=None, step=0.0):
+def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=None, step=0.0, kick_mv=0.0):
     index = np.arange(3501)
     time = index * 8e-12 + 2.4e-12 * np.sin(index)
     if running:
@@ -39,7 +39,8 @@ def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=
     columns = [time, out, np.full_like(time, vc), np.full_like(time, VDD), np.full_like(time, -i_ma * 1e-3)]
     if vr_err_mv is not None:
         names += [measure.TRACKING, measure.BIAS]
-        columns += [np.full_like(time, vc + vr_err_mv * 1e-3), np.full_like(time, 0.9 - vc)]
+        # a kick that decays with a 2 ns time constant from the start
+        columns += [vc + vr_err_mv * 1e-3 + kick_mv * 1e-3 * np.exp(-time / 2e-9), np.full_like(time, 0.9 - vc)]
     columns = np.column_stack(columns)
     header = " " + "".join(f"{name:<18}" for name in names)
     np.savetxt(path, columns, fmt="% .10e", header=header, comments="")
@@ -77,11 +78,11 @@ def run_post(folder, *options):
 
 def point_names(k):
     return [f"vc_{k:02d}", f"f_zc_ghz_{k:02d}", f"f_fft_ghz_{k:02d}", f"i_core_ma_{k:02d}", f"vr_err_mv_{k:02d}",
-            f"vbp_v_{k:02d}"]
+            f"vbp_v_{k:02d}", f"t_settle_ns_{k:02d}"]
 
 
 ALL_NAMES = [name for k in range(11) for name in point_names(k)] + [
-    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma", "window_drift_pct", "vr_err_mv"]
+    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma", "window_drift_pct", "vr_err_mv", "t_settle_ns"]
 
 
 # NORMAL RUN
@@ -277,6 +278,8 @@ def test_no_tracking_column(run_folder):
     assert result.returncode == 0, result.stderr
     assert "vr_err_mv" not in figures
     assert "vr_err_mv: no point with a frequency has a v(xdut.vr) column" in result.stderr
+    assert "t_settle_ns: no point with a frequency has a v(xdut.vr) column" in result.stderr
+    assert "t_settle_ns" not in figures
 
 
 @pytest.mark.parametrize("first, second", [(2, 8), (8, 2)])
@@ -301,3 +304,14 @@ def test_unsettled_point_still_sets_the_drift(run_folder):
     assert figures["window_drift_pct"] == pytest.approx(spread_pct(run_folder / "tune_05.dat"), rel=1e-5)
     assert figures["window_drift_pct"] > 0.2
     assert "point 05: not settled" in result.stderr
+
+
+@pytest.mark.parametrize("slow", [1, 9])
+def test_settling_is_the_slowest_point(run_folder, slow):
+    # a 20 mV kick decaying over 2 ns settles later than a 2 mV one, which settles later than none
+    write_point(run_folder / "tune_05.dat", VC[5], F_GHZ[5], I_MA[5], vr_err_mv=0.0, kick_mv=2.0)
+    write_point(run_folder / f"tune_{slow:02d}.dat", VC[slow], F_GHZ[slow], I_MA[slow], vr_err_mv=0.0, kick_mv=20.0)
+    result, figures = run_post(run_folder)
+    assert result.returncode == 0, result.stderr
+    assert figures["t_settle_ns"] == figures[f"t_settle_ns_{slow:02d}"]
+    assert figures[f"t_settle_ns_{slow:02d}"] > figures["t_settle_ns_05"] > figures["t_settle_ns_03"]

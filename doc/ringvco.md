@@ -18,7 +18,7 @@ Every stage has a tap inverter on VDDO of the same size as its ring inverter, so
 
 ## Devices
 
-The ring keeps the starting sizes of the plan. The sizing step will replace them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
+The ring keeps its starting sizes until the sizing step replaces them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
 
 | Device | Type | W / L | Fingers |
 |---|---|---|---|

@@ -51,9 +51,10 @@ The figures below come from `signoff run signoff/ringvco.toml` on the extracted 
 | core current at 1.47 GHz (mA) | at most 1.0 | 0.518 | none | none | 0.548 | 0.553 | no |
 | area (um2) | at most 5000 | 1375.8 | | | | | yes |
 | V-to-I tracking (mV) | within 10 | -6.40 | -9.95 | -8.32 | -4.10 | -4.61 | yes |
+| bias settling time (ns) | at most 15 | 10.28 | 13.28 | 9.70 | 7.35 | 10.65 | yes |
 | window drift (%) | at most 0.2 | 0.0006 | 0.0018 | 0.0002 | 0.0005 | 0.0008 | yes |
 
-The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The V-to-I tracking and window drift rows are the project's own. They hold the OTA to VCTRL and the bias loop to its settled state. VBP at VC_LO is 0.871 V at ff_hot (1.32 V supply), far above the 0.47 V where a five-transistor OTA would stop.
+The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The V-to-I tracking, bias settling and window drift rows are the project's own. They hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). VBP at VC_LO is 0.871 V at ff_hot (1.32 V supply), far above the 0.47 V where a five-transistor OTA would stop.
 
 The loop and start benches are not built yet, so the loop_stability and startup rows are unmeasured. The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
 

@@ -7,17 +7,10 @@ import pytest
 
 from abode import design, kit
 from abode.__main__ import main
+from support import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ringvco.toml"
-
-
-def variant(tmp_path, old, new):
-    text = DESIGN.read_text()
-    assert old in text
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def test_reads_the_ringvco_design():

@@ -9,6 +9,7 @@ import pytest
 
 from abode import design
 from abode.layout import assemble, devices, rules
+from support import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ringvco.toml"
@@ -21,14 +22,6 @@ def build_devices(design_path, out):
     return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "abode" / "layout" / "devices.py"),
                            "-rd", f"design={design_path}", "-rd", f"out={out}"],
                           capture_output=True, text=True, env=environment)
-
-
-def variant(tmp_path, old, new):
-    text = DESIGN.read_text()
-    assert old in text
-    path = tmp_path / "variant.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def entry(name, **sizes):

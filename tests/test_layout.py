@@ -9,7 +9,6 @@ import pytest
 
 from abode import design
 from abode.layout import assemble, devices, rules
-from support import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ringvco.toml"

@@ -26,9 +26,9 @@ XMPM vbn vbp VDD VDD sg13_lv_pmos w=16u l=0.3u ng=2
 XMND vbn vbn VSS VSS sg13_lv_nmos w=8u l=0.3u ng=2
 
 * OTA
-XMPB pb pb VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMPB pb pb VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 XRB pb VSS VSS rppd w=0.5u l=15u b=3
-XMPT tl pb VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+XMPT tl pb VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 XMI1 d1 VCTRL tl tl sg13_lv_pmos w=4u l=0.3u ng=2
 XMI2 d2 vr tl tl sg13_lv_pmos w=4u l=0.3u ng=2
 XML1 d1 d1 VSS VSS sg13_lv_nmos w=4u l=1u ng=2

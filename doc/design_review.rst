@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,28 @@ Before any design work, readers who had only the requirements and the architectu
      - medium
      - Measurement starts 15 ns after the start, and a point gets a figure only when two successive 10-period windows agree within 0.2 % and the FFT agrees with the zero crossings within 1 %.
      - The own rows bias_settle_time (the bias within exp(-5) of its first error before 15 ns, 13.3 ns at worst at ss_hot) and bias_settled (largest window difference at most 0.2 %, 0.0018 % at worst), both on the extracted netlist, ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).
+   * - 13
+     - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
+     - high
+     - Not fixed yet. The start bench must ramp the supply at VC_LO, mid-range and VC_HI, and the sizing must make the operating point unstable at every corner and control point (a broken-ring AC check), or a power-on kick must pull one ring node to a rail with matching dummy loads on the others.
+     - The review's schematic runs, which are not kept in the project. The start bench is not yet built, and the startup row stands in ``signoff/pending`` with this case.
+   * - 14
+     - With the starting ring no RDEG meets both ends. Even unstarved, the ring runs at only 2.12 GHz at ss_hot and 2.20 GHz at ss_cold on the schematic, while a smaller RDEG takes f_low at the ff corners past 1.0 GHz before f_high at ss reaches 2.0 GHz.
+     - high
+     - Not fixed in this block. The sizing must hold the ratio of f_high at the slowest corner to f_low at the fastest corner at 2 or more with margin, by raising the ring's ceiling, a bias that tracks the ring's speed, or a stage whose frequency is proportional to its current.
+     - Tune bench at all five corners (rows tuning_high, core_current, pending).
+   * - 15
+     - The V-to-I tracking is -10.16 mV at ss_hot and VC_HI on the schematic, past the own row's 10 mV. The loop gain there is 32 dB, and the tail MPT is in triode with its current down from 19.2 uA to 15.3 uA.
+     - medium
+     - MPT is now 16/1 um and MPB 8/1 um, which keeps 24 of 28 uA in the tail and gives -8.2 mV. A wider input pair gave -6.9 mV but a phase margin of 41.6 degrees at ff_cold, so it was not taken.
+     - Own row vtoi_tracking on the extracted netlist.
+   * - 16
+     - The ``starve_shrink`` fault cannot show a catch while tuning_high already fails without it, because a patch that did nothing would also fail that row.
+     - medium
+     - When the fault is built, its test must also require the patched f_high at tt to fall below the unpatched figure by the factor that ``abode predict`` gives. Until tuning_high is met, the fault entry must say that it does not yet demonstrate a catch.
+     - Not yet built. The rule stands in the fault's row of ``signoff/pending``.
+   * - 17
+     - The 15 ns settling of the tune bench was not carried into the noise, stages and push benches, whose first periods drift by 2.11 ps rms at tt, four times the jitter target. The tune bench now runs 562 ns per corner, about five times the budget of the architecture.
+     - medium
+     - Every oscillator bench discards the first 15 ns or checks its own settling time. Stop times should follow each corner's predicted frequency once the prediction exists, and the budget is kept from the measured 1.09 s per simulated ns of the extracted netlist.
+     - Not yet built (noise, stages and push benches, prediction). The rule stands in their rows of ``signoff/pending``.

@@ -27,7 +27,7 @@ The ring keeps its starting sizes until the sizing step replaces them. Widths an
 | MPS, MPV, MPM | sg13_lv_pmos | 16 / 0.3 | 2 |
 | MNS, MND | sg13_lv_nmos | 8 / 0.3 | 2 |
 | RDEG | rppd | 1 / 7 | |
-| MPB (bias diode), MPT (tail) | sg13_lv_pmos | 2 / 1, 4 / 1 | 1, 2 |
+| MPB (bias diode), MPT (tail) | sg13_lv_pmos | 8 / 1, 16 / 1 | 2, 4 |
 | RB | rppd | 0.5 / 15, three bends | |
 | MI1, MI2 (input pair) | sg13_lv_pmos | 4 / 0.3 | 2 |
 | ML1, ML2, MO1, MO2 | sg13_lv_nmos | 4 / 1 | 2 |

@@ -66,12 +66,12 @@ Before any design work, readers who had only the requirements and the architectu
      - A five-transistor OTA with a PMOS pair cannot lift VBP above its own source, near 0.47 V at ff_hot with VCTRL at 0.12 V, so the ring runs near 3 GHz at VC_LO.
      - high
      - The OTA mirrors both NMOS diode currents of the PMOS pair into an output branch (PMOS mirror on VDD, NMOS mirror on VSS) that drives VBP, so VBP can swing to within a saturation voltage of either rail.
-     - The own row vtoi_tracking (V(vr) within 10 mV of VCTRL at all 11 points and five corners) and tuning_low at ff_hot, both on the extracted netlist. VBP reaches 0.871 V at ff_hot and VC_LO.
+     - The own row vtoi_tracking (V(vr) within 10 mV of VCTRL at all 11 points and five corners) and tuning_low at ff_hot, both on the extracted netlist. VBP reaches 0.869 V at ff_hot and VC_LO.
    * - 12
      - The tune bench measured 3 ns after the start, while the bias loop was still correcting the kick of the starting ring, so a ring that settles below 2.0 GHz could print 2.0 GHz.
      - medium
      - Measurement starts 15 ns after the start, and a point gets a figure only when two successive 10-period windows agree within 0.2 % and the FFT agrees with the zero crossings within 1 %.
-     - The own rows bias_settle_time (the bias within exp(-5) of its first error before 15 ns, 13.3 ns at worst at ss_hot) and bias_settled (largest window difference at most 0.2 %, 0.0018 % at worst), both on the extracted netlist, ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).
+     - The own rows bias_settle_time (the bias within exp(-5) of its first error before 15 ns, 11.0 ns at worst at ss_hot) and bias_settled (largest window difference at most 0.2 %, 0.0009 % at worst), both on the extracted netlist, ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).
    * - 13
      - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
      - high
@@ -85,8 +85,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 15
      - The V-to-I tracking is -10.16 mV at ss_hot and VC_HI on the schematic, past the own row's 10 mV. The loop gain there is 32 dB, and the tail MPT is in triode with its current down from 19.2 uA to 15.3 uA.
      - medium
-     - MPT is now 16/1 um and MPB 8/1 um, which keeps 24 of 28 uA in the tail and gives -8.2 mV. A wider input pair gave -6.9 mV but a phase margin of 41.6 degrees at ff_cold, so it was not taken.
-     - Own row vtoi_tracking on the extracted netlist.
+     - MPT is now 16/1 um and MPB 8/1 um, which keeps 24 of 28 uA in the tail and gives -8.2 mV on the schematic. A wider input pair gave -6.9 mV but a phase margin of 41.6 degrees at ff_cold, so it was not taken.
+     - Own row vtoi_tracking on the extracted netlist, -7.95 mV at worst (ss_hot).
    * - 16
      - The ``starve_shrink`` fault cannot show a catch while tuning_high already fails without it, because a patch that did nothing would also fail that row.
      - medium

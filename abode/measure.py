@@ -401,6 +401,7 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
     settling = [point.t_settle for point in points if point is not None and point.t_settle is not None]
     if settling:
         figures.append(("t_settle_ns", 1e9 * max(settling)))
+        figures.append(("settle_margin_ns", 1e9 * (t_settle - max(settling))))
     else:
         reasons.append(f"t_settle_ns: no point with a frequency has a {TRACKING} column")
     return figures, reasons

@@ -71,7 +71,7 @@ Before any design work, readers who had only the requirements and the architectu
      - The tune bench measured 3 ns after the start, while the bias loop was still correcting the kick of the starting ring, so a ring that settles below 2.0 GHz could print 2.0 GHz.
      - medium
      - Measurement starts 15 ns after the start, and a point gets a figure only when two successive 10-period windows agree within 0.2 % and the FFT agrees with the zero crossings within 1 %.
-     - The own rows bias_settle_time (the bias within exp(-5) of its first error before 15 ns, 11.0 ns at worst at ss_hot) and bias_settled (largest window difference at most 0.2 %, 0.0009 % at worst), both on the extracted netlist, ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).
+     - The own rows bias_settle_time (the bias within exp(-5) of its first error before the windows start at 15 ns, 11.0 ns at worst at ss_hot) and bias_settled (largest window difference at most 0.2 %, 0.0009 % at worst), both on the extracted netlist, ``tests/test_measure.py`` (a settling chirp, windows 0.19 % and 0.21 % apart in both orders) and ``tests/test_tune_post.py`` (an unsettled point still sets the drift figure).
    * - 13
      - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
      - high

@@ -82,7 +82,8 @@ def point_names(k):
 
 
 ALL_NAMES = [name for k in range(11) for name in point_names(k)] + [
-    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma", "window_drift_pct", "vr_err_mv", "t_settle_ns"]
+    "f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma", "window_drift_pct", "vr_err_mv", "t_settle_ns",
+    "settle_margin_ns"]
 
 
 # NORMAL RUN
@@ -279,7 +280,7 @@ def test_no_tracking_column(run_folder):
     assert "vr_err_mv" not in figures
     assert "vr_err_mv: no point with a frequency has a v(xdut.vr) column" in result.stderr
     assert "t_settle_ns: no point with a frequency has a v(xdut.vr) column" in result.stderr
-    assert "t_settle_ns" not in figures
+    assert "t_settle_ns" not in figures and "settle_margin_ns" not in figures
 
 
 @pytest.mark.parametrize("first, second", [(2, 8), (8, 2)])
@@ -314,4 +315,7 @@ def test_settling_is_the_slowest_point(run_folder, slow):
     result, figures = run_post(run_folder)
     assert result.returncode == 0, result.stderr
     assert figures["t_settle_ns"] == figures[f"t_settle_ns_{slow:02d}"]
+    # the windows start at the default 3 ns, which the slow kick overruns
+    assert figures["settle_margin_ns"] == pytest.approx(3 - figures["t_settle_ns"], abs=1e-4)
+    assert figures["settle_margin_ns"] < 0
     assert figures[f"t_settle_ns_{slow:02d}"] > figures["t_settle_ns_05"] > figures["t_settle_ns_03"]

@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/ringvco.toml` on the extracted 
 | core current at 1.47 GHz (mA) | at most 1.0 | 0.544 | none | none | 0.580 | 0.591 | no |
 | area (um2) | at most 5000 | 1459.1 | | | | | yes |
 | V-to-I tracking (mV) | within 10 | -4.86 | -7.95 | -7.35 | 3.71 | 6.35 | yes |
-| bias settling time (ns) | at most 15 | 8.94 | 11.00 | 9.01 | 6.65 | 8.76 | yes |
+| bias settling time (ns) | at most 15, the start of the windows | 8.94 | 11.00 | 9.01 | 6.65 | 8.76 | yes |
 | window drift (%) | at most 0.2 | 0.0005 | 0.0007 | 0.0002 | 0.0009 | 0.0008 | yes |
 
 The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The V-to-I tracking, bias settling and window drift rows are the project's own. They hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). VBP at VC_LO is 0.869 V at ff_hot (1.32 V supply), far above the 0.47 V where a five-transistor OTA would stop.

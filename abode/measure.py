@@ -231,14 +231,12 @@ def measure_point(wave, t_settle=3e-9, periods=10, window_tolerance=0.002, fft_t
     f_fft = fft_frequency(time, out, window.start, window.stop)
     check_agreement(window.frequency, f_fft, fft_tolerance)
     current = core_current_ma(time, wave["i(vdd)"], window.start, window.stop)
-    tracking = None
+    tracking = settled = None
     if TRACKING in wave:
         tracking = 1e3 * (window_mean(time, wave[TRACKING], window.start, window.stop)
                           - window_mean(time, wave["v(vc)"], window.start, window.stop))
-    bias = window_mean(time, wave[BIAS], window.start, window.stop) if BIAS in wave else None
-    settled = None
-    if TRACKING in wave:
         settled = settling_time(time, out, wave["v(vdd)"], wave[TRACKING], window.start, window.stop)
+    bias = window_mean(time, wave[BIAS], window.start, window.stop) if BIAS in wave else None
     return Point(window.frequency, f_fft, current, tracking, bias, settled)
 
 

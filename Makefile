@@ -2,14 +2,18 @@ VENV ?= .venv
 PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 DESIGN ?= designs/ringvco.toml
 CONFIG ?= signoff/ringvco.toml
+LUT_SPEC ?= specs/lut.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all emit views signoff unit test clean
+.PHONY: all lut emit views signoff unit test clean
 
-all: signoff
+all: lut signoff
+
+lut:
+	$(PYTHON) -m abode lut $(LUT_SPEC) --out build/lut
 
 # Text views go to build/emit so that signoff can compare them with the committed ones.
 emit:
@@ -26,7 +30,7 @@ signoff: emit
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit signoff
+test: unit lut signoff
 
 clean:
 	rm -rf build

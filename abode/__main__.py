@@ -2,8 +2,10 @@ import argparse
 import subprocess
 import sys
 
+from abode import characterise
 from abode import design as design_file
 from abode import emit
+from abode import lut as lut_tables
 from abode.kit import KitError
 
 
@@ -15,8 +17,25 @@ def main(argv=None):
     emit_command.add_argument("--out", default=".", help="folder that receives cells/ and benches/")
     emit_command.add_argument("--build", default="build", help="folder that receives layout/ and gds/")
     emit_command.add_argument("--no-layout", action="store_true", help="write the netlist and benches only")
+    lut_command = commands.add_parser("lut", help="build the gm/ID, delay and rppd tables of every corner")
+    lut_command.add_argument("spec", nargs="?", default="specs/lut.toml")
+    lut_command.add_argument("--out", default="build/lut", help="folder that receives one folder per corner")
+    lut_command.add_argument("--corner", action="append", help="build this corner only (repeatable)")
+    lut_command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    lut_command.add_argument("--keep-waves", action="store_true", help="keep the wrdata files of the table runs")
+    slice_command = commands.add_parser("slice", help="copy a small part of a table, for unit tests")
+    slice_command.add_argument("table")
+    slice_command.add_argument("out")
+    for name, text in (("l", "lengths in um"), ("vgs", "VGS in V"), ("vds", "VDS in V"), ("vsb", "VSB in V"),
+                       ("geometry", "geometry names"), ("current_ua", "starving currents in uA"),
+                       ("cap_ff", "added capacitances in fF")):
+        slice_command.add_argument(f"--{name.replace('_', '-')}", dest=name, help=f"{text}, as a,b,c or a:b")
     args = parser.parse_args(argv)
 
+    if args.command == "lut":
+        return lut(args)
+    if args.command == "slice":
+        return table_slice(args, argv)
     try:
         design = design_file.load(args.design)
         for path in emit.emit(design, args.out, args.build, with_layout=not args.no_layout):
@@ -28,6 +47,35 @@ def main(argv=None):
         print(f"abode: {error.cmd[0]} failed with status {error.returncode}", file=sys.stderr)
         return 1
     return 0
+
+
+def table_slice(args, argv):
+    picks = {name: getattr(args, name) for name in ("l", "vgs", "vds", "vsb", "geometry", "current_ua", "cap_ff")
+             if getattr(args, name) is not None}
+    command = "abode " + " ".join(sys.argv[1:] if argv is None else argv)
+    try:
+        print(f"wrote {lut_tables.slice_table(args.table, args.out, command, picks)}")
+    except lut_tables.LutError as error:
+        print(f"abode: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def lut(args):
+    if args.jobs is not None and args.jobs < 1:
+        print("abode: --jobs must be 1 or more", file=sys.stderr)
+        return 2
+    try:
+        spec = characterise.read_spec(args.spec)
+    except characterise.CharacteriseError as error:
+        print(f"abode: {error}", file=sys.stderr)
+        return 2
+    try:
+        passed = characterise.build(spec, args.out, args.jobs, args.corner, args.keep_waves)
+    except (characterise.CharacteriseError, KitError) as error:
+        print(f"abode: {error}", file=sys.stderr)
+        return 1
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

@@ -46,7 +46,12 @@ class Bracket(NamedTuple):
 
 # READING
 
-def read_wrdata(path, columns=COLUMNS):
+def read_wrdata(path, columns=COLUMNS, repeated_time=False):
+    """Columns of a wrdata file by name.
+
+    With repeated_time, rows whose printed time equals the next row's are dropped, the
+    last one kept. ngspice takes steps far below the printed precision after a breakpoint.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -89,9 +94,13 @@ def read_wrdata(path, columns=COLUMNS):
     wave = {name: data[:, index] for index, name in enumerate(header)}
     if "time" in wave:
         step = np.diff(wave["time"])
-        if np.any(step <= 0):
-            number = body[int(np.argmax(step <= 0)) + 1][0]
+        bad = step < 0 if repeated_time else step <= 0
+        if np.any(bad):
+            number = body[int(np.argmax(bad)) + 1][0]
             raise InputError(f"{path} line {number}: time does not increase")
+        if repeated_time:
+            keep = np.append(step > 0, True)
+            wave = {name: values[keep] for name, values in wave.items()}
     return wave
 
 

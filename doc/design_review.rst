@@ -21,12 +21,12 @@ Before any design work, readers who had only the requirements and the architectu
      - At the 1.08 V corners the V-to-I device sits at the edge of saturation, RDEG is about 12 % above its typical value and the body effect is ignored, so the predicted f_high at ss_hot is more than 10 % high.
      - high
      - RDEG per corner from the kit's resistor files, a VSB axis in the tables, a 50 mV saturation margin for MPV, MPS and MNS, and the prediction check on all 11 points.
-     - Not yet built (lookup tables, prediction and ``abode check``).
+     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The saturation margin, the prediction and ``abode check`` are not yet built.
    * - 3
      - A delay table made for one geometry, whose measured stage already drives a real next stage, counts that load twice and cannot rank candidates of other widths.
      - high
      - Tables for every candidate geometry, with the swept capacitance as load beyond the devices, and the check on three candidates.
-     - Not yet built (lookup tables and ``abode check``).
+     - The delay table holds four geometries (the design's stage and three of other width ratios), with the capacitance added on every chain node beyond the stage devices. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` on three candidates is not yet built.
    * - 4
      - Only ring node 0 drives the output buffer, so its stage is slow in every sample, and starving devices at 0.13 um give a stage delay sigma of 2 to 2.5 %.
      - medium

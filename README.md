@@ -7,11 +7,13 @@
 Two commands do all the work on a fresh machine:
 
 ```sh
-make        # emit designs/ringvco.toml (netlist, tune bench, layout) and run signoff on it
-make test   # the unit tests, then the same emit and signoff run
+make        # build the lookup tables, emit designs/ringvco.toml (netlist, tune bench, layout) and run signoff on it
+make test   # the unit tests, then the same table build, emit and signoff run
 ```
 
 `.ci/run` makes a virtual environment in `.venv`, installs the package with its test extras, and runs `make test`. It passes with an empty HOME and prints its wall time.
+
+`abode lut` (or `make lut`) builds the lookup tables of every corner of `signoff/ringvco.limits.toml` from the grid in `specs/lut.toml`. Each corner runs one ngspice process in `build/lut/CORNER/run` and writes `nmos.npz`, `pmos.npz`, `delay.npz` and `rppd.json` beside it. A second small run per corner compares the tables with direct simulation, and the command fails when a comparison is past its tolerance. The comparisons are written to `build/lut/report.txt`. `doc/lut.md` describes the tables.
 
 `abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/tune.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
 
@@ -35,9 +37,10 @@ Every package that the project imports was served by PyPI, so no replacement is 
 
 | Path | Contents |
 |---|---|
-| `abode/` | the package: kit paths and corners, the design reader, emit, measurements, `layout/` |
+| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, emit, measurements, `layout/` |
+| `specs/` | tool inputs (the grid of the lookup tables) |
 | `designs/` | design files (sizes, control range, bench settings) |
 | `cells/`, `benches/` | emitted netlist and testbenches, and the tune post script |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
-| `doc/` | the datasheet and the design review |
+| `doc/` | the datasheet, the lookup table notes and the design review |

@@ -1,0 +1,11 @@
+# Lookup table slices
+
+These are small cuts of the tt tables that `abode lut specs/lut.toml` builds in `build/lut/tt`, so that unit tests can look up real data without the five-minute table build. Each file records its command in the `generator` field of its meta record. They were made with:
+
+```sh
+abode slice build/lut/tt/nmos.npz tests/cases/lut/tt_nmos.npz --l 0.13,0.3 --vgs 0.5:0.8 --vds 0.54,0.6,0.66 --vsb 0,0.2
+abode slice build/lut/tt/pmos.npz tests/cases/lut/tt_pmos.npz --l 0.13,0.3 --vgs 0.5:0.8 --vds 0.54,0.6,0.66 --vsb 0,0.2
+abode slice build/lut/tt/delay.npz tests/cases/lut/tt_delay.npz --geometry ringvco --current-ua 100,150 --cap-ff 2,5
+```
+
+The MOS slices hold 0.13 and 0.3 um at VGS 0.5 V to 0.8 V. The delay slice holds the stage of `designs/ringvco.toml` at 100 and 150 uA with 2 and 5 fF added on each node. A slice must be cut again when the table grid, the stage of the design or the deck changes.

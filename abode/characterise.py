@@ -7,7 +7,6 @@ import subprocess
 import sys
 import threading
 import time as clock
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -130,15 +129,7 @@ def _geometry(name, table, where):
 
 def read_spec(path, limits=None):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise CharacteriseError(f"table spec {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"table spec {path} cannot be read: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"table spec {path} is not valid TOML: {error}") from None
+    data = kit.read_toml(path, "table spec", CharacteriseError)
 
     where = str(path)
     if data.get("kit") != kit.KIT:

@@ -1,8 +1,7 @@
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from abode.kit import KIT
+from abode.kit import KIT, read_toml
 
 MOS_KINDS = ("nmos", "pmos")
 DEVICES = {
@@ -90,15 +89,7 @@ def _device(name, table, where):
 
 def load(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise DesignError(f"design file {path} does not exist") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DesignError(f"design file {path} cannot be read: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "design file", DesignError)
 
     where = str(path)
     kit = data.get("kit")

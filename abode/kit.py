@@ -22,6 +22,19 @@ class Corner:
     cap: str
 
 
+def read_toml(path, what, error=KitError):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise error(f"{what} {path} does not exist") from None
+    except (OSError, UnicodeDecodeError) as failure:
+        raise error(f"{what} {path} cannot be read: {failure}") from None
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{what} {path} is not valid TOML: {failure}") from None
+
+
 def kit_root(kit=KIT):
     if kit != KIT:
         raise KitError(f"kit {kit!r} is not on this machine; only {KIT} is")
@@ -47,13 +60,7 @@ def klayout_dir(kit=KIT):
 
 
 def corners(limits=LIMITS):
-    try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise KitError(f"limits file {limits} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise KitError(f"limits file {limits} is not valid TOML: {error}") from None
+    data = read_toml(limits, "limits file")
 
     if data.get("kit") != KIT:
         raise KitError(f"limits file {limits} names kit {data.get('kit')!r}, not {KIT}")

@@ -31,7 +31,7 @@ class Delay(NamedTuple):
 
 # FILES
 
-def _read(path, kind):
+def _read(path, kind, corner=None):
     path = Path(path)
     if not path.is_file():
         raise LutError(f"no {kind} table {path}; run abode lut")
@@ -54,6 +54,8 @@ def _read(path, kind):
         raise LutError(f"{path}: table format {meta.get('format')!r}, {FORMAT} expected")
     if meta.get("kind") != kind:
         raise LutError(f"{path}: a {meta.get('kind')!r} table, not {kind}")
+    if corner is not None and meta.get("corner") != corner:
+        raise LutError(f"{path}: a table of corner {meta.get('corner')!r}, not {corner}")
     return meta, arrays
 
 
@@ -140,12 +142,9 @@ class MosTable:
     """
 
     def __init__(self, path, corner=None):
-        meta, arrays = _read(path, "mos")
+        self.meta, arrays = _read(path, "mos", corner)
         self.path = Path(path)
-        self.meta = meta
-        if corner is not None and meta.get("corner") != corner:
-            raise LutError(f"{path}: a table of corner {meta.get('corner')!r}, not {corner}")
-        self.device = meta.get("device")
+        self.device = self.meta.get("device")
         self.lengths = _axis(arrays, "l_um", path)
         self.axes = {name: _axis(arrays, name, path) for name in MOS_AXES}
         shape = (len(self.lengths),) + tuple(len(self.axes[name]) for name in MOS_AXES)
@@ -192,15 +191,12 @@ class DelayTable:
     """
 
     def __init__(self, path, corner=None):
-        meta, arrays = _read(path, "delay")
+        self.meta, arrays = _read(path, "delay", corner)
         self.path = Path(path)
-        self.meta = meta
-        if corner is not None and meta.get("corner") != corner:
-            raise LutError(f"{path}: a table of corner {meta.get('corner')!r}, not {corner}")
-        geometries = meta.get("geometries")
+        geometries = self.meta.get("geometries")
         if not isinstance(geometries, dict) or not geometries:
             raise LutError(f"{path}: no geometries in the meta record")
-        self.names = list(meta.get("order", []))
+        self.names = list(self.meta.get("order", []))
         if sorted(self.names) != sorted(geometries):
             raise LutError(f"{path}: geometry order {self.names} does not list {sorted(geometries)}")
         self.geometries = geometries

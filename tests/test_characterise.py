@@ -12,6 +12,7 @@ from abode import characterise, measure  # noqa: E402
 from abode.__main__ import main  # noqa: E402
 from abode.characterise import CharacteriseError, Sweep  # noqa: E402
 from abode.lut import LutError  # noqa: E402
+from support import variant  # noqa: E402
 from abode.measure import InputError  # noqa: E402
 
 SPEC = ROOT / "specs" / "lut.toml"
@@ -237,11 +238,7 @@ def test_printed_values_missing_log(tmp_path):
 # SPEC
 
 def spec_variant(tmp_path, old, new):
-    text = SPEC.read_text()
-    assert old in text
-    path = tmp_path / "lut.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
+    return variant(tmp_path, old, new, SPEC)
 
 
 def test_committed_spec(spec):

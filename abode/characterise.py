@@ -29,6 +29,7 @@ SETTLED = 0.02  # output within this fraction of a rail before the next input ed
 # so the check step is kept off the 10 ps grid of the pulse times
 CHECK_STEP = 0.7e-12
 PROGRESS_EVERY = 11
+TABLE_FILES = ("nmos.npz", "pmos.npz", "delay.npz", "rppd.json")
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted", re.I)
 
 
@@ -588,6 +589,8 @@ def build(spec, root="build/lut", jobs=None, only=None, keep_waves=False, out=sy
 
     def tables(corner):
         started = clock.monotonic()
+        for name in TABLE_FILES:
+            (root / corner.name / name).unlink(missing_ok=True)
         folder = root / corner.name / "run"
         text, runs = table_deck(spec, corner)
         say(f"lut {corner.name}: started, {len(spec.vsb)} MOS sweeps and {len(runs)} delay points")
@@ -621,13 +624,17 @@ def build(spec, root="build/lut", jobs=None, only=None, keep_waves=False, out=sy
         for corner in corners:
             try:
                 times[corner.name] = table_runs[corner.name].result()
-            except (CharacteriseError, lut.LutError, InputError, kit.KitError) as error:
+            except CharacteriseError as error:
+                failures.append(str(error))
+            except (lut.LutError, InputError, kit.KitError) as error:
                 failures.append(f"lut {corner.name}: {error}")
         checks = {}
         for corner in corners:
             try:
                 checks[corner.name] = check_runs[corner.name].result()
-            except (CharacteriseError, kit.KitError) as error:
+            except CharacteriseError as error:
+                failures.append(str(error))
+            except kit.KitError as error:
                 failures.append(f"lut {corner.name} check: {error}")
 
     report = [f"# abode lut report, written by abode lut from {spec.path.as_posix()}", ""]

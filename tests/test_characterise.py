@@ -1,4 +1,5 @@
 import dataclasses
+import io
 import sys
 from pathlib import Path
 
@@ -416,6 +417,21 @@ def test_lut_command_unknown_corner(tmp_path, capsys):
     assert main(["lut", str(SPEC), "--out", str(out), "--corner", "nocorner"]) == 1
     assert "not in the limits file" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_failed_run_leaves_no_table(spec, tmp_path, monkeypatch):
+    def run_ngspice(folder, deck, text, label, progress=None):
+        raise CharacteriseError(f"{label}: ngspice exited with status 1")
+    monkeypatch.setattr(characterise, "run_ngspice", run_ngspice)
+    stale = tmp_path / "tt" / "nmos.npz"
+    stale.parent.mkdir(parents=True)
+    stale.write_bytes(b"from an earlier run")
+    assert not characterise.build(spec, tmp_path, jobs=1, only=["tt"], out=io.StringIO())
+    assert not stale.exists()
+    report = (tmp_path / "report.txt").read_text().splitlines()
+    assert "lut tt: ngspice exited with status 1" in report
+    assert "lut tt check: ngspice exited with status 1" in report
+    assert report[-1] == "LUT FAIL"
 
 
 # DECKS

@@ -504,9 +504,6 @@ def rppd_record(folder, corner):
 
 # CHECKS
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
 def printed_values(log, names, repeats):
     """Values that ngspice printed as 'name = value', in order; each name exactly repeats times."""
     found = {name: [] for name in names}
@@ -514,7 +511,7 @@ def printed_values(log, names, repeats):
         text = Path(log).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise lut.LutError(f"{log}: cannot be read ({error})") from None
-    pattern = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+    pattern = re.compile(rf"^\s*(\S+)\s*=\s*({kit.NUMBER})\s*$")
     for line in text.splitlines():
         match = pattern.match(line)
         if match and match.group(1) in found:
@@ -616,31 +613,25 @@ def build(spec, root="build/lut", jobs=None, only=None, keep_waves=False, out=sy
         run_ngspice(folder, "check.sp", text, f"lut {corner.name} check")
         return folder, step
 
+    def outcome(future, label):
+        try:
+            return future.result()
+        except CharacteriseError as error:
+            failures.append(str(error))
+        except (lut.LutError, InputError, kit.KitError) as error:
+            failures.append(f"{label}: {error}")
+
+    failures = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         table_runs = {corner.name: pool.submit(tables, corner) for corner in corners}
         check_runs = {corner.name: pool.submit(check_run, corner) for corner in corners}
-        failures = []
-        times = {}
-        for corner in corners:
-            try:
-                times[corner.name] = table_runs[corner.name].result()
-            except CharacteriseError as error:
-                failures.append(str(error))
-            except (lut.LutError, InputError, kit.KitError) as error:
-                failures.append(f"lut {corner.name}: {error}")
-        checks = {}
-        for corner in corners:
-            try:
-                checks[corner.name] = check_runs[corner.name].result()
-            except CharacteriseError as error:
-                failures.append(str(error))
-            except kit.KitError as error:
-                failures.append(f"lut {corner.name} check: {error}")
+        times = {name: outcome(future, f"lut {name}") for name, future in table_runs.items()}
+        checks = {name: outcome(future, f"lut {name} check") for name, future in check_runs.items()}
 
     report = [f"# abode lut report, written by abode lut from {spec.path.as_posix()}", ""]
     passed = not failures
     for corner in corners:
-        if corner.name not in times or corner.name not in checks:
+        if times[corner.name] is None or checks[corner.name] is None:
             continue
         report.append(f"{corner.name}: tables in {times[corner.name]:.0f} s")
         try:

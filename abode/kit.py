@@ -81,6 +81,7 @@ def corners(limits=LIMITS):
 # RPPD
 
 TNOM = 27.0  # ngspice's default; the kit's resistor models set none
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RES_CORNERS = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}
 
 
@@ -138,10 +139,9 @@ def _assignments(lines):
 
 
 def _si(value, where):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", value)
-    if not match:
+    if not re.fullmatch(NUMBER, value):
         raise KitError(f"{where}: {value!r} is not a plain number")
-    return float(match.group(1))
+    return float(value)
 
 
 def rppd(res="typ", kit=KIT):

@@ -11,6 +11,9 @@ DEVICES = {
     "mpb": "pmos", "rb": "rppd", "mpt": "pmos", "mi": "pmos", "ml": "nmos", "mon": "nmos", "mop": "pmos",
 }
 TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
+START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "step_ps": 10.0, "periods": 10,
+                  "noise_ua": 0.1, "noise_step_ps": 50.0}
+STEP_DEFAULTS = {"vc": 0.27, "step_mv": 20.0, "settle_ns": 40.0, "window_ns": 40.0, "step_ps": 5.0}
 
 # Control range bounds: a charge pump on the 1.08 V supply must drive VCTRL.
 VC_MIN = 0.1
@@ -43,6 +46,26 @@ class Tune:
 
 
 @dataclass(frozen=True)
+class Start:
+    ramp_ns: float
+    window_lo_ns: float
+    window_ns: float
+    step_ps: float
+    periods: int
+    noise_ua: float
+    noise_step_ps: float
+
+
+@dataclass(frozen=True)
+class Step:
+    vc: float
+    step_mv: float
+    settle_ns: float
+    window_ns: float
+    step_ps: float
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     name: str
@@ -53,11 +76,17 @@ class Design:
     vc_lo: float
     vc_hi: float
     tune: Tune
+    start: Start
+    step: Step
     devices: dict = field(default_factory=dict)
 
     def control_points(self):
         count = self.tune.points
         return [round(self.vc_lo + (self.vc_hi - self.vc_lo) * k / (count - 1), 6) for k in range(count)]
+
+    def probe_points(self):
+        """VC_LO, mid-range and VC_HI, where the start and loop benches run."""
+        return [self.vc_lo, round((self.vc_lo + self.vc_hi) / 2, 6), self.vc_hi]
 
 
 def _number(table, key, where, kind=float, positive=True):
@@ -132,6 +161,13 @@ def load(path):
                 (float(floor[0]), float(floor[1])))
     if tune.points < 3:
         raise DesignError(f"{where} [bench.tune]: points must be at least 3")
+    start = _section(data, "start", START_DEFAULTS, where)
+    start = Start(*(_number(start, key, f"{where} [bench.start]", int if key == "periods" else float)
+                    for key in START_DEFAULTS))
+    step = _section(data, "step", STEP_DEFAULTS, where)
+    step = Step(*(_number(step, key, f"{where} [bench.step]") for key in STEP_DEFAULTS))
+    if not (vc_lo < step.vc < vc_hi):
+        raise DesignError(f"{where} [bench.step]: vc {step.vc} V is not inside the control range")
 
     entries = data.get("device")
     if not isinstance(entries, dict):
@@ -142,4 +178,14 @@ def load(path):
         raise DesignError(f"{where}: devices unknown {unknown}, missing {missing}")
     devices = {name: _device(name, entries[name], where) for name in DEVICES}
 
-    return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, devices)
+    return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, start, step, devices)
+
+
+def _section(data, name, defaults, where):
+    table = data.get("bench", {}).get(name, {})
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: [bench.{name}] is not a table")
+    unknown = sorted(set(table) - set(defaults))
+    if unknown:
+        raise DesignError(f"{where} [bench.{name}]: unknown keys {unknown}")
+    return {**defaults, **table}

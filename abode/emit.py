@@ -70,6 +70,100 @@ destroy all
 """
 
 
+START_HEAD = """\
+* {name} start testbench, written by abode emit from {source}
+* The supplies ramp from 0 in {ramp}n with VCTRL already at its value: no .ic, no uic, no kick.
+* Fixed-seed noise currents on the ring nodes stand in for the devices' own noise.
+VDD vdd 0 pwl(0 0 {ramp}n {{vdd}})
+VDDO vddo 0 pwl(0 0 {ramp}n {{vdd}})
+VC vc 0 {vc}
+XDUT vc out vdd vddo 0 {name}
+CL out 0 20f
+{noise}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out) v(vdd) {ring}
+"""
+
+START_POINT = """
+* POINT {index:02d}
+alter vc dc={vc}
+tran {step}p {stop}n
+wrdata start_{index:02d}.dat v(out) v(vdd) {ring}
+destroy all
+"""
+
+PROBE_HEAD = """\
+* {name} {bench} testbench, written by abode emit from {source}
+* probe: {probe}
+* {about}
+* benches/probe.py puts Tian's probe (VPROBE in series, IPROBE into node probe_x) into the netlist.
+VDD vdd 0 {{vdd}}
+VDDO vddo 0 {{vdd}}
+VC vc 0 {vc_lo}
+XDUT vc out vdd vddo 0 {name}
+CL out 0 20f
+.param run1=1 run2=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+PROBE_RUN = """
+* POINT {index:02d}, {run} INJECTION
+alterparam run1={run1}
+alterparam run2={run2}
+reset
+{alter}ac dec 20 1k 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata {bench}_{index:02d}_{tag}.dat x_re x_im j_re j_im
+destroy all
+"""
+
+PROBES = {
+    "loop": ("{mi} um of gates on vr", "The V-to-I loop (OTA, MPV, RDEG, and all that hangs on VBP and VBN), broken at the gate of MI2."),
+    "ring": ("{inverter} um of gates on n2, drains or sources on n0", "The ring, broken at the gates of stage 0, at its DC operating point."),
+}
+
+STEP_HEAD = """\
+* {name} step testbench, written by abode emit from {source}
+* probe: {mi} um of gates on vr
+* Tian's probe at VCTRL {vc} V, then a {step_mv} mV VCTRL step about it at {settle} ns with the
+* ring running and the probe at zero, read from V(vr). benches/probe.py puts the probe in.
+VDD vdd 0 {{vdd}}
+VDDO vddo 0 {{vdd}}
+VC vc 0 dc {vc} pwl(0 {v0} {settle}n {v0} {edge}n {v1})
+XDUT vc out vdd vddo 0 {name}
+CL out 0 20f
+.param run1=1 run2=0
+.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+STEP_TRAN = """
+* STEP, PROBE AT ZERO
+alterparam run1=0
+alterparam run2=0
+reset
+save v(out) v(vdd) v(xdut.vr) v(vc)
+tran {step_ps}p {stop}n
+wrdata step.dat v(out) v(vdd) v(xdut.vr) v(vc)
+.endc
+.end
+"""
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -106,6 +200,46 @@ def tune_bench(design, source):
     return text + ".endc\n.end\n"
 
 
+def start_bench(design, source, indices):
+    """VC_LO (index 0) runs long enough to judge the locked 500 ns row; mid-range and VC_HI run shorter."""
+    start = design.start
+    noise = "\n".join(f"INOISE{k} 0 xdut.n{k} dc 0 trrandom(2 {number(start.noise_step_ps)}p 0 {number(start.noise_ua)}u 0)"
+                      for k in range(design.stages))
+    ring = " ".join(f"v(xdut.n{k})" for k in range(design.stages))
+    text = START_HEAD.format(name=design.name, source=source, ramp=number(start.ramp_ns),
+                             vc=number(design.probe_points()[indices[0]]), noise=noise, ring=ring)
+    for index in indices:
+        window = start.window_lo_ns if index == 0 else start.window_ns
+        text += START_POINT.format(index=index, vc=number(design.probe_points()[index]), step=number(start.step_ps),
+                                   stop=number(start.ramp_ns + window), ring=ring)
+    return text + ".endc\n.end\n"
+
+
+def probe_bench(design, source, bench):
+    probe, about = PROBES[bench]
+    devices = design.devices
+    probe = probe.format(mi=number(devices["mi"].w), inverter=number(devices["mp"].w + devices["mn"].w))
+    text = PROBE_HEAD.format(name=design.name, bench=bench, source=source, probe=probe, about=about,
+                             vc_lo=number(design.vc_lo))
+    for index, vc in enumerate(design.probe_points()):
+        for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")):
+            text += PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=f"alter vc dc={number(vc)}\n",
+                                     bench=bench, tag=tag)
+    return text + ".endc\n.end\n"
+
+
+def step_bench(design, source):
+    step = design.step
+    half = step.step_mv / 2000
+    text = STEP_HEAD.format(name=design.name, source=source, step_mv=number(step.step_mv), vc=number(step.vc),
+                            mi=number(design.devices["mi"].w),
+                            settle=number(step.settle_ns), v0=number(step.vc - half), v1=number(step.vc + half),
+                            edge=number(step.settle_ns + 0.05))
+    for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")):
+        text += PROBE_RUN.format(index=0, run=run, run1=run1, run2=run2, alter="", bench="step", tag=tag)
+    return text + STEP_TRAN.format(step_ps=number(step.step_ps), stop=number(step.settle_ns + step.window_ns))
+
+
 def write(path, text):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -134,7 +268,12 @@ def emit(design, out=".", build="build", with_layout=True):
     out = Path(out)
     source = design.path.as_posix()
     written = [write(out / "cells" / f"{design.name}.spice", netlist(design, source)),
-               write(out / "benches" / "tune.sp", tune_bench(design, source))]
+               write(out / "benches" / "tune.sp", tune_bench(design, source)),
+               write(out / "benches" / "start.sp", start_bench(design, source, [0])),
+               write(out / "benches" / "start_range.sp", start_bench(design, source, [1, 2])),
+               write(out / "benches" / "loop.sp", probe_bench(design, source, "loop")),
+               write(out / "benches" / "ring.sp", probe_bench(design, source, "ring")),
+               write(out / "benches" / "step.sp", step_bench(design, source))]
     if with_layout:
         written.append(layout(design, build))
     return written

@@ -1,4 +1,5 @@
 import re
+import sys
 from pathlib import Path
 from typing import NamedTuple
 
@@ -45,6 +46,15 @@ class Bracket(NamedTuple):
 
 
 # READING
+
+def print_figures(figures, reasons, stream=None):
+    """Figures as 'name = value' lines for signoff, and the reasons for those missing on stderr."""
+    for reason in reasons:
+        print(reason, file=sys.stderr)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}", file=stream or sys.stdout)
+    return 0
+
 
 def read_wrdata(path, columns=COLUMNS, repeated_time=False):
     """Columns of a wrdata file by name.
@@ -411,4 +421,76 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
         figures.append(("settle_margin_ns", 1e9 * (t_settle - max(settling))))
     else:
         reasons.append(f"t_settle_ns: no point with a frequency has a {TRACKING} column")
+    return figures, reasons
+
+
+# START BENCH
+
+START_COLUMNS = ("time", "v(out)", "v(vdd)")
+START_NAMES = ("t_osc_ns", "t_osc_mid_ns", "t_osc_hi_ns")
+
+
+def startup_time(time, out, vdd, periods=10, level=0.9, swing=0.1):
+    """From VDD at level of its final value to the end of the periods-th full-swing period at OUT.
+
+    The final supply is the last sample of vdd. A period runs between rising crossings of half
+    the final supply, and is full swing when OUT goes below swing and above 1 - swing of the final
+    supply within it. Periods count from the first that begins after VDD reaches level, and a
+    period short of full swing starts the count again.
+    """
+    time, out, vdd = (np.asarray(a, dtype=float) for a in (time, out, vdd))
+    final = float(vdd[-1])
+    if final <= 0:
+        raise NoFigure(f"the supply ends at {final:.4g} V")
+    reached = np.flatnonzero(vdd >= level * final)
+    if len(reached) == 0 or reached[0] == 0:
+        raise NoFigure(f"the supply never rises through {level * 100:g} % of {final:.4g} V")
+    k = reached[0]
+    t_level = time[k - 1] + (level * final - vdd[k - 1]) / (vdd[k] - vdd[k - 1]) * (time[k] - time[k - 1])
+    crossings = rising_crossings(time, out, 0.5 * final, HYSTERESIS * final)
+    crossings = crossings[crossings >= t_level]
+    count = 0
+    best = 0
+    for start, stop in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= start) & (time <= stop)
+        full = out[inside].min() <= swing * final and out[inside].max() >= (1 - swing) * final
+        count = count + 1 if full else 0
+        best = max(best, count)
+        if count == periods:
+            return float(stop - t_level)
+    raise NoFigure(f"{best} full-swing periods in a row after VDD reached {level * 100:g} % "
+                   f"({t_level * 1e9:.4g} ns), {periods} needed, by {time[-1] * 1e9:.4g} ns")
+
+
+def ring_nodes_in_range(wave, path, low=0.2, high=0.8, tail=10e-9):
+    """A noise source on a node that does not exist floats; a ring node averages mid-range."""
+    time, vdd = wave["time"], wave["v(vdd)"]
+    nodes = sorted(name for name in wave if name.startswith("v(xdut.n"))
+    if not nodes:
+        raise InputError(f"{path}: no ring node columns v(xdut.nK)")
+    final = float(vdd[-1])
+    for name in nodes:
+        mean = window_mean(time, wave[name], time[-1] - tail, time[-1])
+        if not low * final <= mean <= high * final:
+            raise InputError(f"{path}: {name} averages {mean:.4g} V over the last {tail * 1e9:g} ns, "
+                             f"outside {low:g} to {high:g} of {final:.4g} V, so it is not a ring node")
+
+
+def start_figures(folder, periods=10, indices=(0, 1, 2)):
+    """Figures of the start benches from start_00.dat (VC_LO), start_01.dat (mid) and start_02.dat (VC_HI)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise InputError(f"{folder}: no such folder")
+    figures, reasons = [], []
+    for n in indices:
+        if n not in range(len(START_NAMES)):
+            raise InputError(f"start point {n} is not one of 0, 1 and 2")
+        name = START_NAMES[n]
+        path = folder / f"start_{n:02d}.dat"
+        wave = read_wrdata(path, START_COLUMNS, repeated_time=True)
+        ring_nodes_in_range(wave, path)
+        try:
+            figures.append((name, 1e9 * startup_time(wave["time"], wave["v(out)"], wave["v(vdd)"], periods)))
+        except NoFigure as reason:
+            reasons.append(f"{name}: {reason}")
     return figures, reasons

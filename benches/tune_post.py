@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from abode.design import DesignError, load  # noqa: E402
-from abode.measure import InputError, tune_figures  # noqa: E402
+from abode.measure import InputError, print_figures, tune_figures  # noqa: E402
 
 
 def main():
@@ -39,12 +39,7 @@ def main():
     except InputError as error:
         print(f"tune_post: {error}", file=sys.stderr)
         return 2
-
-    for reason in reasons:
-        print(reason, file=sys.stderr)
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, reasons)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Before any design work, readers who had only the requirements and the architectu
      - An NMOS V-to-I with its source on RDEG starts conducting at its threshold, which is highest at ss_cold and lowest at ff_hot. No VC_LO makes ss_cold oscillate while ff_hot stays at or below 1.0 GHz.
      - high
      - An OTA forces VCTRL across RDEG, so the current is VCTRL / RDEG with no threshold in it. The control range is 0.12 V to 0.42 V, inside 0.1 V to 1.0 V, 0.3 V wide, with VC_HI 3.5 times VC_LO (checked by the design reader).
-     - Tune bench at all five corners (rows tuning_low, tuning_high). The window test of the sizing and the loop and start benches are not yet built.
+     - Tune bench at all five corners (rows tuning_low, tuning_high). The loop and start benches hold the loop and the start at VC_LO, mid-range and VC_HI. The window test of the sizing is not yet built.
    * - 2
      - At the 1.08 V corners the V-to-I device sits at the edge of saturation, RDEG is about 12 % above its typical value and the body effect is ignored, so the predicted f_high at ss_hot is more than 10 % high.
      - high
@@ -75,8 +75,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 13
      - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
      - high
-     - Not fixed yet. The start bench must ramp the supply at VC_LO, mid-range and VC_HI, and the sizing must make the operating point unstable at every corner and control point (a broken-ring AC check), or a power-on kick must pull one ring node to a rail with matching dummy loads on the others.
-     - The review's schematic runs, which are not kept in the project. The start bench is not yet built, and the startup row stands in ``signoff/pending`` with this case.
+     - The ring inverters are 0.22 um long and the taps 0.8/0.4 um, so the DC point is unstable at every corner and control voltage (the reasons are in ``designs/ringvco.toml``). The ring bench breaks the ring at the gates of stage 0 with Tian's probe and requires one net clockwise turn of T around -1 with 12 dB of gain margin. ``abode.start`` gives the same verdict from small-signal figures, for the sizing step. A power-on kick is kept as the written alternative in the datasheet.
+     - Rows startup (start bench at VC_LO, no kick), startup_mid, startup_high and start_gain_margin (ring bench) at all five corners on the extracted netlist. ``tests/test_start.py`` holds the verdict either side of the gain condition and the model against the ngspice probe at tt and VC_LO, for this ring (starts) and the first one (rests).
    * - 14
      - With the starting ring no RDEG meets both ends. Even unstarved, the ring runs at only 2.12 GHz at ss_hot and 2.20 GHz at ss_cold on the schematic, while a smaller RDEG takes f_low at the ff corners past 1.0 GHz before f_high at ss reaches 2.0 GHz.
      - high
@@ -96,4 +96,64 @@ Before any design work, readers who had only the requirements and the architectu
      - The 15 ns settling of the tune bench was not carried into the noise, stages and push benches, whose first periods drift by 2.11 ps rms at tt, four times the jitter target. The tune bench now runs 562 ns per corner, about five times the budget of the architecture.
      - medium
      - Every oscillator bench discards the first 15 ns or checks its own settling time. Stop times should follow each corner's predicted frequency once the prediction exists, and the budget is kept from the measured 1.09 s per simulated ns of the extracted netlist.
-     - Not yet built (noise, stages and push benches, prediction). The rule stands in their rows of ``signoff/pending``.
+     - The start benches measure from the supply ramp, which is their purpose, and the step bench steps VCTRL at 40 ns. The noise, stages and push benches and the prediction are not yet built, and the rule stands in their rows of ``signoff/pending``.
+   * - 18
+     - With a 4 um input pair and 4 um NMOS mirrors in the OTA the loop bench gave a phase margin of 42.1 degrees at ff_cold and 45.0 at ff_hot, both at VC_HI on the extracted netlist (48.6 and 50.9 on the schematic).
+     - high
+     - MI, ML and MON are 2 um wide. The pair's gm drops and so does the capacitance at the mirror poles, and the schematic margin rises to 61.0 degrees at ff_cold. MOP stays at 8 um so that VBP still reaches near VDD at ff_hot and VC_LO (at 4 um VR sat 17 mV above VCTRL there).
+     - Row loop_stability and own row loop_stability_mid on the extracted netlist, own row vtoi_tracking.
+   * - 19
+     - On the extracted netlist the ring bench first moved only the device gates to the probe. The wiring coupling between n2 and n0 (0.35 fF) stayed on the return side and closed a second loop around the break through stages 1 and 2. The broken ring then had growing modes of its own, T turned counter-clockwise, and the count read "can rest" at ss_cold while the start bench started in 16.6 ns.
+     - high
+     - A coupling capacitor between the gate net and a net on which a moved device has its drain or source moves to the probe with the gates, as the device's own gate overlap does.
+     - ``tests/test_probe.py`` (couplings to the moved stage move, others stay) and the ring bench at ss_cold on the extracted netlist.
+   * - 20
+     - A start bench of 250 ns leaves 160 ns after VDD reaches 90 %, so a ring that starts later than that fails a 500 ns limit that it meets.
+     - medium
+     - The VC_LO run of the locked row lasts 630 ns, 540 ns after VDD reaches 90 %. Mid-range and VC_HI run 250 ns in their own bench, and their own rows ask for 150 ns, which the run can show.
+     - ``tests/test_emit.py`` (run lengths) and rows startup, startup_mid, startup_high.
+   * - 21
+     - A window of 0.71 to 1.41 on the ratio of the two damping readings catches a factor of 2 in damping but not a factor of 2 in loop gain, which moves the damping by about 1.4.
+     - medium
+     - The window is 0.8 to 1.25.
+     - Own row loop_step_agreement at tt and ``tests/test_loop.py`` (a factor of 2 in damping falls outside).
+   * - 22
+     - The Nyquist count assumes that the broken ring has no growing modes of its own. In the reader's model with a finite impedance on VBP, ff_cold at VC_LO gave a counter-clockwise crossing at 18.7 MHz and a clockwise one at 0.76 GHz, net 0, although the closed ring started after a small kick. The count can then fail a ring that starts, but cannot pass one that rests.
+     - medium
+     - Case 19 removes the one second loop that we found on the extracted netlist. The start bench stays the judge of start-up, so a ring bench that disagrees with it shows as a failing own row. The model in ``abode.start`` holds the rails ideal and is not changed.
+     - Rows startup and start_gain_margin side by side at every corner.
+   * - 23
+     - A figure of 30 degrees from -1 at the last unity crossing is not a start margin. At ff_hot and VC_LO on the extracted netlist the ring starts in 11.9 ns while the figure is 29.9 degrees (24.4 in the reader's model).
+     - medium
+     - The figure is printed and not judged. The start rule is a gain margin of 12 dB, because the model misread the first ring's return crossing by 9.4 dB at tt and VC_LO. A rule on the growth rate of the leading pole pair is not built.
+     - ``tests/test_start.py`` (12.1 and 11.9 dB) and own row start_gain_margin.
+   * - 24
+     - A probe or noise source placed by net name can miss silently. ngspice accepts a source on a node that does not exist and lets it float.
+     - medium
+     - The probe line gives the total gate width that must move (2 um for the loop, 6 um for the ring), and ``benches/probe.py`` stops when the moved gates differ. The start post refuses a run in which a noise node does not average 0.2 to 0.8 of VDD over its last 10 ns.
+     - ``tests/test_probe.py`` (2.9 and 3.1 um against 3 um) and ``tests/test_measure.py`` (ring nodes at 0.2 and 1.1 V refused).
+   * - 25
+     - The lookup tables hold ID, gm, gds, vth, cgg, cgs, cgd, cdd and cjd, while ``abode.start`` needs gmb, the full intrinsic capacitance matrix, the overlaps and the source junction. Overlaps and the non-reciprocal terms are near a factor of 2 in the gate and drain capacitance, the junction area per um depends on the finger count, and the starving devices sit near 50 mV VDS at the DC point.
+     - medium
+     - Not fixed yet. The sizing step must add those figures and a fine low-VDS grid to the tables before it calls the start condition.
+     - Not yet built (sizing); it stands in the row abode:size of ``signoff/pending``.
+   * - 26
+     - The step cross-check runs at tt and mid-range only, while the smallest phase margin is at ff_cold and VC_HI.
+     - low
+     - None yet. The reader found the VBP load within 4 to 7 % between the DC point and the running ring, so the AC reading is not expected to move much there.
+     - Not run.
+   * - 27
+     - The control points of the start and loop benches could be fixed at 0.12, 0.27 and 0.42 V while the sizing moves VC_LO.
+     - low
+     - No change: emit takes them from the control range of the design file.
+     - ``tests/test_emit.py``.
+   * - 28
+     - Tap 0 drives the output buffer and taps 1 and 2 drive nothing, so ring node 0 sees a different Miller load, which the stages bench will count as mismatch.
+     - low
+     - Not fixed. Dummy buffers on taps 1 and 2 would even the load at the cost of four devices.
+     - Not yet built (stages bench).
+   * - 29
+     - The note of the change gave no tune figures after the resize, and the reader's model lowered f_high at four corners.
+     - high
+     - The tune bench runs on the resized block at every corner in CI, and its figures are in the datasheet.
+     - Rows tuning_low, tuning_high, linearity and core_current on the extracted netlist.

@@ -105,3 +105,24 @@ def test_kit_paths_exist():
     assert (kit.model_dir() / "cornerMOSlv.lib").is_file()
     assert kit.spiceinit().is_file()
     assert (kit.klayout_dir() / "tech" / "sg13g2.lyt").is_file()
+
+
+# BENCH SECTIONS
+
+def test_start_and_step_sections():
+    loaded = design.load(DESIGN)
+    assert loaded.start.ramp_ns == 100.0 and loaded.start.periods == 10
+    assert loaded.probe_points() == [loaded.vc_lo, round((loaded.vc_lo + loaded.vc_hi) / 2, 6), loaded.vc_hi]
+    assert loaded.vc_lo < loaded.step.vc < loaded.vc_hi
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("ramp_ns = 100.0", "ramp_ns = -100.0", "must be positive"),
+    ("periods = 10\nnoise_ua", "periods = 10.5\nnoise_ua", "whole number"),
+    ("noise_ua = 0.1", "noise_ua = 0.1\nseed = 3", "unknown keys"),
+    ("vc = 0.27", "vc = 0.42", "not inside the control range"),
+    ("vc = 0.27", "vc = 0.12", "not inside the control range"),
+])
+def test_bad_bench_sections_are_refused(tmp_path, old, new, says):
+    with pytest.raises(design.DesignError, match=says):
+        design.load(variant(tmp_path, old, new))

@@ -535,3 +535,90 @@ def test_settling_needs_a_running_ring():
     time, out, vdd, tracked = settling_wave()
     with pytest.raises(NoFigure, match="too few"):
         measure.settling_time(time, np.full_like(time, 1.2), vdd, tracked, 30e-9, 38e-9)
+
+
+# START-UP TIME
+
+def start_wave(full_from, stop=130e-9, weak=(), step=5e-12, delay=0.0):
+    """Supply ramped to VDD in 100 ns; OUT at 1 GHz, full swing from full_from and small before it."""
+    time = np.arange(0, stop, step)
+    vdd = VDD * np.clip(time / 100e-9, 0, 1)
+    amplitude = np.where(time >= full_from, 1.0, 0.1)
+    for start, end in weak:
+        amplitude[(time >= start) & (time < end)] = 0.1
+    out = VDD / 2 + VDD / 2 * np.clip(4 * amplitude * np.sin(2 * np.pi * 1e9 * (time - delay)), -1, 1)
+    return time, out, vdd
+
+
+def test_startup_time_counts_ten_full_periods_from_90_percent():
+    time, out, vdd = start_wave(95.5e-9)
+    assert measure.startup_time(time, out, vdd) == pytest.approx(16e-9, abs=5e-12)
+
+
+def test_startup_time_just_short_of_ten_periods_gives_no_figure():
+    time, out, vdd = start_wave(95.5e-9, stop=105.9e-9)
+    with pytest.raises(NoFigure, match="9 full-swing periods"):
+        measure.startup_time(time, out, vdd)
+
+
+def test_a_small_period_starts_the_count_again():
+    time, out, vdd = start_wave(95.5e-9, weak=[(100.5e-9, 101e-9)])
+    assert measure.startup_time(time, out, vdd) == pytest.approx(21e-9, abs=5e-12)
+
+
+def test_a_ring_running_before_the_ramp_ends_counts_from_90_percent():
+    time, out, vdd = start_wave(20e-9, delay=0.25e-9)
+    assert measure.startup_time(time, out, vdd) == pytest.approx(10.25e-9, abs=5e-12)
+
+
+def test_a_supply_that_never_rises_gives_no_figure():
+    time, out, vdd = start_wave(95.5e-9)
+    with pytest.raises(NoFigure):
+        measure.startup_time(time, out, np.zeros_like(vdd))
+    with pytest.raises(NoFigure, match="never rises"):
+        measure.startup_time(time, out, np.full_like(vdd, VDD))
+
+
+def write_start(folder, index, full_from, node=0.6):
+    time, out, vdd = start_wave(full_from, step=20e-12)
+    rows = np.column_stack([time, out, vdd] + [out * node / 0.6] * 3)
+    np.savetxt(folder / f"start_{index:02d}.dat", rows,
+               header="time v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2)", comments="")
+
+
+def test_start_figures_name_each_control_voltage(tmp_path):
+    for index, full_from in enumerate((95.5e-9, 93.5e-9, 200e-9)):
+        write_start(tmp_path, index, full_from)
+    figures, reasons = measure.start_figures(tmp_path)
+    values = dict(figures)
+    assert values["t_osc_ns"] == pytest.approx(16, abs=0.05)
+    assert values["t_osc_mid_ns"] == pytest.approx(14, abs=0.05)
+    assert "t_osc_hi_ns" not in values and reasons[0].startswith("t_osc_hi_ns")
+
+
+def test_start_figures_refuse_a_missing_or_garbled_file(tmp_path):
+    for index in range(2):
+        write_start(tmp_path, index, 95.5e-9)
+    with pytest.raises(InputError):
+        measure.start_figures(tmp_path)
+    (tmp_path / "start_02.dat").write_text("time v(out)\n1 2\n")
+    with pytest.raises(InputError):
+        measure.start_figures(tmp_path)
+
+
+@pytest.mark.parametrize("node, floating", [(0.6, False), (0.2, True), (1.1, True)])
+def test_a_noise_node_off_the_ring_is_refused(tmp_path, node, floating):
+    write_start(tmp_path, 0, 95.5e-9, node)
+    if floating:
+        with pytest.raises(InputError, match="not a ring node"):
+            measure.start_figures(tmp_path, indices=[0])
+    else:
+        assert dict(measure.start_figures(tmp_path, indices=[0])[0])["t_osc_ns"] == pytest.approx(16, abs=0.05)
+
+
+def test_start_figures_read_only_the_named_points(tmp_path):
+    write_start(tmp_path, 1, 95.5e-9)
+    write_start(tmp_path, 2, 95.5e-9)
+    assert [name for name, _ in measure.start_figures(tmp_path, indices=[1, 2])[0]] == ["t_osc_mid_ns", "t_osc_hi_ns"]
+    with pytest.raises(InputError):
+        measure.start_figures(tmp_path, indices=[3])

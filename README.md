@@ -7,7 +7,7 @@
 Two commands do all the work on a fresh machine:
 
 ```sh
-make        # build the lookup tables, emit designs/ringvco.toml (netlist, tune bench, layout) and run signoff on it
+make        # build the lookup tables, emit designs/ringvco.toml (netlist, benches, layout) and run signoff on it
 make test   # the unit tests, then the same table build, emit and signoff run
 ```
 
@@ -15,7 +15,19 @@ make test   # the unit tests, then the same table build, emit and signoff run
 
 `abode lut` (or `make lut`) builds the lookup tables of every corner of `signoff/ringvco.limits.toml` from the grid in `specs/lut.toml`. Each corner runs one ngspice process in `build/lut/CORNER/run` and writes `nmos.npz`, `pmos.npz`, `delay.npz` and `rppd.json` beside it. A second small run per corner compares the tables with direct simulation, and the command fails when a comparison is past its tolerance. The comparisons are written to `build/lut/report.txt`. `doc/lut.md` describes the tables.
 
-`abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/tune.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
+`abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
+
+The benches are:
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `tune.sp` | 11 control voltages at every corner, each from a ring held in a logic state | f_low, f_high, linearity, core current, V-to-I tracking, bias settling |
+| `start.sp`, `start_range.sp` | supplies ramped from 0 in 100 ns at VC_LO, mid-range and VC_HI, no kick | start-up time |
+| `loop.sp` | Tian's probe at the gate of MI2, AC at the DC operating point | phase margin and unity-gain frequency of the bias loop |
+| `ring.sp` | Tian's probe at the gates of stage 0 | whether the ring can rest at its DC point, and the gain margin of that verdict |
+| `step.sp` | a 20 mV VCTRL step with the ring running, at tt | damping from the overshoot against the loop bench |
+
+`benches/probe.py` runs the three probe benches. It puts the probe into a copy of the netlist that signoff hands it (schematic or extracted), runs ngspice and prints the figures.
 
 ## Tools
 
@@ -37,10 +49,10 @@ Every package that the project imports was served by PyPI, so no replacement is 
 
 | Path | Contents |
 |---|---|
-| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, emit, measurements, `layout/` |
+| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, emit, measurements, the start condition, loop figures, Tian's probe, `layout/` |
 | `specs/` | tool inputs (the grid of the lookup tables) |
 | `designs/` | design files (sizes, control range, bench settings) |
-| `cells/`, `benches/` | emitted netlist and testbenches, and the tune post script |
+| `cells/`, `benches/` | emitted netlist and testbenches, their post scripts and the probe runner |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
 | `doc/` | the datasheet, the lookup table notes and the design review |

@@ -10,7 +10,7 @@
 | `delay.npz` | rise and fall delay of a starved stage, and the charge its supply delivers in each half period | stage geometry, starving current, added capacitance |
 | `rppd.json` | the rppd model at the corner's resistor corner, and the corner's temperature | |
 
-The MOS tables come from one finger of 2 um at eight lengths (0.13, 0.18, 0.25, 0.3, 0.35, 0.5, 0.75 and 1.0 um). VGS runs from 0 to 1.32 V in 10 mV steps and VDS from 0 to 1.32 V in 60 mV steps, as nested `dc` sweeps, once for each VSB of 0, 0.2 and 0.4 V. The PMOS is driven with the same magnitudes through sources of opposite sign, so both tables are looked up with positive voltages. The quantities are the operating-point outputs of the PSP model. Its cdd holds no junction capacitance, so the drain junction is kept apart as cjd. A lookup must name a length of the grid, and interpolates linearly in the three voltages.
+The MOS tables come from one finger of 2 um at nine lengths (0.13, 0.18, 0.22, 0.25, 0.3, 0.35, 0.5, 0.75 and 1.0 um). VGS runs from 0 to 1.32 V in 10 mV steps and VDS from 0 to 1.32 V in 60 mV steps, as nested `dc` sweeps, once for each VSB of 0, 0.2 and 0.4 V. The PMOS is driven with the same magnitudes through sources of opposite sign, so both tables are looked up with positive voltages. The quantities are the operating-point outputs of the PSP model. Its cdd holds no junction capacitance, so the drain junction is kept apart as cjd. A lookup must name a length of the grid, and interpolates linearly in the three voltages.
 
 The delay table is measured on a chain of three starved stages, each with its tap inverter, driven by a pulse. Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance, from 0 to 20 fF in 5 steps, is added on every chain node, so it is load beyond the stage devices and a caller passes wiring only. The middle stage has its own supply, and is measured over the second input cycle (the first brings its inner nodes to their running state). Its output must come within 2 % of each rail before the next input edge, so every half period is at least six rough stage delays long. Delays are interpolated as logarithms against the logarithm of the current, and linearly against the capacitance.
 
@@ -18,12 +18,12 @@ Four geometries are tabled. `ringvco` is the stage of `designs/ringvco.toml`. Th
 
 | Geometry | MPS | MP | MN | MNS | Tap P / N |
 |---|---|---|---|---|---|
-| ringvco | 16 / 0.3 | 4 / 0.13 | 2 / 0.13 | 8 / 0.3 | 4 / 2 |
-| ratio15 | 12 / 0.3 | 3 / 0.13 | 2 / 0.13 | 8 / 0.3 | 3 / 2 |
-| ratio3 | 24 / 0.3 | 6 / 0.13 | 2 / 0.13 | 8 / 0.3 | 6 / 2 |
-| wide2 | 32 / 0.3 | 8 / 0.13 | 4 / 0.13 | 16 / 0.3 | 8 / 4 |
+| ringvco | 16 / 0.3 | 4 / 0.22 | 2 / 0.22 | 8 / 0.3 | 0.8 / 0.4 |
+| ratio15 | 12 / 0.3 | 3 / 0.22 | 2 / 0.22 | 8 / 0.3 | 0.6 / 0.4 |
+| ratio3 | 24 / 0.3 | 6 / 0.22 | 2 / 0.22 | 8 / 0.3 | 1.2 / 0.4 |
+| wide2 | 32 / 0.3 | 8 / 0.22 | 4 / 0.22 | 16 / 0.3 | 1.6 / 0.8 |
 
-Widths and lengths are in um. The supply charge of the falling half period is negative at high current. The stage supply also ties the wells of the tap PMOS, whose source is on VDDO, and the tap's drain junction returns charge to that well as the tap output rises. The sum of the two charges is the charge per cycle.
+Widths and lengths are in um, and the taps are 0.13 um long. The supply charge of the falling half period is negative at high current. The stage supply also ties the wells of the tap PMOS, whose source is on VDDO, and the tap's drain junction returns charge to that well as the tap output rises. The sum of the two charges is the charge per cycle.
 
 The rppd model is read from the kit's `cornerRES.lib` (sheet resistance at typ, bcs and wcs) and `resistors_mod.lib` (width offsets, bend length, contact resistance and temperature coefficients). RDEG is then
 
@@ -35,7 +35,7 @@ for b = 0, with dT = T - 27 C, tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2. A bent resi
 
 After the tables are written, a second ngspice run per corner simulates the same circuits outside the table run, and `abode lut` fails when any comparison is past its tolerance. The check points lie between grid points, so the interpolation is checked as well.
 - MOS: one 2 um finger of each type at L 0.3 um, VGS 0.655 V, VDS 0.63 V and VSB 0.2 V. The drain current is the current of the drain source, and gm is its difference at VGS plus and minus 1 mV. Both must agree with the table within 1 %.
-- RDEG: the design's RDEG (1 by 7 um) at VC_HI (0.42 V) at the corner's resistor corner and temperature, against the formula above, within 0.1 %.
+- RDEG: the design's RDEG (1 by 7.5 um) at VC_HI (0.42 V) at the corner's resistor corner and temperature, against the formula above, within 0.1 %.
 - Delay: the design's stage at 120 uA and 3.5 fF, with a 0.7 ps time step against the 1 to 20 ps of the table run, within 2 %. Rise and fall differ by 5.5 to 29 % at every corner, so a swapped edge fails.
 
 The table gives the errors of the table against the direct run, in the `.ci/run` of commit 79d2da5.

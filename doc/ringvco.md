@@ -2,9 +2,9 @@
 
 `ringvco` is a three-stage current-starved inverter ring on IHP SG13G2 1.2 V devices, biased by an OTA V-to-I converter, with a buffered output. It serves a delay chain that locks to a 1.47 GHz reference. The control voltage is forced across the rppd resistor RDEG, so the reference current is VCTRL / RDEG and does not start at a threshold. The PMOS MPV feeds RDEG, and its gate VBP is also the gate of the three starving PMOS devices MPS. MPM copies the current into the NMOS diode MND, whose gate VBN drives the starving NMOS devices MNS.
 
-The OTA has a PMOS input pair on its own well, NMOS diode loads, and an output branch that mirrors both diode currents onto VBP (a PMOS mirror on VDD and an NMOS mirror on VSS). VBP can therefore swing to within a saturation voltage of either rail, which the ff_hot corner needs at VC_LO. The tail current comes from a resistor and a diode, so no start-up circuit is needed. The gate capacitance on VBP is the dominant pole of the loop.
+The OTA has a PMOS input pair on its own well, NMOS diode loads, and an output branch that mirrors both diode currents onto VBP (a PMOS mirror on VDD and an NMOS mirror on VSS). VBP can therefore swing to within a saturation voltage of either rail, which the ff_hot corner needs at VC_LO. The tail current comes from a resistor and a diode, so the bias needs no start-up circuit. The gate capacitance on VBP is the dominant pole of the loop.
 
-Every stage has a tap inverter on VDDO of the same size as its ring inverter, so that every ring node carries the same load. Only the tap of stage 0 drives the output buffer.
+Every stage has its own tap inverter on VDDO, of the same small size on every stage, so that every ring node carries the same load. Only the tap of stage 0 drives the output buffer.
 
 ## Ports
 
@@ -18,52 +18,105 @@ Every stage has a tap inverter on VDDO of the same size as its ring inverter, so
 
 ## Devices
 
-The ring keeps its starting sizes until the sizing step replaces them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
+The ring keeps hand sizes until the sizing step replaces them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
 
 | Device | Type | W / L | Fingers |
 |---|---|---|---|
-| MP, tap PMOS, buffer PMOS | sg13_lv_pmos | 4 / 0.13 | 2 |
-| MN, tap NMOS, buffer NMOS | sg13_lv_nmos | 2 / 0.13 | 2 |
+| MP (ring inverter) | sg13_lv_pmos | 4 / 0.22 | 2 |
+| MN (ring inverter) | sg13_lv_nmos | 2 / 0.22 | 2 |
+| MTP, MTN (tap inverter) | sg13_lv_pmos, sg13_lv_nmos | 0.8 / 0.13, 0.4 / 0.13 | 1 |
+| MBP, MBN (output buffer) | sg13_lv_pmos, sg13_lv_nmos | 2 / 0.13, 1 / 0.13 | 1 |
 | MPS, MPV, MPM | sg13_lv_pmos | 16 / 0.3 | 2 |
 | MNS, MND | sg13_lv_nmos | 8 / 0.3 | 2 |
-| RDEG | rppd | 1 / 7 | |
+| RDEG | rppd | 1 / 7.5 | |
 | MPB (bias diode), MPT (tail) | sg13_lv_pmos | 8 / 1, 16 / 1 | 2, 4 |
 | RB | rppd | 0.5 / 15, three bends | |
-| MI1, MI2 (input pair) | sg13_lv_pmos | 4 / 0.3 | 2 |
-| ML1, ML2, MO1, MO2 | sg13_lv_nmos | 4 / 1 | 2 |
+| MI1, MI2 (input pair) | sg13_lv_pmos | 2 / 0.3 | 2 |
+| ML1, ML2, MO1, MO2 | sg13_lv_nmos | 2 / 1 | 2 |
 | MO3, MO4 | sg13_lv_pmos | 8 / 1 | 2 |
+
+## Start-up
+
+A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The ring inverters are 0.22 um long and the taps 0.8/0.4 um, and the reasons are in the design file.
+
+The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. `abode.start` gives the same verdict from small-signal figures of one stage, for the sizing step.
+
+The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL already at its value. They use no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % of its final value to the end of the tenth full-swing period in a row at OUT. A full-swing period goes below 10 % and above 90 % of the supply. The VC_LO run of the row startup lasts 630 ns. The runs at mid-range and VC_HI last 250 ns, so their own rows ask for 150 ns.
+
+One point was compared three ways, at tt and VC_LO on the schematic. The start and probe figures come from `signoff sim signoff/ringvco.toml start ring --corner tt --schematic`, run on this design and on the design of commit ddb6506 with the same benches.
+
+| Reading | This ring | First ring |
+|---|---|---|
+| start bench | starts, t_osc 11.2 ns | no full-swing period by 630 ns, ring nodes at 0.613 V within 7 mV |
+| ngspice probe, gain margin of the verdict | cannot rest, 32.6 dB | can rest, 0.7 dB |
+| `abode.start` from the operating-point figures | cannot rest, 31.0 dB | one turn with 10.1 dB, below the 12 dB rule |
+
+The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the first ring's return crossing 9.4 dB away from ngspice, which sets the 12 dB rule. Its crossing for this ring lies at 619 MHz against 560 MHz in ngspice. `tests/cases/start` holds both points and `tests/test_start.py` compares them.
+
+The alternative is a power-on kick: a device that pulls one ring node towards a rail while VDD rises and then lets go, with an identical device on every other ring node so that the stages stay the same. We did not take it, because it leaves the stable DC point in place, where a supply glitch can park the ring, and because its timing must track the supply ramp at every corner.
+
+## Bias loop
+
+The loop bench breaks the V-to-I loop at the gate of MI2 with Tian's probe, so the DC operating point is that of the whole block with the probe at zero. Everything that hangs on VBP and VBN stays in place. The AC analysis runs at the DC point, where the ring sits at its mid-supply point. The row loop_stability takes the smaller phase margin of VC_LO and VC_HI, and our own row asks the same at mid-range. `benches/probe.py` puts the probe into a copy of the netlist that signoff hands it. It moves every gate on VR, checks that 2 um of gate moved, and moves the extracted coupling between VR and the nets of MI2 with them.
+
+The step bench cross-checks the margin with the ring running. At tt it takes the probe at VCTRL 0.27 V and then steps VCTRL from 0.26 to 0.28 V at 40 ns. It reads the overshoot of V(vr), averaged over each ring period, as a damping ratio and compares it with the damping that a second-order loop of the same phase margin has. Our own row asks for a ratio of 0.8 to 1.25.
 
 ## Layout
 
-The block is one row, 78.9 um by 18.5 um (1459.1 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 12.91 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
+The block is one row, 76.96 um by 18.5 um (1423.8 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 12.25 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
 
-In the extracted netlist the three ring nodes carry 5.47, 5.35 and 5.32 fF of wiring, and the whole block 108.8 fF.
+In the extracted netlist of the signoff run below, the three ring nodes carry 5.13, 5.01 and 4.97 fF of wiring, and the whole block 102.4 fF.
 
 ## Results
 
-The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit 609861b. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %. The FFT frequency agreed with the zero-crossing frequency within 0.001 % at every point of every corner.
+The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit @COMMIT@. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | at most 1.0 | 0.746 | 0.664 | 0.554 | 0.757 | 0.750 | yes |
-| f_high (GHz) | at least 2.0 | 1.788 | 1.348 | 1.298 | 2.202 | 2.210 | no |
-| linearity (%) | at most 5 | 4.05 | 4.59 | 4.63 | 4.42 | 5.21 | no |
-| core current at 1.47 GHz (mA) | at most 1.0 | 0.544 | none | none | 0.580 | 0.591 | no |
-| area (um2) | at most 5000 | 1459.1 | | | | | yes |
-| V-to-I tracking (mV) | within 10 | -4.86 | -7.95 | -7.35 | 3.71 | 6.35 | yes |
-| bias settling time (ns) | at most 15, the start of the windows | 8.94 | 11.00 | 9.01 | 6.65 | 8.76 | yes |
-| window drift (%) | at most 0.2 | 0.0005 | 0.0007 | 0.0002 | 0.0009 | 0.0008 | yes |
+| f_low (GHz) | at most 1.0 | 0.771 | 0.673 | 0.610 | 0.807 | 0.779 | yes |
+| f_high (GHz) | at least 2.0 | 1.652 | 1.233 | 1.328 | 2.049 | 1.851 | no |
+| linearity (%) | at most 5 | 3.87 | 4.44 | 4.29 | 4.50 | 5.10 | no |
+| core current at 1.47 GHz (mA) | at most 1.0 | 0.540 | none | none | 0.551 | 0.589 | no |
+| area (um2) | at most 5000 | 1423.8 | | | | | yes |
+| start-up at VC_LO (ns) | at most 500 | 13.04 | 14.65 | 16.50 | 12.67 | 11.86 | yes |
+| phase margin, smaller of VC_LO and VC_HI (deg) | at least 45 | 59.3 | 64.3 | 62.7 | 53.5 | 56.9 | yes |
+| start-up at mid-range (ns) | at most 150 | 8.27 | 10.09 | 9.80 | 6.49 | 6.85 | yes |
+| start-up at VC_HI (ns) | at most 150 | 6.54 | 8.73 | 7.94 | 5.46 | 5.91 | yes |
+| phase margin at mid-range (deg) | at least 45 | 59.8 | 64.0 | 59.7 | 57.8 | 62.2 | yes |
+| start gain margin, least of three points (dB) | at least 12 | 34.3 | 33.8 | 35.8 | 35.1 | 28.5 | yes |
+| V-to-I tracking (mV) | within 10 | -4.84 | -8.42 | -7.62 | 4.39 | 8.69 | yes |
+| bias settling time (ns) | at most 15, the start of the windows | 7.52 | 9.95 | 7.60 | 5.69 | 7.52 | yes |
+| window drift (%) | at most 0.2 | 0.0003 | 0.0004 | 0.0001 | 0.0002 | 0.0002 | yes |
 
-The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The V-to-I tracking, bias settling and window drift rows are the project's own. They hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). VBP at VC_LO is 0.869 V at ff_hot (1.32 V supply), far above the 0.47 V where a five-transistor OTA would stop.
+The rows from start-up at mid-range down are the project's own. The loop margins at each control point and their unity-gain frequencies are:
 
-The loop and start benches are not built yet, so the loop_stability and startup rows are unmeasured. Design review case 13 shows that the schematic does not start from a supply ramp at tt and ss_cold, so the startup row is expected to fail until the ring is changed. The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
+| Corner | VC_LO | mid-range | VC_HI |
+|---|---|---|---|
+| tt | 69.9 deg, 80 MHz | 59.8 deg, 119 MHz | 59.3 deg, 135 MHz |
+| ss_hot | 73.5 deg, 50 MHz | 64.0 deg, 78 MHz | 64.3 deg, 80 MHz |
+| ss_cold | 67.0 deg, 87 MHz | 59.7 deg, 119 MHz | 62.7 deg, 114 MHz |
+| ff_cold | 67.3 deg, 116 MHz | 57.8 deg, 167 MHz | 53.5 deg, 196 MHz |
+| ff_hot | 76.4 deg, 60 MHz | 62.2 deg, 106 MHz | 56.9 deg, 130 MHz |
 
-The same tune bench on the schematic of that commit (`signoff sim signoff/ringvco.toml tune --schematic`) gave 0.785 to 1.886 GHz and 4.01 % at tt, 1.405 GHz at the top at ss_cold and 5.14 % at ff_hot. Extraction lowers the frequency by about 5 %.
+At tt and 0.27 V the loop bench gives 59.8 degrees, a damping ratio of 0.609 for a second-order loop. The 20 mV step overshoots by 10.2 %, a damping ratio of 0.587 (58.3 degrees), so the ratio is 0.964 against the window of 0.8 to 1.25.
+
+The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The start-up repair costs top frequency, because the ring inverters are now 0.22 um long. f_high at ss_hot fell from 1.348 GHz to 1.233 GHz against the block of commit 609861b, and linearity at ff_hot moved from 5.21 % to 5.10 %. The V-to-I tracking, bias settling and window drift rows hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
 
 ## Limits of the design
 
-The starting ring compresses. Frequency follows f = I / (k + T0 I), and the inverters' own delay T0 holds the ceiling near 2.1 GHz at the ss corners even with the starving devices fully on (schematic, design review case 14), so no RDEG gives 2.0 GHz there. A lower RDEG lifts f_high but moves the low end further below the line, and linearity at ff_hot is already past 5 %. The sizing step must raise the ceiling (shorter and stronger inverters, a lighter tap inverter) or add an expansive branch to the V-to-I.
+The ring compresses. Frequency follows f = I / (k + T0 I), and the inverters' own delay T0 holds the ceiling near 2 GHz at the ss corners even with the starving devices fully on (design review case 14), so no RDEG gives 2.0 GHz there. A lower RDEG lifts f_high but moves the low end further below the line at ff_hot. The 0.22 um inverters that make the ring start raise T0. The window study must raise the ceiling and keep the DC point unstable, with the start condition of `abode.start` as a constraint.
 
 ## Simulation cost
 
-The tune bench runs 561.9 ns of transients at each corner. Its tt deck from the signoff run of commit 69ac421, run again with ngspice alone on the extracted netlist, took 613 s of CPU time, or 1.09 s per simulated ns, so the five corners cost about 51 CPU minutes. The whole `.ci/run` of commit 609861b took 646 s on 8 cores, of which the spec benches took 568 s.
+In the signoff run of the Results the spec check took 938 s of wall time on 8 cores. The runs of each bench took, per corner, in wall time with every core busy (an upper bound on their CPU time):
+
+| Bench | Simulated per corner | Seconds per corner | All corners |
+|---|---|---|---|
+| tune | 561.9 ns of transients | 504 to 535 | 2590 s |
+| start | 630 ns | 441 to 469 | 2277 s |
+| start_range | 2 times 250 ns | 358 to 379 | 1846 s |
+| loop | 6 AC sweeps | 5 to 18 | 60 s |
+| ring | 6 AC sweeps | 4 to 5 | 22 s |
+| step (tt only) | 2 AC sweeps and 80 ns | 90 | 90 s |
+
+The whole `.ci/run` of commit @COMMIT@ took @WALL@ s.

@@ -12,7 +12,7 @@
 
 The MOS tables come from one finger of 2 um at nine lengths (0.13, 0.18, 0.22, 0.25, 0.3, 0.35, 0.5, 0.75 and 1.0 um). VGS runs from 0 to 1.32 V in 10 mV steps and VDS from 0 to 1.32 V in 60 mV steps, as nested `dc` sweeps, once for each VSB of 0, 0.2 and 0.4 V. The PMOS is driven with the same magnitudes through sources of opposite sign, so both tables are looked up with positive voltages. The quantities are the operating-point outputs of the PSP model. Its cdd holds no junction capacitance, so the drain junction is kept apart as cjd. A lookup must name a length of the grid, and interpolates linearly in the three voltages.
 
-The delay table is measured on a chain of three starved stages, each with its tap inverter, driven by a pulse. Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance, from 0 to 20 fF in 5 steps, is added on every chain node, so it is load beyond the stage devices and a caller passes wiring only. The middle stage has its own supply, and is measured over the second input cycle (the first brings its inner nodes to their running state). Its output must come within 2 % of each rail before the next input edge, so every half period is at least six rough stage delays long. Delays are interpolated as logarithms against the logarithm of the current, and linearly against the capacitance.
+The delay table is measured on a chain of three starved stages, each with its tap inverter, driven by a pulse. Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance, from 0 to 20 fF in 5 steps, is added on every chain node, so it is load beyond the stage devices and a caller passes wiring only. The middle stage has its own supply, and is measured over the second input cycle (the first brings its inner nodes to their running state). Its output must come within 2 % of each rail before the next input edge, so every half period is at least six rough stage delays and 0.6 ns long. Delays are interpolated as logarithms against the logarithm of the current, and linearly against the capacitance.
 
 Four geometries are tabled. `ringvco` is the stage of `designs/ringvco.toml`. The others change the P to N width ratio or scale every width.
 

@@ -36,20 +36,20 @@ for b = 0, with dT = T - 27 C, tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2. A bent resi
 After the tables are written, a second ngspice run per corner simulates the same circuits outside the table run, and `abode lut` fails when any comparison is past its tolerance. The check points lie between grid points, so the interpolation is checked as well.
 - MOS: one 2 um finger of each type at L 0.3 um, VGS 0.655 V, VDS 0.63 V and VSB 0.2 V. The drain current is the current of the drain source, and gm is its difference at VGS plus and minus 1 mV. Both must agree with the table within 1 %.
 - RDEG: the design's RDEG (1 by 7.5 um) at VC_HI (0.42 V) at the corner's resistor corner and temperature, against the formula above, within 0.1 %.
-- Delay: the design's stage at 120 uA and 3.5 fF, with a 0.7 ps time step against the 1 to 20 ps of the table run, within 2 %. Rise and fall differ by 5.5 to 29 % at every corner, so a swapped edge fails.
+- Delay: the design's stage at 120 uA and 3.5 fF, with a 0.7 ps time step against the 1 to 20 ps of the table run, within 2 %. Rise and fall differ by 8 to 15 % at every corner, so a swapped edge fails.
 
-The table gives the errors of the table against the direct run, in the `.ci/run` of commit 79d2da5.
+The table gives the errors of the table against the direct run, in the `.ci/run` of commit edcd4a5.
 
 | Corner | NMOS ID | NMOS gm | PMOS ID | PMOS gm | RDEG | t_rise | t_fall |
 |---|---|---|---|---|---|---|---|
-| tt | +0.010 % | -0.022 % | +0.027 % | -0.014 % | 1868.4 ohm, 0.000 % | 154.0 ps, +0.16 % | 173.8 ps, +0.32 % |
-| ss_hot | +0.005 % | -0.025 % | +0.021 % | -0.014 % | 2082.3 ohm, 0.000 % | 171.2 ps, +0.35 % | 186.5 ps, +0.55 % |
-| ss_cold | +0.036 % | -0.015 % | +0.065 % | -0.008 % | 2033.7 ohm, 0.000 % | 187.9 ps, +0.30 % | 198.2 ps, +0.54 % |
-| ff_cold | +0.010 % | -0.023 % | +0.023 % | -0.016 % | 1677.5 ohm, 0.000 % | 146.0 ps, +0.23 % | 177.5 ps, +0.38 % |
-| ff_hot | -0.012 % | -0.047 % | +0.003 % | -0.027 % | 1715.2 ohm, 0.000 % | 139.9 ps, +0.53 % | 179.7 ps, +0.48 % |
+| tt | +0.010 % | -0.022 % | +0.027 % | -0.014 % | 1996.9 ohm, 0.000 % | 170.8 ps, +0.26 % | 148.0 ps, +0.36 % |
+| ss_hot | +0.005 % | -0.025 % | +0.021 % | -0.014 % | 2226.5 ohm, 0.000 % | 191.3 ps, +0.44 % | 167.3 ps, +0.59 % |
+| ss_cold | +0.036 % | -0.015 % | +0.065 % | -0.008 % | 2173.7 ohm, 0.000 % | 186.0 ps, +0.35 % | 163.4 ps, +0.48 % |
+| ff_cold | +0.010 % | -0.023 % | +0.023 % | -0.016 % | 1792.0 ohm, 0.000 % | 162.8 ps, +0.31 % | 146.1 ps, +0.37 % |
+| ff_hot | -0.012 % | -0.047 % | +0.003 % | -0.027 % | 1833.2 ohm, 0.000 % | 167.0 ps, +0.46 % | 155.1 ps, +0.53 % |
 
-The delays of the table are 0.2 to 0.6 % longer than those of the finer step, which is well inside the 10 % that the prediction may miss by. `tests/test_kit.py` holds the rppd formula against a hand calculation with the kit's numbers, and `tests/test_lut.py` compares the committed tt slice with a direct operating point at the MOS check bias.
+The delays of the table are 0.26 to 0.59 % longer than those of the finer step, which is well inside the 10 % that the prediction may miss by. `tests/test_kit.py` holds the rppd formula against a hand calculation with the kit's numbers, and `tests/test_lut.py` compares the committed tt slice with a direct operating point at the MOS check bias.
 
 ## Run time
 
-In that run each corner took 256 to 268 s, with the five corners in parallel on 8 cores. The MOS sweeps take about 23 s of that, and the 55 delay points the rest. A delay point simulates four chains at once for 2.5 input periods. The raw waveforms are removed once the tables are written, unless `--keep-waves` is given.
+In that run each corner took 267 to 304 s, with the five corners in parallel on 8 cores. The MOS sweeps take about 23 s of that, and the 55 delay points the rest. A delay point simulates four chains at once for 2.5 input periods. The raw waveforms are removed once the tables are written, unless `--keep-waves` is given.

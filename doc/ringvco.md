@@ -65,11 +65,11 @@ The step bench cross-checks the margin with the ring running. At tt it takes the
 
 The block is one row, 76.96 um by 18.5 um (1423.8 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 12.25 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
 
-In the extracted netlist of the signoff run below, the three ring nodes carry 5.13, 5.01 and 4.97 fF of wiring, and the whole block 102.4 fF.
+In the extracted netlist of the signoff run of the Results, the three ring nodes carry 5.13, 5.01 and 4.97 fF of wiring, and the whole block 102.4 fF.
 
 ## Results
 
-The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit @COMMIT@. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
+The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit edcd4a5. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
@@ -108,15 +108,13 @@ The ring compresses. Frequency follows f = I / (k + T0 I), and the inverters' ow
 
 ## Simulation cost
 
-In the signoff run of the Results the spec check took 938 s of wall time on 8 cores. The runs of each bench took, per corner, in wall time with every core busy (an upper bound on their CPU time):
+In the `.ci/run` of commit edcd4a5 the spec check took 826 s of wall time on 8 cores, and the whole run 1204 s. The runs of each bench took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 
 | Bench | Simulated per corner | Seconds per corner | All corners |
 |---|---|---|---|
-| tune | 561.9 ns of transients | 504 to 535 | 2590 s |
-| start | 630 ns | 441 to 469 | 2277 s |
-| start_range | 2 times 250 ns | 358 to 379 | 1846 s |
-| loop | 6 AC sweeps | 5 to 18 | 60 s |
+| tune | 561.9 ns of transients | 466 to 482 | 2375 s |
+| start | 630 ns | 395 to 414 | 2029 s |
+| start_range | 2 times 250 ns | 288 to 310 | 1488 s |
+| loop | 6 AC sweeps | 4 to 13 | 42 s |
 | ring | 6 AC sweeps | 4 to 5 | 22 s |
-| step (tt only) | 2 AC sweeps and 80 ns | 90 | 90 s |
-
-The whole `.ci/run` of commit @COMMIT@ took @WALL@ s.
+| step (tt only) | 2 AC sweeps and 80 ns | 72 | 72 s |

@@ -11,7 +11,7 @@ STAGE_DEVICES = ("mps", "mp", "mn", "mns", "mtp", "mtn")
 NODES = ("out", "ps", "ns", "tap")
 
 # A ring starts with margin when it cannot rest and no gain change of 12 dB would let it.
-# The model misread the first ring's return crossing by 9.4 dB at tt and VC_LO.
+# The model put the gain at the first ring's return crossing 10.9 dB below ngspice (tt, VC_LO).
 START_GAIN_DB = 12.0
 
 

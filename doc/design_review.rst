@@ -125,7 +125,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 23
      - A figure of 30 degrees from -1 at the last unity crossing is not a start margin. At ff_hot and VC_LO on the extracted netlist the ring starts in 11.9 ns while the figure is 29.9 degrees (24.4 in the reader's model).
      - medium
-     - The figure is printed and not judged. The start rule is a gain margin of 12 dB, because the model misread the first ring's return crossing by 9.4 dB at tt and VC_LO. A rule on the growth rate of the leading pole pair is not built.
+     - The figure is printed and not judged. The start rule is a gain margin of 12 dB, because the model put the gain at the first ring's return crossing 10.9 dB below ngspice at tt and VC_LO. A rule on the growth rate of the leading pole pair is not built.
      - ``tests/test_start.py`` (12.1 and 11.9 dB) and own row start_gain_margin.
    * - 24
      - A probe or noise source placed by net name can miss silently. ngspice accepts a source on a node that does not exist and lets it float.

@@ -52,4 +52,4 @@ The delays of the table are 0.26 to 0.59 % longer than those of the finer step, 
 
 ## Run time
 
-In that run each corner took 267 to 304 s, with the five corners in parallel on 8 cores. The MOS sweeps take about 23 s of that, and the 55 delay points the rest. A delay point simulates four chains at once for 2.5 input periods. The raw waveforms are removed once the tables are written, unless `--keep-waves` is given.
+In that run each corner took 267 to 304 s, with the five corners in parallel on 8 cores. In the run of commit 79d2da5, with eight lengths, the MOS sweeps took about 23 s of each corner and the 55 delay points the rest. A delay point simulates four chains at once for 2.5 input periods. The raw waveforms are removed once the tables are written, unless `--keep-waves` is given.

@@ -51,7 +51,7 @@ One point was compared three ways, at tt and VC_LO on the schematic. The start a
 | ngspice probe, gain margin of the verdict | cannot rest, 32.6 dB | can rest, 0.7 dB |
 | `abode.start` from the operating-point figures | cannot rest, 31.0 dB | one turn with 10.1 dB, below the 12 dB rule |
 
-The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the first ring's return crossing 9.4 dB away from ngspice, which sets the 12 dB rule. Its crossing for this ring lies at 619 MHz against 560 MHz in ngspice. `tests/cases/start` holds both points and `tests/test_start.py` compares them.
+The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the gain at the first ring's return crossing 10.9 dB below that of ngspice (0.311 against 1.085), which sets the 12 dB rule. Its crossing for this ring lies at 619 MHz against 560 MHz in ngspice. `tests/cases/start` holds both points and `tests/test_start.py` compares them.
 
 The alternative is a power-on kick: a device that pulls one ring node towards a rail while VDD rises and then lets go, with an identical device on every other ring node so that the stages stay the same. We did not take it, because it leaves the stable DC point in place, where a supply glitch can park the ring, and because its timing must track the supply ramp at every corner.
 

@@ -95,7 +95,8 @@ def verdict(frequency, response):
 
     T has the sign of a loop gain, positive and large at DC for an odd ring. Where the broken
     ring has no growing modes of its own, the closed ring has a growing pair of modes for each
-    net clockwise turn of T around -1. Crossings of the negative real axis beyond -1 count, with their sense.
+    net clockwise turn of T around -1. Crossings of the negative real axis beyond -1 count,
+    with their sense.
     The gain margin is the smallest gain change, in dB, that would move a crossing across -1.
     The phase figure is how far T lies from the negative real axis where |T| last falls
     through 1: a change of loop phase that large would move the unity point across -1.
@@ -111,13 +112,14 @@ def verdict(frequency, response):
     turns = sum(c.sense for c in found if c.gain > 1)
     margin = min((abs(20 * math.log10(c.gain)) for c in found), default=math.inf)
     if turns < 0:
-        raise StartError(f"T turns {turns} times counter-clockwise around -1, which a ring of stable stages cannot do")
+        raise StartError(f"T turns {-turns} times counter-clockwise around -1, so the broken ring grows by itself "
+                         "and the count cannot decide")
     above = np.abs(t) >= 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if len(falls) == 0:
         raise StartError("|T| never falls through 1 in the sweep")
     k = falls[-1]
-    w = (math.log(abs(t[k])) - 0.0) / (math.log(abs(t[k])) - math.log(abs(t[k + 1])))
+    w = math.log(abs(t[k])) / (math.log(abs(t[k])) - math.log(abs(t[k + 1])))
     unity = f[k] * (f[k + 1] / f[k]) ** w
     angle = np.angle(t[k]) + w * (np.angle(t[k + 1] / t[k]))
     phase = 180.0 - abs(math.degrees(math.remainder(angle, 2 * math.pi)))

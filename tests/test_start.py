@@ -235,3 +235,10 @@ def test_model_turn_count_near_the_edge_is_a_miss():
     if not start.can_rest(figures["stage"], 3, f).rests:
         pytest.xfail("the model omits the output buffer on tap 0 and the impedance of VBP and VBN, and counts "
                      "a turn where ngspice finds none; its gain margin (10.1 against 12 dB) still refuses the start")
+
+
+def test_a_net_counter_clockwise_turn_is_undecided():
+    # the first crossing runs counter-clockwise, as when the broken ring grows by itself
+    f, t = response_through([(1e6, 1e4, 0.0), (1e8, 100, 170.0), (1.1e8, 100, 190.0), (1e12, 1e-4, 250.0)])
+    with pytest.raises(StartError, match="cannot decide"):
+        start.verdict(f, t)

@@ -30,7 +30,7 @@ SETTLED = 0.02  # output within this fraction of a rail before the next input ed
 CHECK_STEP = 0.7e-12
 PROGRESS_EVERY = 11
 TABLE_FILES = ("nmos.npz", "pmos.npz", "delay.npz", "rppd.json")
-ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted", re.I)
+ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix", re.I)
 
 
 class CharacteriseError(Exception):

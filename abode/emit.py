@@ -45,20 +45,26 @@ XMO4 vbp d3 VDD VDD {mop}
 .ends {name}
 """
 
+DUT = """\
+XDUT vc out vdd vddo 0 {name}
+CL out 0 20f
+"""
+
+CONTROL = """\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
 TUNE_HEAD = """\
 * {name} tune testbench, written by abode emit from {source}
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 {vc_lo}
-XDUT vc out vdd vddo 0 {name}
-CL out 0 20f
-.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
+""" + DUT + """.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+""" + CONTROL + """save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 """
 
 TUNE_POINT = """
@@ -77,14 +83,8 @@ START_HEAD = """\
 VDD vdd 0 pwl(0 0 {ramp}n {{vdd}})
 VDDO vddo 0 pwl(0 0 {ramp}n {{vdd}})
 VC vc 0 {vc}
-XDUT vc out vdd vddo 0 {name}
-CL out 0 20f
-{noise}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(out) v(vdd) {ring}
+""" + DUT + """{noise}
+""" + CONTROL + """save v(out) v(vdd) {ring}
 """
 
 START_POINT = """
@@ -103,15 +103,9 @@ PROBE_HEAD = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 {vc_lo}
-XDUT vc out vdd vddo 0 {name}
-CL out 0 20f
-.param run1=1 run2=0
+""" + DUT + """.param run1=1 run2=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-"""
+""" + CONTROL
 
 PROBE_RUN = """
 * POINT {index:02d}, {run} INJECTION
@@ -140,16 +134,10 @@ STEP_HEAD = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 dc {vc} pwl(0 {v0} {settle}n {v0} {edge}n {v1})
-XDUT vc out vdd vddo 0 {name}
-CL out 0 20f
-.param run1=1 run2=0
+""" + DUT + """.param run1=1 run2=0
 .ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-"""
+""" + CONTROL
 
 STEP_TRAN = """
 * STEP, PROBE AT ZERO
@@ -215,6 +203,11 @@ def start_bench(design, source, indices):
     return text + ".endc\n.end\n"
 
 
+def injections(bench, index, alter=""):
+    return "".join(PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=alter, bench=bench, tag=tag)
+                   for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")))
+
+
 def probe_bench(design, source, bench):
     probe, about = PROBES[bench]
     devices = design.devices
@@ -222,9 +215,7 @@ def probe_bench(design, source, bench):
     text = PROBE_HEAD.format(name=design.name, bench=bench, source=source, probe=probe, about=about,
                              vc_lo=number(design.vc_lo))
     for index, vc in enumerate(design.probe_points()):
-        for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")):
-            text += PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=f"alter vc dc={number(vc)}\n",
-                                     bench=bench, tag=tag)
+        text += injections(bench, index, f"alter vc dc={number(vc)}\n")
     return text + ".endc\n.end\n"
 
 
@@ -235,9 +226,7 @@ def step_bench(design, source):
                             mi=number(design.devices["mi"].w),
                             settle=number(step.settle_ns), v0=number(step.vc - half), v1=number(step.vc + half),
                             edge=number(step.settle_ns + 0.05))
-    for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")):
-        text += PROBE_RUN.format(index=0, run=run, run1=run1, run2=run2, alter="", bench="step", tag=tag)
-    return text + STEP_TRAN.format(step_ps=number(step.step_ps), stop=number(step.settle_ns + step.window_ns))
+    return text + injections("step", 0) + STEP_TRAN.format(step_ps=number(step.step_ps), stop=number(step.settle_ns + step.window_ns))
 
 
 def write(path, text):

@@ -47,12 +47,12 @@ class Bracket(NamedTuple):
 
 # READING
 
-def print_figures(figures, reasons, stream=None):
+def print_figures(figures, reasons):
     """Figures as 'name = value' lines for signoff, and the reasons for those missing on stderr."""
     for reason in reasons:
         print(reason, file=sys.stderr)
     for name, value in figures:
-        print(f"{name} = {value:.6g}", file=stream or sys.stdout)
+        print(f"{name} = {value:.6g}")
     return 0
 
 

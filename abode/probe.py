@@ -2,6 +2,13 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from abode.loop import (LoopError, damping_from_margin, damping_from_overshoot, margin_from_damping, phase_margin,
+                        step_overshoot)
+from abode.measure import HYSTERESIS, InputError, read_wrdata, rising_crossings, window_mean
+from abode.start import StartError, tian_return, verdict
+
 PROBE_LINE = re.compile(r"^\*\s*probe:\s*(\S+) um of gates on (\S+?)(?:,\s*drains or sources on (\S+))?\s*$", re.I)
 WIDTH = re.compile(r"^w=([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n|m)?$", re.I)
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.I)
@@ -208,7 +215,6 @@ POINTS = ("lo", "mid", "hi")
 
 def read_run(path):
     """Frequency, v(probe_x) and the probe current of one run's wrdata file."""
-    from abode.measure import InputError, read_wrdata
     try:
         wave = read_wrdata(path, ("frequency", "x_re", "x_im", "j_re", "j_im"))
     except InputError as error:
@@ -218,7 +224,6 @@ def read_run(path):
 
 def loop_gains(folder, bench, count=len(POINTS)):
     """T at each probe point from BENCH_NN_v.dat and BENCH_NN_i.dat."""
-    from abode.start import StartError, tian_return
     folder = Path(folder)
     gains = []
     for n in range(count):
@@ -235,7 +240,6 @@ def loop_gains(folder, bench, count=len(POINTS)):
 
 def loop_figures(gains):
     """Phase margins and unity-gain frequencies of the V-to-I loop; pm_deg is the smaller of lo and hi."""
-    from abode.loop import LoopError, phase_margin
     figures, reasons, margins = [], [], {}
     for point, (f, t) in zip(POINTS, gains):
         try:
@@ -254,7 +258,6 @@ def loop_figures(gains):
 
 def ring_figures(gains):
     """Start condition of the ring at each point; the least margins where no point can rest."""
-    from abode.start import StartError, verdict
     figures, reasons, found = [], [], []
     for point, (f, t) in zip(POINTS, gains):
         try:
@@ -284,10 +287,6 @@ def step_figures(folder, gains, settle_ns=10.0):
     V(vr) is averaged over each ring period, so the ring's ripple drops out. The levels before
     and after the step are the means over the last settle_ns before the step and of the run.
     """
-    from abode.loop import (LoopError, damping_from_margin, damping_from_overshoot, margin_from_damping,
-                            phase_margin, step_overshoot)
-    from abode.measure import HYSTERESIS, InputError, read_wrdata, rising_crossings, window_mean
-    import numpy as np
     figures, reasons = [], []
     try:
         margin, unity, _ = phase_margin(*gains[0])

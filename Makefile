@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all lut emit views signoff unit test clean
+.PHONY: all lut emit views signoff study unit test clean
 
 all: lut signoff
 
@@ -26,6 +26,10 @@ signoff: emit
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
+
+# Schematic runs of the window study; about an hour on 8 cores.
+study:
+	$(PYTHON) study/window.py --table doc/window_runs.md
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,7 @@ PULSE_DELAY = 100e-12
 PULSE_EDGE = 20e-12
 SELF_CAP = 60e-15  # rough node load of the widest tabled stage, for run lengths only
 HALF_PERIODS = 6  # input half period in rough stage delays
-MIN_HALF = 0.6e-9  # the unstarved 0.22 um stages of ratio15 need more than 0.4 ns at ss_hot
+MIN_HALF = 0.6e-9  # 0.4 ns was too short for the unstarved 0.22 um stages tabled before
 SETTLED = 0.02  # output within this fraction of a rail before the next input edge
 # ngspice can stall at a pulse edge that falls on a multiple of the print step,
 # so the check step is kept off the 10 ps grid of the pulse times
@@ -267,8 +267,11 @@ def pulse(vdd, width, period):
     return f"0 {number(vdd)} {number(PULSE_DELAY)} {number(PULSE_EDGE)} {number(PULSE_EDGE)} {width} {period}"
 
 
+# Gear integration: with trapezoidal steps the wide2 chain of 0.13 um stages stops with
+# "timestep too small" at tt, 300 uA and 2 fF.
 def head(title, corner, extra=()):
-    return [title, f".lib cornerMOSlv.lib mos_{corner.process}", *extra, f".temp {number(corner.temp)}", ""]
+    return [title, f".lib cornerMOSlv.lib mos_{corner.process}", *extra, f".temp {number(corner.temp)}",
+            ".option method=gear", ""]
 
 
 def chains(spec, vdd, point):

@@ -1,5 +1,5 @@
 * ringvco loop testbench, written by abode emit from designs/ringvco.toml
-* probe: 2 um of gates on vr
+* probe: 5 um of gates on vr
 * The V-to-I loop (OTA, MPV, RDEG, and all that hangs on VBP and VBN), broken at the gate of MI2.
 * benches/probe.py puts Tian's probe (VPROBE in series, IPROBE into node probe_x) into the netlist.
 VDD vdd 0 {vdd}

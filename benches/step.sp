@@ -1,5 +1,5 @@
 * ringvco step testbench, written by abode emit from designs/ringvco.toml
-* probe: 2 um of gates on vr
+* probe: 5 um of gates on vr
 * Tian's probe at VCTRL 0.27 V, then a 20 mV VCTRL step about it at 40 ns with the
 * ring running and the probe at zero, read from V(vr). benches/probe.py puts the probe in.
 VDD vdd 0 {vdd}

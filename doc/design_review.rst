@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,13 +75,13 @@ Before any design work, readers who had only the requirements and the architectu
    * - 13
      - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
      - high
-     - The ring inverters are 0.22 um long and the taps 0.8/0.4 um, so the DC point is unstable at every corner and control voltage (the reasons are in ``designs/ringvco.toml``). The ring bench breaks the ring at the gates of stage 0 with Tian's probe and requires one net clockwise turn of T around -1 with 12 dB of gain margin. ``abode.start`` gives the same verdict from small-signal figures, for the sizing step. A power-on kick is kept as the written alternative in the datasheet.
+     - The DC point is unstable at every corner and control voltage. The start-up repair did it with 0.22 um inverters and 0.8/0.4 um taps. The window study found that the capacitance on each inverter's source node decides the start at the ff corners, and keeps 0.13 um inverters with 8/0.13 and 4/0.13 um starving devices (the reasons are in ``designs/ringvco.toml``). The ring bench breaks the ring at the gates of stage 0 with Tian's probe and requires one net clockwise turn of T around -1 with 12 dB of gain margin at VC_LO, mid-range and VC_HI.
      - Rows startup (start bench at VC_LO, no kick), startup_mid, startup_high and start_gain_margin (ring bench) at all five corners on the extracted netlist. ``tests/test_start.py`` holds the verdict either side of the gain condition and the model against the ngspice probe at tt and VC_LO, for this ring (starts) and the first one (rests).
    * - 14
      - With the starting ring no RDEG meets both ends. Even unstarved, the ring runs at only 2.12 GHz at ss_hot and 2.20 GHz at ss_cold on the schematic, while a smaller RDEG takes f_low at the ff corners past 1.0 GHz before f_high at ss reaches 2.0 GHz.
      - high
-     - Not fixed in this block. The sizing must hold the ratio of f_high at the slowest corner to f_low at the fastest corner at 2 or more with margin, by raising the ring's ceiling, a bias that tracks the ring's speed, or a stage whose frequency is proportional to its current.
-     - Tune bench at all five corners (rows tuning_high, core_current, pending).
+     - Partly fixed by the window study. 0.13 um inverters bring the fixed part of the period at ss_hot from 515 to about 290 ps, and f_high at ss_cold after extraction from 1.328 to 1.610 GHz. The ratio of f_high at the slowest corner to f_low at the fastest is 1.81 and must reach 2 (case 30).
+     - Tune bench at all five corners (row tuning_high, pending). Window study runs w0 to o24 (``doc/window_runs.md``).
    * - 15
      - The V-to-I tracking is -10.16 mV at ss_hot and VC_HI on the schematic, past the own row's 10 mV. The loop gain there is 32 dB, and the tail MPT is in triode with its current down from 19.2 uA to 15.3 uA.
      - medium
@@ -157,3 +157,53 @@ Before any design work, readers who had only the requirements and the architectu
      - high
      - The tune bench runs on the resized block at every corner in CI, and its figures are in the datasheet.
      - Rows tuning_low, tuning_high, linearity and core_current on the extracted netlist.
+   * - 30
+     - With the chosen stage no RDEG meets both ends. In the reader's deck RDEG of 4.5 squares gives 1.796 GHz at ss_cold and VC_HI and 1.030 GHz at ff_hot and VC_LO, and 4.0 squares gives 1.877 and 1.152 GHz. After extraction the ratio of f_high at ss_cold to f_low at ff_hot is 1.81 against the 2.0 needed.
+     - high
+     - Not fixed. Three recorded attempts and the reasoning are in the window study, section tuning_high at the ss corners. A coarse band select is proposed next, and needs a review of its own before it is built.
+     - Row tuning_high (pending). Window study runs r4, r5, a1, a2 and o24.
+   * - 31
+     - MPS and MNS fall far below the plan's 50 mV saturation margin at VC_HI on the 1.08 V corners. At ss_hot MPS reaches at most 0.165 V of source-drain voltage against a saturation voltage of 0.305 V, and MNS at most 0.165 V against about 0.25 V.
+     - high
+     - Not fixed. The margin belongs to the sizing step, which must either meet it with wider starving devices (more capacitance on the source nodes, which the start needs small, runs w3, w4 and r1) or drop it from the plan after a review.
+     - Not yet built (sizing; row abode:size of ``signoff/pending``).
+   * - 32
+     - Supply pushing near 1.47 GHz is +123 %/V at ss_cold and +32 %/V at tt in the reader's deck (ideal OTA), against the stretch limit of 20 %/V. The starving devices in triode (case 31) pass supply changes to the stage current.
+     - medium
+     - Not fixed. Follows case 31.
+     - Not yet built (push bench; row abode:bench:push).
+   * - 33
+     - The OTA's random offset breaks our own 10 mV tracking row. In 30 seeds at tt and VC_HI its sigma is 7.0 mV and 10 samples exceed 10 mV. At ss_cold and VC_HI the sigma is 7.3 mV about a mean of -8.5 mV, and 13 samples exceed. With mismatch only in the output branch the sigma is 6.5 mV.
+     - high
+     - Not fixed. Four to eight times the gate area in MON and MOP at the same ratio would cut it, but moves the output poles. Run o21 (MON at 2/2 um) lost 16 degrees of phase margin on the schematic. The row runs at the corners only, without mismatch.
+     - Not run in CI. The reader's 30-seed operating points.
+   * - 34
+     - The OTA offset and the stage mismatch take f_low past 1.0 GHz at ff_hot. The offset of seed 30 (+15 mV at VC_LO) adds 0.106 GHz at the reader's slope of 7.07 GHz/V, which gives 1.01 GHz on the extracted figure of 0.905 GHz. At tt and a fixed VCTRL the frequency has a sigma of 2.9 %.
+     - medium
+     - Not fixed. The window margin must be sized against three sigma of the offset and the mirror spread, once the stages bench exists.
+     - Not yet built (stages bench; row abode:bench:stages).
+   * - 35
+     - The delay spread exceeds the 5 % stretch limit in 2 of 30 seeds at tt and 1.47 GHz (5.53 and 6.16 %, mean 2.93 %), and the starving devices no longer meet the plan's 0.3 um matching length. The fall delays, set by MNS, spread most.
+     - medium
+     - Not fixed. A longer MNS adds capacitance on the source node that the start needs small, so the ring bench must run again with it.
+     - Not yet built (stages bench; row abode:bench:stages).
+   * - 36
+     - The note claimed that the stage's share of VCTRL / RDEG grows with VCTRL and offsets compression. At ss_hot it peaks at 0.69 near 0.22 V and falls to 0.63 at VC_HI, so it does not help where the ring compresses most.
+     - low
+     - The comment in ``designs/ringvco.toml`` now says so.
+     - The reader's sweep.
+   * - 37
+     - The OTA has little headroom at the ends of the range. At ss_cold and VC_HI the reader's tail (20 uA) has 11 mV above its saturation voltage and is in triode at 40 uA, and the pair is near triode at ff_hot and VC_LO.
+     - low
+     - Partly fixed. The tail and its reference are 0.5 um long (runs o19 onwards). At ss_hot and VC_HI our tail still sits below its saturation voltage in an operating point that we ran on the netlist of run o20 (0.147 against 0.185 V), while it keeps 31 uA, so the 50 mV margin is not met there.
+     - Row vtoi_tracking at every corner on the extracted netlist.
+   * - 38
+     - The start model of ``abode.start`` is 6.5 dB too optimistic on the stage of the window study. At tt and VC_LO it puts the return crossing at 583 MHz with abs(T) of 16.7, and ngspice at 938 MHz with 7.9. The 12 dB rule was set from a 10.9 dB error of the other sign on the first ring.
+     - medium
+     - Not fixed. The ring bench on the extracted netlist stays the judge. The sizing step must not call the model with the 12 dB rule until the model is mended (see also case 25).
+     - ``tests/test_start.py`` (listed miss) and row start_gain_margin.
+   * - 39
+     - The tracking row holds by about 1 mV after extraction at both ends of the VBP swing (-8.91 mV at ss_cold and VC_HI, +7.72 mV at ff_hot and VC_LO). An offset trim in the input pair, a wider MI2, moves the ff_hot end about 2.5 times as far as the ss_hot end, so it widens the band that it should centre.
+     - low
+     - No trim is kept (runs o17t and o20t). The output branch at a quarter of the pair current and MOP of 2.5/1 um balance the two ends.
+     - Row vtoi_tracking at every corner.

@@ -253,11 +253,11 @@ def test_committed_spec(spec):
 @pytest.mark.parametrize("old, new, message", [
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit 'nokit' is not on this machine"),
     ("[0.13, 0.18,", "[0.12, 0.18,", "below the 0.13 um"),
-    ("mp = {w = 3.0, l = 0.22,", "mp = {w = 3.0, l = 0.12,", r"ratio15.mp l is below 0.13 um"),
+    ("mp = {w = 3.0, l = 0.13,", "mp = {w = 3.0, l = 0.12,", r"ratio15.mp l is below 0.13 um"),
     ("vgs = {start = 0.0, stop = 1.32,", "vgs = {start = 0.0, stop = 1.325,", "whole number of steps"),
     ("[20, 30, 50,", "[30, 20, 50,", "current_ua must increase"),
     ("mtn = {w = 0.4, l = 0.13, ng = 1}\n", "", "geometry ratio15 must give exactly"),
-    ("mn = {w = 2.0, l = 0.22, ng = 2}", "mn = {w = 2.0, l = 0.22, ng = 0}", "ng must be a whole number"),
+    ("mn = {w = 2.0, l = 0.13, ng = 2}", "mn = {w = 2.0, l = 0.13, ng = 0}", "ng must be a whole number"),
     ('limits = "signoff/ringvco.limits.toml"', 'limits = "signoff/ringvco.limits.toml"\nseed = 1',
      r"unknown keys \['seed'\]"),
     ("[mos]", "[mos", "not valid TOML"),

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import loop, probe  # noqa: E402
+from abode import design, loop, probe  # noqa: E402
 from abode.probe import ProbeError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "probe"
@@ -32,7 +32,8 @@ def test_missing_or_garbled_probe_line_is_refused(text):
 # INSERTION
 
 def test_schematic_loop_break_moves_the_ota_input_gate():
-    text, moved = probe.insert(SCHEMATIC.read_text(), "ringvco", "vr", width=2.0)
+    pair = design.load(ROOT / "designs" / "ringvco.toml").devices["mi"].w
+    text, moved = probe.insert(SCHEMATIC.read_text(), "ringvco", "vr", width=pair)
     assert moved == 1
     assert "VPROBE probe_x vr dc 0 ac {run1}" in text
     assert "IPROBE 0 probe_x dc 0 ac {run2}" in text

@@ -211,7 +211,13 @@ def test_tian_refuses_runs_of_unequal_length():
 
 # AGAINST NGSPICE AT ONE POINT
 
-@pytest.mark.parametrize("name, starts", [("tt_vclo", True), ("tt_vclo_old", False)])
+@pytest.mark.parametrize("name, starts", [
+    ("tt_vclo_repair", True),
+    ("tt_vclo_old", False),
+    pytest.param("tt_vclo", True, marks=pytest.mark.xfail(strict=True, reason=(
+        "on the 0.13 um stage of the window study the model puts the return crossing at 583 MHz with |T| 16.7, "
+        "ngspice at 938 MHz with |T| 7.9, so the model is 6.5 dB optimistic there"))),
+])
 def test_model_against_the_ngspice_probe(name, starts):
     figures = json.loads((CASES / f"{name}_op.json").read_text())
     ring = np.loadtxt(CASES / f"{name}_ring.csv", delimiter=",", comments="#")

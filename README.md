@@ -27,6 +27,8 @@ The benches are:
 | `ring.sp` | Tian's probe at the gates of stage 0 | whether the ring can rest at its DC point, and the gain margin of that verdict |
 | `step.sp` | a 20 mV VCTRL step with the ring running, at tt | damping from the overshoot against the loop bench |
 
+`make study` reruns the window study (`study/window.py` on the variants listed in `study/window.toml`) on the schematic and rewrites `doc/window_runs.md`. It is not part of `make test`.
+
 `benches/probe.py` runs the three probe benches. It puts the probe into a copy of the netlist that signoff hands it (schematic or extracted), runs ngspice and prints the figures.
 
 ## Tools
@@ -55,4 +57,5 @@ Every package that the project imports was served by PyPI, so no replacement is 
 | `cells/`, `benches/` | emitted netlist and testbenches, their post scripts and the probe runner |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
-| `doc/` | the datasheet, the lookup table notes and the design review |
+| `study/` | the window study harness, its list of runs and the design it starts from |
+| `doc/` | the datasheet, the lookup table notes, the window study and the design review |

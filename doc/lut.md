@@ -18,10 +18,10 @@ Four geometries are tabled. `ringvco` is the stage of `designs/ringvco.toml`. Th
 
 | Geometry | MPS | MP | MN | MNS | Tap P / N |
 |---|---|---|---|---|---|
-| ringvco | 16 / 0.3 | 4 / 0.22 | 2 / 0.22 | 8 / 0.3 | 0.8 / 0.4 |
-| ratio15 | 12 / 0.3 | 3 / 0.22 | 2 / 0.22 | 8 / 0.3 | 0.6 / 0.4 |
-| ratio3 | 24 / 0.3 | 6 / 0.22 | 2 / 0.22 | 8 / 0.3 | 1.2 / 0.4 |
-| wide2 | 32 / 0.3 | 8 / 0.22 | 4 / 0.22 | 16 / 0.3 | 1.6 / 0.8 |
+| ringvco | 8 / 0.13 | 4 / 0.13 | 2 / 0.13 | 4 / 0.13 | 0.8 / 0.4 |
+| ratio15 | 6 / 0.13 | 3 / 0.13 | 2 / 0.13 | 4 / 0.13 | 0.6 / 0.4 |
+| ratio3 | 12 / 0.13 | 6 / 0.13 | 2 / 0.13 | 4 / 0.13 | 1.2 / 0.4 |
+| wide2 | 16 / 0.13 | 8 / 0.13 | 4 / 0.13 | 8 / 0.13 | 1.6 / 0.8 |
 
 Widths and lengths are in um, and the taps are 0.13 um long. The supply charge of the falling half period is negative at high current. The stage supply also ties the wells of the tap PMOS, whose source is on VDDO, and the tap's drain junction returns charge to that well as the tap output rises. The sum of the two charges is the charge per cycle.
 
@@ -35,7 +35,7 @@ for b = 0, with dT = T - 27 C, tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2. A bent resi
 
 After the tables are written, a second ngspice run per corner simulates the same circuits outside the table run, and `abode lut` fails when any comparison is past its tolerance. The check points lie between grid points, so the interpolation is checked as well.
 - MOS: one 2 um finger of each type at L 0.3 um, VGS 0.655 V, VDS 0.63 V and VSB 0.2 V. The drain current is the current of the drain source, and gm is its difference at VGS plus and minus 1 mV. Both must agree with the table within 1 %.
-- RDEG: the design's RDEG (1 by 7.5 um) at VC_HI (0.42 V) at the corner's resistor corner and temperature, against the formula above, within 0.1 %.
+- RDEG: the design's RDEG (1 by 6 um) at VC_HI (0.42 V) at the corner's resistor corner and temperature, against the formula above, within 0.1 %.
 - Delay: the design's stage at 120 uA and 3.5 fF, with a 0.7 ps time step against the 1 to 20 ps of the table run, within 2 %. Rise and fall differ by 8 to 15 % at every corner, so a swapped edge fails.
 
 The table gives the errors of the table against the direct run, in the `.ci/run` of commit edcd4a5.

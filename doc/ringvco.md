@@ -2,7 +2,7 @@
 
 `ringvco` is a three-stage current-starved inverter ring on IHP SG13G2 1.2 V devices, biased by an OTA V-to-I converter, with a buffered output. It serves a delay chain that locks to a 1.47 GHz reference. The control voltage is forced across the rppd resistor RDEG, so the reference current is VCTRL / RDEG and does not start at a threshold. The PMOS MPV feeds RDEG, and its gate VBP is also the gate of the three starving PMOS devices MPS. MPM copies the current into the NMOS diode MND, whose gate VBN drives the starving NMOS devices MNS.
 
-The OTA has a PMOS input pair on its own well, NMOS diode loads, and an output branch that mirrors both diode currents onto VBP (a PMOS mirror on VDD and an NMOS mirror on VSS). VBP can therefore swing to within a saturation voltage of either rail, which the ff_hot corner needs at VC_LO. The tail current comes from a resistor and a diode, so the bias needs no start-up circuit. The gate capacitance on VBP is the dominant pole of the loop.
+The OTA has a PMOS input pair on its own well, NMOS diode loads, and an output branch that mirrors both diode currents onto VBP (a PMOS mirror on VDD and an NMOS mirror on VSS) at a quarter of the pair current. VBP can therefore swing to within a saturation voltage of either rail, which the ff_hot corner needs at VC_LO. The tail current comes from a resistor and a diode, so the bias needs no start-up circuit. The gate capacitance on VBP is the dominant pole of the loop.
 
 Every stage has its own tap inverter on VDDO, of the same small size on every stage, so that every ring node carries the same load. Only the tap of stage 0 drives the output buffer.
 
@@ -18,46 +18,47 @@ Every stage has its own tap inverter on VDDO, of the same small size on every st
 
 ## Devices
 
-The ring keeps hand sizes until the sizing step replaces them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
+The ring keeps hand sizes until the sizing step replaces them. The window study (`doc/window_study.md`) chose them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
 
 | Device | Type | W / L | Fingers |
 |---|---|---|---|
-| MP (ring inverter) | sg13_lv_pmos | 4 / 0.22 | 2 |
-| MN (ring inverter) | sg13_lv_nmos | 2 / 0.22 | 2 |
+| MP (ring inverter) | sg13_lv_pmos | 4 / 0.13 | 2 |
+| MN (ring inverter) | sg13_lv_nmos | 2 / 0.13 | 2 |
 | MTP, MTN (tap inverter) | sg13_lv_pmos, sg13_lv_nmos | 0.8 / 0.13, 0.4 / 0.13 | 1 |
 | MBP, MBN (output buffer) | sg13_lv_pmos, sg13_lv_nmos | 2 / 0.13, 1 / 0.13 | 1 |
-| MPS, MPV, MPM | sg13_lv_pmos | 16 / 0.3 | 2 |
-| MNS, MND | sg13_lv_nmos | 8 / 0.3 | 2 |
-| RDEG | rppd | 1 / 7.5 | |
-| MPB (bias diode), MPT (tail) | sg13_lv_pmos | 8 / 1, 16 / 1 | 2, 4 |
+| MPS, MPV, MPM | sg13_lv_pmos | 8 / 0.13 | 2 |
+| MNS, MND | sg13_lv_nmos | 4 / 0.13 | 2 |
+| RDEG | rppd | 1 / 6 | |
+| MPB (bias diode), MPT (tail) | sg13_lv_pmos | 16 / 0.5, 32 / 0.5 | 2, 4 |
 | RB | rppd | 0.5 / 15, three bends | |
-| MI1, MI2 (input pair) | sg13_lv_pmos | 2 / 0.3 | 2 |
-| ML1, ML2, MO1, MO2 | sg13_lv_nmos | 2 / 1 | 2 |
-| MO3, MO4 | sg13_lv_pmos | 8 / 1 | 2 |
+| MI1, MI2 (input pair) | sg13_lv_pmos | 5 / 0.3 | 2 |
+| ML1, ML2 (diode loads) | sg13_lv_nmos | 4 / 1 | 2 |
+| MO1, MO2 (output branch) | sg13_lv_nmos | 1 / 1 | 2 |
+| MO3, MO4 (output branch) | sg13_lv_pmos | 2.5 / 1 | 2 |
 
 ## Start-up
 
-A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The ring inverters are 0.22 um long and the taps 0.8/0.4 um, and the reasons are in the design file.
+A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The start-up repair made the inverters 0.22 um long. The window study found that the capacitance on each inverter's source node, not the inverter length, decides the start at the ff corners, and with 8/0.13 and 4/0.13 um starving devices the 0.13 um inverters start with margin. The taps are 0.8/0.4 um, and the reasons are in the design file.
 
 The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. `abode.start` gives the same verdict from small-signal figures of one stage, for the sizing step.
 
 The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL already at its value. They use no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % of its final value to the end of the tenth full-swing period in a row at OUT. A full-swing period goes below 10 % and above 90 % of the supply. The VC_LO run of the row startup lasts 630 ns. The runs at mid-range and VC_HI last 250 ns, so their own rows ask for 150 ns.
 
-One point was compared three ways, at tt and VC_LO on the schematic. The start and probe figures come from `signoff sim signoff/ringvco.toml start ring --corner tt --schematic`, run on this design and on the design of commit ddb6506 with the same benches.
+One point was compared three ways, at tt and VC_LO on the schematic, before the window study. The start and probe figures come from `signoff sim signoff/ringvco.toml start ring --corner tt --schematic`, run on the design of the start-up repair (commit bd6ad02, the ring with 0.22 um inverters) and on the design of commit ddb6506 with the same benches.
 
-| Reading | This ring | First ring |
+| Reading | Start-up repair ring | First ring |
 |---|---|---|
 | start bench | starts, t_osc 11.2 ns | no full-swing period by 630 ns, ring nodes at 0.613 V within 7 mV |
 | ngspice probe, gain margin of the verdict | cannot rest, 32.6 dB | can rest, 0.7 dB |
 | `abode.start` from the operating-point figures | cannot rest, 31.0 dB | one turn with 10.1 dB, below the 12 dB rule |
 
-The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the gain at the first ring's return crossing 10.9 dB below that of ngspice (0.311 against 1.085), which sets the 12 dB rule. Its crossing for this ring lies at 619 MHz against 560 MHz in ngspice. `tests/cases/start` holds both points and `tests/test_start.py` compares them.
+The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the gain at the first ring's return crossing 10.9 dB below that of ngspice (0.311 against 1.085), which sets the 12 dB rule. Its crossing for the start-up repair ring lies at 619 MHz against 560 MHz in ngspice. On the ring of the window study the model errs the other way. At tt and VC_LO it puts the crossing at 583 MHz with |T| 16.7 against 938 MHz and 7.9 in ngspice, 6.5 dB too optimistic, so the 12 dB rule does not yet cover the model's error on this stage. `tests/cases/start` holds the three points and `tests/test_start.py` compares them, with the last as a listed miss.
 
 The alternative is a power-on kick: a device that pulls one ring node towards a rail while VDD rises and then lets go, with an identical device on every other ring node so that the stages stay the same. We did not take it, because it leaves the stable DC point in place, where a supply glitch can park the ring, and because its timing must track the supply ramp at every corner.
 
 ## Bias loop
 
-The loop bench breaks the V-to-I loop at the gate of MI2 with Tian's probe, so the DC operating point is that of the whole block with the probe at zero. Everything that hangs on VBP and VBN stays in place. The AC analysis runs at the DC point, where the ring sits at its mid-supply point. The row loop_stability takes the smaller phase margin of VC_LO and VC_HI, and our own row asks the same at mid-range. `benches/probe.py` puts the probe into a copy of the netlist that signoff hands it. It moves every gate on VR, checks that 2 um of gate moved, and moves the extracted coupling between VR and the nets of MI2 with them.
+The loop bench breaks the V-to-I loop at the gate of MI2 with Tian's probe, so the DC operating point is that of the whole block with the probe at zero. Everything that hangs on VBP and VBN stays in place. The AC analysis runs at the DC point, where the ring sits at its mid-supply point. The row loop_stability takes the smaller phase margin of VC_LO and VC_HI, and our own row asks the same at mid-range. `benches/probe.py` puts the probe into a copy of the netlist that signoff hands it. It moves every gate on VR, checks that the pair's 5 um of gate moved, and moves the extracted coupling between VR and the nets of MI2 with them.
 
 The step bench cross-checks the margin with the ring running. At tt it takes the probe at VCTRL 0.27 V and then steps VCTRL from 0.26 to 0.28 V at 40 ns. It reads the overshoot of V(vr), averaged over each ring period, as a damping ratio and compares it with the damping that a second-order loop of the same phase margin has. Our own row asks for a ratio of 0.8 to 1.25.
 
@@ -104,7 +105,11 @@ The ss corners never reach 1.47 GHz, so they give no core current and that row f
 
 ## Limits of the design
 
-The ring compresses. Frequency follows f = I / (k + T0 I), and the inverters' own delay T0 holds the ceiling near 2 GHz at the ss corners even with the starving devices fully on (design review case 14), so no RDEG gives 2.0 GHz there. A lower RDEG lifts f_high but moves the low end further below the line at ff_hot. The 0.22 um inverters that make the ring start raise T0. The window study must raise the ceiling and keep the DC point unstable, with the start condition of `abode.start` as a constraint.
+The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still near 290 ps at ss_hot, so 2.0 GHz there sits at more than half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
+
+The 0.13 um starving devices and mirrors match worse than the 0.3 um ones of the start-up repair. No mismatch run has been made on them, and the stages bench is not built.
+
+The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after extraction (ss_cold at VC_HI, ff_hot at VC_LO). The OTA's random offset is not in that row, because it runs at the corners only.
 
 ## Simulation cost
 

@@ -27,7 +27,7 @@ signoff: emit
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-# Schematic runs of the window study; about an hour on 8 cores.
+# Schematic runs of the window study; about 1.5 hours on 8 cores.
 study:
 	$(PYTHON) study/window.py --table doc/window_runs.md
 

@@ -80,7 +80,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 14
      - With the starting ring no RDEG meets both ends. Even unstarved, the ring runs at only 2.12 GHz at ss_hot and 2.20 GHz at ss_cold on the schematic, while a smaller RDEG takes f_low at the ff corners past 1.0 GHz before f_high at ss reaches 2.0 GHz.
      - high
-     - Partly fixed by the window study. 0.13 um inverters bring the fixed part of the period at ss_hot from 515 to about 290 ps, and f_high at ss_cold after extraction from 1.328 to 1.610 GHz. The ratio of f_high at the slowest corner to f_low at the fastest is 1.81 and must reach 2 (case 30).
+     - Partly fixed by the window study. 0.13 um inverters and small starving devices bring the fixed part of the period at ss_hot from 515 to 222 ps (runs w0 and o24 of the window study), and f_high at ss_cold after extraction from 1.328 to 1.610 GHz. The ratio of f_high at the slowest corner to f_low at the fastest is 1.81 and must reach 2 (case 30).
      - Tune bench at all five corners (row tuning_high, pending). Window study runs w0 to o24 (``doc/window_runs.md``).
    * - 15
      - The V-to-I tracking is -10.16 mV at ss_hot and VC_HI on the schematic, past the own row's 10 mV. The loop gain there is 32 dB, and the tail MPT is in triode with its current down from 19.2 uA to 15.3 uA.

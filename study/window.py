@@ -14,15 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode.measure import InputError, interpolate_at_frequency, NoFigure, tune_figures  # noqa: E402
+from abode import kit  # noqa: E402
+from abode.measure import InputError, tune_figures  # noqa: E402
 
-CORNERS = {
-    "tt": ("tt", 1.2, 27, "typ", "typ"),
-    "ss_hot": ("ss", 1.08, 125, "wcs", "wcs"),
-    "ss_cold": ("ss", 1.08, -40, "wcs", "wcs"),
-    "ff_cold": ("ff", 1.32, -40, "bcs", "bcs"),
-    "ff_hot": ("ff", 1.32, 125, "bcs", "bcs"),
-}
+CORNERS = {corner.name: corner for corner in kit.corners(ROOT / kit.LIMITS)}
 F_REF = 1.47e9
 SETTLE_NS = 6.0
 PERIODS = 10
@@ -55,12 +50,11 @@ def apply_edits(text, edits):
     return text
 
 
-def header(corner, cells):
-    process, vdd, temp, res, cap = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-    return (f"* window study, {corner}\n.lib {models}/cornerMOSlv.lib mos_{process}\n"
-            f".lib {models}/cornerRES.lib res_{res}\n.lib {models}/cornerCAP.lib cap_{cap}\n"
-            f".temp {temp}\n.param vdd={vdd}\n.include {cells}\n")
+def header(name, cells):
+    corner, models = CORNERS[name], kit.model_dir()
+    return (f"* window study, {name}\n.lib {models}/cornerMOSlv.lib mos_{corner.process}\n"
+            f".lib {models}/cornerRES.lib res_{corner.res}\n.lib {models}/cornerCAP.lib cap_{corner.cap}\n"
+            f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n.include {cells}\n")
 
 
 def point_deck(corner, cells, vc, index, stop_ns, wiring_ff):
@@ -84,11 +78,10 @@ wrdata tune_{index:02d}.dat {save}
 """
 
 
-def resistor_deck(corner, design):
-    process, vdd, temp, res, cap = CORNERS[corner]
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+def resistor_deck(name, design):
+    corner, models = CORNERS[name], kit.model_dir()
     rdeg = design["device"]["rdeg"]
-    return (f"* rdeg at {corner}\n.lib {models}/cornerRES.lib res_{res}\n.temp {temp}\nV1 a 0 0.3\n"
+    return (f"* rdeg at {name}\n.lib {models}/cornerRES.lib res_{corner.res}\n.temp {corner.temp:g}\nV1 a 0 0.3\n"
             f"XR a 0 0 rppd w={rdeg['w']}u l={rdeg['l']}u b={rdeg.get('b', 0)}\n"
             ".control\nop\nprint 0.3/(-i(v1))\n.endc\n.end\n")
 
@@ -97,10 +90,9 @@ def run_deck(job):
     folder, text = job
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    env = dict(os.environ, PDK=kit.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
     return result.stdout
@@ -269,25 +261,34 @@ def bench_table(rows):
             if entry is None:
                 cells.append("not run")
             elif entry["value"] is None:
-                corners = re.findall(r"at (\w+), no line", entry["note"])
-                cells.append("no value at " + ", ".join(corners) if corners else "no value")
+                count = re.match(r"(\d+) of (\d+) runs", entry["note"])
+                first = re.search(r"at (\w+), no line", entry["note"])
+                cells.append(f"no value in {count.group(1)} of {count.group(2)} corners, the first {first.group(1)}"
+                             if count and first else "no value")
             else:
                 cells.append(f"{entry['value']:.1f} at {entry['corner']}")
         lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
+def tracking(row, corners):
+    errors = [row["corners"][c].get("vr_err_mv") for c in corners]
+    if None in errors:
+        return "n/a"
+    return f"{min(errors):.1f} / {max(errors):.1f}"
+
+
 def table(rows, corners=tuple(CORNERS)):
     rows = [row for row in rows if "corners" in row]
     lines = ["| run | " + " | ".join(f"{c} f_low / f_high (GHz)" for c in corners)
              + " | spread, equal VCTRL | spread, equal current | worst linearity (%) | largest current at 1.47 GHz (mA) "
-             + "| fixed delay T at ss_hot (ps) |",
-             "|---" * (len(corners) + 6) + "|"]
+             + "| fixed delay T at ss_hot (ps) | V-to-I tracking, least and greatest (mV) |",
+             "|---" * (len(corners) + 7) + "|"]
     for row in rows:
         ends = [f"{number(row['corners'][c]['f_low_ghz'])} / {number(row['corners'][c]['f_high_ghz'])}" for c in corners]
         lines.append(f"| {row['name']} | " + " | ".join(ends) + f" | {number(row.get('spread_vctrl'), 2)} | "
                      f"{number(row.get('spread_current'), 2)} | {number(row['worst_lin'], 2)} | {number(row['worst_i_core'])} | "
-                     f"{number(row['corners'].get('ss_hot', {}).get('fixed_ps'), 0)} |")
+                     f"{number(row['corners'].get('ss_hot', {}).get('fixed_ps'), 0)} | {tracking(row, corners)} |")
     return "\n".join(lines)
 
 
@@ -297,12 +298,18 @@ def main(argv=None):
     parser.add_argument("--only", action="append", help="run this entry only (repeatable)")
     parser.add_argument("--out", default=str(ROOT / "build" / "study"))
     parser.add_argument("--table", help="write the table of every stored result to this file")
+    parser.add_argument("--no-run", action="store_true", help="run nothing, only write the table")
     parser.add_argument("--jobs", type=int, default=os.cpu_count())
     parser.add_argument("--compression", action="store_true", help="print the linearity of a compressing ring and stop")
     args = parser.parse_args(argv)
     if args.compression:
         print(compression_table())
         return 0
+    try:
+        kit.kit_root()
+    except kit.KitError as error:
+        print(f"window: {error}", file=sys.stderr)
+        return 2
     try:
         entries = tomllib.loads(Path(args.runs).read_text())["run"]
     except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
@@ -314,7 +321,7 @@ def main(argv=None):
         print(f"window: no run named {', '.join(unknown)}", file=sys.stderr)
         return 2
     for entry in entries:
-        if args.only and entry["name"] not in args.only:
+        if args.no_run or (args.only and entry["name"] not in args.only):
             continue
         print(f"window: run {entry['name']}", flush=True)
         try:

@@ -90,3 +90,12 @@ def test_compression_grows_with_range_and_top():
     rows = [[float(cell.strip(" %")) for cell in line.split("|")[2:-1]] for line in text.splitlines()[2:]]
     assert rows[0][0] < rows[0][1] and rows[0][0] < rows[1][0]
     assert rows[1][1] > 5.0
+
+
+def test_bench_table_names_a_ring_that_rests():
+    note = ("2 of 5 runs gave no value: at ff_cold, no line 'gain_margin_db = number' was printed (only: turns_lo); "
+            "see command.log")
+    row = {"name": "w4", "rows": {"start_gain_margin": {"value": None, "met": False, "note": note},
+                                  "loop_stability": {"value": 43.4, "met": False, "corner": "ff_hot"}}}
+    text = window.bench_table([row])
+    assert "| w4 | 43.4 at ff_hot | no value in 2 of 5 corners, the first ff_cold |" in text

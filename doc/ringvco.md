@@ -64,48 +64,48 @@ The step bench cross-checks the margin with the ring running. At tt it takes the
 
 ## Layout
 
-The block is one row, 76.96 um by 18.5 um (1423.8 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 12.25 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
+The block is one row, 70.36 um by 18.5 um (1301.7 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 11.21 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
 
-In the extracted netlist of the signoff run of the Results, the three ring nodes carry 5.13, 5.01 and 4.97 fF of wiring, and the whole block 102.4 fF.
+In the extracted netlist of the signoff run of the Results, the capacitors on the pieces of the three ring nets add up to 5.03, 4.91 and 4.86 fF, and all extracted capacitors of the block to 92.5 fF.
 
 ## Results
 
-The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit edcd4a5. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
+The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit 6951113. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | at most 1.0 | 0.771 | 0.673 | 0.610 | 0.807 | 0.779 | yes |
-| f_high (GHz) | at least 2.0 | 1.652 | 1.233 | 1.328 | 2.049 | 1.851 | no |
-| linearity (%) | at most 5 | 3.87 | 4.44 | 4.29 | 4.50 | 5.10 | no |
-| core current at 1.47 GHz (mA) | at most 1.0 | 0.540 | none | none | 0.551 | 0.589 | no |
-| area (um2) | at most 5000 | 1423.8 | | | | | yes |
-| start-up at VC_LO (ns) | at most 500 | 13.04 | 14.65 | 16.50 | 12.67 | 11.86 | yes |
-| phase margin, smaller of VC_LO and VC_HI (deg) | at least 45 | 59.3 | 64.3 | 62.7 | 53.5 | 56.9 | yes |
-| start-up at mid-range (ns) | at most 150 | 8.27 | 10.09 | 9.80 | 6.49 | 6.85 | yes |
-| start-up at VC_HI (ns) | at most 150 | 6.54 | 8.73 | 7.94 | 5.46 | 5.91 | yes |
-| phase margin at mid-range (deg) | at least 45 | 59.8 | 64.0 | 59.7 | 57.8 | 62.2 | yes |
-| start gain margin, least of three points (dB) | at least 12 | 34.3 | 33.8 | 35.8 | 35.1 | 28.5 | yes |
-| V-to-I tracking (mV) | within 10 | -4.84 | -8.42 | -7.62 | 4.39 | 8.69 | yes |
-| bias settling time (ns) | at most 15, the start of the windows | 7.52 | 9.95 | 7.60 | 5.69 | 7.52 | yes |
-| window drift (%) | at most 0.2 | 0.0003 | 0.0004 | 0.0001 | 0.0002 | 0.0002 | yes |
+| f_low (GHz) | at most 1.0 | 0.796 | 0.730 | 0.557 | 0.819 | 0.891 | yes |
+| f_high (GHz) | at least 2.0 | 2.257 | 1.775 | 1.610 | 2.720 | 2.842 | no |
+| linearity (%) | at most 5 | 3.63 | 4.37 | 4.27 | 3.36 | 3.37 | yes |
+| core current at 1.47 GHz (mA) | at most 1.0 | 0.440 | 0.449 | 0.499 | 0.481 | 0.495 | yes |
+| area (um2) | at most 5000 | 1301.7 | | | | | yes |
+| start-up at VC_LO (ns) | at most 500 | 12.37 | 14.36 | 19.08 | 12.42 | 10.29 | yes |
+| phase margin, smaller of VC_LO and VC_HI (deg) | at least 45 | 52.0 | 56.3 | 57.8 | 49.7 | 49.2 | yes |
+| start-up at mid-range (ns) | at most 150 | 6.80 | 7.90 | 8.94 | 5.66 | 5.17 | yes |
+| start-up at VC_HI (ns) | at most 150 | 4.83 | 7.38 | 7.18 | 3.82 | 3.78 | yes |
+| phase margin at mid-range (deg) | at least 45 | 55.0 | 56.9 | 56.9 | 53.3 | 54.0 | yes |
+| start gain margin, least of three points (dB) | at least 12 | 15.6 | 19.4 | 24.0 | 18.8 | 19.4 | yes |
+| V-to-I tracking (mV) | within 10 | -4.95 | -8.14 | -8.91 | 3.04 | 7.72 | yes |
+| bias settling time (ns) | at most 15, the start of the windows | 7.65 | 10.43 | 9.32 | 5.23 | 7.11 | yes |
+| window drift (%) | at most 0.2 | 0.0002 | 0.0006 | 0.0002 | 0.0002 | 0.0005 | yes |
 
 The rows from start-up at mid-range down are the project's own. The loop margins at each control point and their unity-gain frequencies are:
 
 | Corner | VC_LO | mid-range | VC_HI |
 |---|---|---|---|
-| tt | 69.9 deg, 80 MHz | 59.8 deg, 119 MHz | 59.3 deg, 135 MHz |
-| ss_hot | 73.5 deg, 50 MHz | 64.0 deg, 78 MHz | 64.3 deg, 80 MHz |
-| ss_cold | 67.0 deg, 87 MHz | 59.7 deg, 119 MHz | 62.7 deg, 114 MHz |
-| ff_cold | 67.3 deg, 116 MHz | 57.8 deg, 167 MHz | 53.5 deg, 196 MHz |
-| ff_hot | 76.4 deg, 60 MHz | 62.2 deg, 106 MHz | 56.9 deg, 130 MHz |
+| tt | 63.7 deg, 119 MHz | 55.0 deg, 165 MHz | 52.0 deg, 184 MHz |
+| ss_hot | 66.5 deg, 77 MHz | 56.9 deg, 110 MHz | 56.3 deg, 120 MHz |
+| ss_cold | 63.6 deg, 106 MHz | 56.9 deg, 136 MHz | 57.8 deg, 144 MHz |
+| ff_cold | 63.3 deg, 162 MHz | 53.3 deg, 236 MHz | 49.7 deg, 268 MHz |
+| ff_hot | 68.5 deg, 103 MHz | 54.0 deg, 172 MHz | 49.2 deg, 202 MHz |
 
-At tt and 0.27 V the loop bench gives 59.8 degrees, a damping ratio of 0.609 for a second-order loop. The 20 mV step overshoots by 10.2 %, a damping ratio of 0.587 (58.3 degrees), so the ratio is 0.964 against the window of 0.8 to 1.25.
+At tt and 0.27 V the loop bench gives 55.0 degrees, a damping ratio of 0.540 for a second-order loop. The 20 mV step overshoots by 14.9 %, a damping ratio of 0.518 (53.3 degrees), so the ratio is 0.959 against the window of 0.8 to 1.25.
 
-The ss corners never reach 1.47 GHz, so they give no core current and that row fails there. The start-up repair costs top frequency, because the ring inverters are now 0.22 um long. f_high at ss_hot fell from 1.348 GHz to 1.233 GHz against the block of commit 609861b, and linearity at ff_hot moved from 5.21 % to 5.10 %. The V-to-I tracking, bias settling and window drift rows hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
+Against the start-up repair (the `.ci/run` of commit edcd4a5), f_high rises at every corner (from 1.233 to 1.775 GHz at ss_hot and from 1.328 to 1.610 GHz at ss_cold), linearity and core current now hold at every corner, and the block is 122 um2 smaller. The start gain margin falls from 28.5 to 15.6 dB at its worst point, and the loop margin from 53.5 to 49.2 degrees. The V-to-I tracking, bias settling and window drift rows hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
 
 ## Limits of the design
 
-The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still near 290 ps at ss_hot, so 2.0 GHz there sits at more than half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
+The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still about 220 ps at ss_hot (run o24 of the window study), so 2.0 GHz there sits near half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
 
 The 0.13 um starving devices and mirrors match worse than the 0.3 um ones of the start-up repair. No mismatch run has been made on them, and the stages bench is not built.
 
@@ -113,7 +113,7 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 ## Simulation cost
 
-In the `.ci/run` of commit edcd4a5 the spec check took 826 s of wall time on 8 cores, and the whole run 1204 s. The runs of each bench took, per corner, in wall time with every core busy (an upper bound on their CPU time):
+In the `.ci/run` of commit 6951113 the spec check took 1475 s of wall time on 8 cores and the whole run 2000 s, while the schematic runs of the window study shared the same cores. The figures of the run of commit edcd4a5, with every core given to it, were 826 s and 1204 s. In that run the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 
 | Bench | Simulated per corner | Seconds per corner | All corners |
 |---|---|---|---|

@@ -38,7 +38,7 @@ The ring keeps hand sizes until the sizing step replaces them. The window study 
 
 ## Start-up
 
-A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The start-up repair made the inverters 0.22 um long. The window study found that the capacitance on each inverter's source node, not the inverter length, decides the start at the ff corners, and with 8/0.13 and 4/0.13 um starving devices the 0.13 um inverters start with margin. The taps are 0.8/0.4 um, and the reasons are in the design file.
+A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The start-up repair made the inverters 0.22 um long. The window study found that the capacitance on each inverter's source node decides the start at the ff corners as much as the inverter length does, and with 8/0.13 and 4/0.13 um starving devices the 0.13 um inverters start with margin. The taps are 0.8/0.4 um, and the reasons are in the design file.
 
 The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. `abode.start` gives the same verdict from small-signal figures of one stage, for the sizing step.
 

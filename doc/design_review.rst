@@ -163,9 +163,9 @@ Before any design work, readers who had only the requirements and the architectu
      - Not fixed. Three recorded attempts and the reasoning are in the window study, section tuning_high at the ss corners. A coarse band select is proposed next, and needs a review of its own before it is built.
      - Row tuning_high (pending). Window study runs r4, r5, a1, a2 and o24.
    * - 31
-     - MPS and MNS fall far below the plan's 50 mV saturation margin at VC_HI on the 1.08 V corners. At ss_hot MPS reaches at most 0.165 V of source-drain voltage against a saturation voltage of 0.305 V, and MNS at most 0.165 V against about 0.25 V.
+     - MPS and MNS fall far below the architecture's 50 mV saturation margin at VC_HI on the 1.08 V corners. At ss_hot MPS reaches at most 0.165 V of source-drain voltage against a saturation voltage of 0.305 V, and MNS at most 0.165 V against about 0.25 V.
      - high
-     - Not fixed. The margin belongs to the sizing step, which must either meet it with wider starving devices (more capacitance on the source nodes, which the start needs small, runs w3, w4 and r1) or drop it from the plan after a review.
+     - Not fixed. The margin belongs to the sizing step, which must either meet it with wider starving devices (more capacitance on the source nodes, which the start needs small, runs w3, w4 and r1) or drop it from the architecture after a review.
      - Not yet built (sizing; row abode:size of ``signoff/pending``).
    * - 32
      - Supply pushing near 1.47 GHz is +123 %/V at ss_cold and +32 %/V at tt in the reader's deck (ideal OTA), against the stretch limit of 20 %/V. The starving devices in triode (case 31) pass supply changes to the stage current.
@@ -183,7 +183,7 @@ Before any design work, readers who had only the requirements and the architectu
      - Not fixed. The window margin must be sized against three sigma of the offset and the mirror spread, once the stages bench exists.
      - Not yet built (stages bench; row abode:bench:stages).
    * - 35
-     - The delay spread exceeds the 5 % stretch limit in 2 of 30 seeds at tt and 1.47 GHz (5.53 and 6.16 %, mean 2.93 %), and the starving devices no longer meet the plan's 0.3 um matching length. The fall delays, set by MNS, spread most.
+     - The delay spread exceeds the 5 % stretch limit in 2 of 30 seeds at tt and 1.47 GHz (5.53 and 6.16 %, mean 2.93 %), and the starving devices no longer meet the architecture's 0.3 um matching length. The fall delays, set by MNS, spread most.
      - medium
      - Not fixed. A longer MNS adds capacitance on the source node that the start needs small, so the ring bench must run again with it.
      - Not yet built (stages bench; row abode:bench:stages).

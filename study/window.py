@@ -78,14 +78,6 @@ wrdata tune_{index:02d}.dat {save}
 """
 
 
-def resistor_deck(name, design):
-    corner, models = CORNERS[name], kit.model_dir()
-    rdeg = design["device"]["rdeg"]
-    return (f"* rdeg at {name}\n.lib {models}/cornerRES.lib res_{corner.res}\n.temp {corner.temp:g}\nV1 a 0 0.3\n"
-            f"XR a 0 0 rppd w={rdeg['w']}u l={rdeg['l']}u b={rdeg.get('b', 0)}\n"
-            ".control\nop\nprint 0.3/(-i(v1))\n.endc\n.end\n")
-
-
 def run_deck(job):
     folder, text = job
     folder = Path(folder)
@@ -95,14 +87,13 @@ def run_deck(job):
     env = dict(os.environ, PDK=kit.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    return result.stdout
 
 
-def resistance(output):
-    match = re.search(r"0\.3/\(-i\(v1\)\) = (\S+)", output)
-    if not match:
-        raise StudyError("the RDEG run printed no resistance")
-    return float(match.group(1))
+def resistances(design, corners):
+    """RDEG at each corner from the kit's rppd model, which abode lut checks against ngspice."""
+    rdeg = design["device"]["rdeg"]
+    return {name: kit.rppd(CORNERS[name].res).resistance(rdeg["w"], rdeg["l"], rdeg.get("b", 0), CORNERS[name].temp)
+            for name in corners}
 
 
 def summary(corners, figures, resistances, vcs):
@@ -196,8 +187,8 @@ def run_benches(name, base, benches, jobs):
 ROWS = {"loop": "loop_stability", "ring": "start_gain_margin"}
 
 
-def run(name, design_path, edits, out, replace=(), tune=True, benches=(), lo=None, hi=None, points=11, wiring_ff=2.5,
-        floor_ghz=0.35, jobs=8, corners=tuple(CORNERS)):
+def run(name, design_path, edits, out, replace=(), tune=True, benches=(), wiring_ff=2.5, floor_ghz=0.35, jobs=8,
+        corners=tuple(CORNERS)):
     base, design, cells = write_variant(name, design_path, edits, replace, out)
     row = {"name": name, "edits": list(edits), "replace": [list(pair) for pair in replace]}
     if benches:
@@ -205,16 +196,13 @@ def run(name, design_path, edits, out, replace=(), tune=True, benches=(), lo=Non
     if not tune:
         (base / "result.json").write_text(json.dumps(row, indent=1))
         return row
-    lo = design["control"]["vc_lo"] if lo is None else lo
-    hi = design["control"]["vc_hi"] if hi is None else hi
-    vcs = np.linspace(lo, hi, points)
+    vcs = control_points(design)
+    points = len(vcs)
     stop_ns = SETTLE_NS + (2 * PERIODS + 3) / floor_ghz
     jobs_list = [(str(base / corner / f"p{n:02d}"), point_deck(corner, cells, vc, n, stop_ns, wiring_ff))
                  for corner in corners for n, vc in enumerate(vcs)]
-    jobs_list += [(str(base / "rdeg" / corner), resistor_deck(corner, design)) for corner in corners]
     with Pool(jobs) as pool:
-        outputs = pool.map(run_deck, jobs_list)
-    resistances = {corner: resistance(output) for corner, output in zip(corners, outputs[-len(corners):])}
+        pool.map(run_deck, jobs_list)
 
     figures, reasons = {}, {}
     for corner in corners:
@@ -227,10 +215,21 @@ def run(name, design_path, edits, out, replace=(), tune=True, benches=(), lo=Non
         except InputError as error:
             pairs, why = [], [str(error)]
         figures[corner], reasons[corner] = dict(pairs), why
-    row.update(summary(corners, figures, resistances, vcs))
-    row.update(lo=float(lo), hi=float(hi), wiring_ff=wiring_ff, reasons=reasons, rdeg_ohm=resistances, figures=figures)
+    row.update(wiring_ff=wiring_ff, reasons=reasons, figures=figures)
     (base / "result.json").write_text(json.dumps(row, indent=1))
-    return row
+    return summarised(row, design)
+
+
+def control_points(design):
+    return np.linspace(design["control"]["vc_lo"], design["control"]["vc_hi"], design["bench"]["tune"]["points"])
+
+
+def summarised(row, design):
+    """A stored run with its window figures worked out again from its tune points."""
+    if "figures" not in row:
+        return row
+    corners = list(row["figures"])
+    return dict(row, **summary(corners, row["figures"], resistances(design, corners), control_points(design)))
 
 
 def compression_table(ratios=(3.0, 3.5, 4.5), tops=(0.3, 0.5, 0.58, 0.7)):
@@ -342,7 +341,8 @@ def main(argv=None):
             if not stored.exists():
                 print(f"window: run {name} has no stored result in {args.out}", file=sys.stderr)
                 return 2
-            rows.append(json.loads(stored.read_text()))
+            design = tomllib.loads((Path(args.out) / name / "design.toml").read_text())
+            rows.append(summarised(json.loads(stored.read_text()), design))
         Path(args.table).write_text("<!-- written by study/window.py --table from the stored runs; do not edit -->\n\n"
                                     + "## Tune runs\n\n" + table(rows) + "\n\n## Loop and ring benches\n\n"
                                     + bench_table([row for row in rows if "rows" in row]) + "\n")

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -72,10 +73,13 @@ def test_summary_without_a_figure_has_no_worst():
     assert "n/a" in window.table([dict(row, name="x")], corners=("a", "b"))
 
 
-def test_resistance_run_without_a_figure_fails():
-    assert window.resistance("0.3/(-i(v1)) = 1.996882e+03\n") == pytest.approx(1996.882)
-    with pytest.raises(window.StudyError):
-        window.resistance("Error: no such model rppd\n")
+def test_rdeg_per_corner_from_the_kit_model(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    design = {"device": {"rdeg": {"w": 1.0, "l": 6.0, "b": 0}}}
+    values = window.resistances(design, ["tt", "ss_hot", "ff_cold"])
+    # abode lut measured 1611.5 ohm at tt in ngspice for this resistor
+    assert values["tt"] == pytest.approx(1611.5, rel=1e-3)
+    assert values["ss_hot"] > values["tt"] > values["ff_cold"]
 
 
 def test_netlist_swap_must_match_once(tmp_path):

@@ -113,7 +113,7 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 ## Simulation cost
 
-In the `.ci/run` of commit 6951113 the spec check took 1475 s of wall time on 8 cores and the whole run 2000 s, while the schematic runs of the window study shared the same cores. The figures of the run of commit edcd4a5, with every core given to it, were 826 s and 1204 s. In that run the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
+In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 
 | Bench | Simulated per corner | Seconds per corner | All corners |
 |---|---|---|---|

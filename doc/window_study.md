@@ -64,7 +64,7 @@ Wide inverters do lower the spread, as a stage whose period is charge over curre
 | Shape the V-to-I: offset trim in the input pair | o17t, o20t | a 6.7 % wider MI2 moves the offset by 6.8 mV at ss_hot and 17.6 mV at ff_hot (o17t), so it widens the band that it should centre. Not kept |
 | Wider control range, 0.10 to 0.45 V | a1, a2 | the wider range spreads each curve further, and linearity reaches 7.8 % at ss_cold (a1). f_high at ss_cold reaches 1.72 GHz (a1) |
 | OTA for the new VBP range | c1, o1 to o24 | o24 is kept |
-| Differential ring with replica bias | not run | it needs a new stage cell, bias and layout. The plan schedules it as the second block |
+| Differential ring with replica bias | not run | it needs a new stage cell, bias and layout. The architecture schedules it as the second block |
 | Coarse band select | not built | it adds ports and a bench per band, and needs a design review of its own first. It is the remaining way to close tuning_high at ss |
 
 ## tuning_high at the ss corners
@@ -82,5 +82,5 @@ The ratio of f_high at ss_cold to the largest f_low of the five corners must be 
 ## Not checked
 
 - Mismatch. The 0.13 um starving devices and mirrors match worse than the 0.3 um ones, and the design reader found the delay spread past 5 % in 2 of 30 seeds and the OTA offset past 10 mV in a third of them (design review cases 33 to 35). The stages bench is not built, and signoff runs no Monte Carlo on this block.
-- Headroom. MPS and MNS miss the plan's 50 mV saturation margin at VC_HI on the 1.08 V corners (case 31), and the reader's deck puts supply pushing at +123 %/V at ss_cold (case 32). The push bench is not built.
+- Headroom. MPS and MNS miss the architecture's 50 mV saturation margin at VC_HI on the 1.08 V corners (case 31), and the reader's deck puts supply pushing at +123 %/V at ss_cold (case 32). The push bench is not built.
 - The start model of `abode.start` is 6.5 dB optimistic on the new stage at tt and VC_LO (case 38), so the ring bench stays the only judge of start-up.

@@ -3,17 +3,24 @@ PYTHON := $(if $(wildcard $(VENV)/bin/python),$(VENV)/bin/python,python3)
 DESIGN ?= designs/ringvco.toml
 CONFIG ?= signoff/ringvco.toml
 LUT_SPEC ?= specs/lut.toml
+SIZE_SPEC ?= specs/ringvco.toml
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all lut emit views signoff study unit test clean
+.PHONY: all lut size emit views signoff study stages unit test clean
 
-all: lut signoff
+all: lut size signoff
 
 lut:
 	$(PYTHON) -m abode lut $(LUT_SPEC) --out build/lut
+
+# Status 3 is a result: the closest candidate is written, marked infeasible, with its shortfalls.
+# signoff compares build/size with the committed design.
+size:
+	$(PYTHON) -m abode size $(SIZE_SPEC) --out build/size/ringvco.toml; status=$$?; \
+	[ $$status -eq 0 ] || [ $$status -eq 3 ]
 
 # Text views go to build/emit so that signoff can compare them with the committed ones.
 emit:
@@ -22,7 +29,7 @@ emit:
 views:
 	$(PYTHON) -m abode emit $(DESIGN) --no-layout
 
-signoff: emit
+signoff: size emit
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
@@ -31,10 +38,20 @@ signoff: emit
 study:
 	$(PYTHON) study/window.py --table doc/window_runs.md
 
+# The stage-count study: the sizing at 3, 5 and 7 stages, each design run on the schematic.
+stages: lut
+	mkdir -p build/stages
+	for n in 3 5 7; do \
+	  $(PYTHON) -m abode size $(SIZE_SPEC) --stages $$n --out build/stages/ringvco$$n.toml > build/stages/size$$n.txt; \
+	  status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ] || exit $$status; \
+	done
+	$(PYTHON) study/stages.py build/stages/ringvco3.toml build/stages/ringvco5.toml build/stages/ringvco7.toml \
+	  --table doc/stage_runs.md
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit lut signoff
+test: unit lut size signoff
 
 clean:
 	rm -rf build

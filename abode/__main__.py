@@ -6,6 +6,7 @@ from abode import characterise
 from abode import design as design_file
 from abode import emit
 from abode import lut as lut_tables
+from abode import size as sizing
 from abode.kit import KitError
 
 
@@ -23,6 +24,10 @@ def main(argv=None):
     lut_command.add_argument("--corner", action="append", help="build this corner only (repeatable)")
     lut_command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
     lut_command.add_argument("--keep-waves", action="store_true", help="keep the wrdata files of the table runs")
+    size_command = commands.add_parser("size", help="size the ring from a spec and the lookup tables")
+    size_command.add_argument("spec", nargs="?", default="specs/ringvco.toml")
+    size_command.add_argument("--out", help="design file to write (default: designs/NAME.toml)")
+    size_command.add_argument("--stages", type=int, help="stage count in place of the spec's, for the stage-count study")
     slice_command = commands.add_parser("slice", help="copy a small part of a table, for unit tests")
     slice_command.add_argument("table")
     slice_command.add_argument("out")
@@ -34,6 +39,8 @@ def main(argv=None):
 
     if args.command == "lut":
         return lut(args)
+    if args.command == "size":
+        return sizing.size(args.spec, args.out, stages=args.stages)
     if args.command == "slice":
         return table_slice(args, argv)
     try:

@@ -26,6 +26,12 @@ class DesignError(Exception):
     pass
 
 
+def control_range_ok(vc_lo, vc_hi):
+    """The bounds a charge pump on the 1.08 V supply sets on the control range."""
+    return (VC_MIN <= vc_lo < vc_hi <= VC_MAX and vc_hi - vc_lo >= VC_SPAN_MIN - 1e-9
+            and vc_hi >= VC_RATIO_MIN * vc_lo - 1e-9)
+
+
 @dataclass(frozen=True)
 class Device:
     name: str
@@ -89,7 +95,7 @@ class Design:
         return [self.vc_lo, round((self.vc_lo + self.vc_hi) / 2, 6), self.vc_hi]
 
 
-def _number(table, key, where, kind=float, positive=True):
+def number(table, key, where, kind=float, positive=True):
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
         raise DesignError(f"{where}: {key} must be a {'whole ' if kind is int else ''}number, not {value!r}")
@@ -98,18 +104,20 @@ def _number(table, key, where, kind=float, positive=True):
     return kind(value)
 
 
-def _device(name, table, where):
+def device_from(name, table, where):
+    if name not in DEVICES:
+        raise DesignError(f"{where}: no device named {name!r}")
     if not isinstance(table, dict):
         raise DesignError(f"{where}: [device.{name}] is not a table")
     kind = table.get("kind")
     if kind != DEVICES[name]:
         raise DesignError(f"{where}: device {name} must be {DEVICES[name]}, not {kind!r}")
-    w = _number(table, "w", f"{where} device {name}")
-    l = _number(table, "l", f"{where} device {name}")
+    w = number(table, "w", f"{where} device {name}")
+    l = number(table, "l", f"{where} device {name}")
     if kind in MOS_KINDS:
         if l < 0.13:
             raise DesignError(f"{where}: device {name} has l {l} um, below the 0.13 um of sg13_lv_{kind}")
-        return Device(name, kind, w, l, ng=_number(table, "ng", f"{where} device {name}", int))
+        return Device(name, kind, w, l, ng=number(table, "ng", f"{where} device {name}", int))
     bends = table.get("b", 0)
     if not isinstance(bends, int) or isinstance(bends, bool) or bends < 0:
         raise DesignError(f"{where}: device {name} b must be a whole number of bends, not {bends!r}")
@@ -130,19 +138,19 @@ def load(path):
     topology = data.get("topology")
     if topology != "starved":
         raise DesignError(f"{where}: topology {topology!r} is not built; only 'starved' is")
-    stages = _number(data, "stages", where, int)
+    stages = number(data, "stages", where, int)
     if stages < 3 or stages % 2 == 0:
         raise DesignError(f"{where}: stages must be odd and at least 3, not {stages}")
-    f_ref = _number(data, "f_ref_ghz", where)
+    f_ref = number(data, "f_ref_ghz", where)
 
     control = data.get("control")
     if not isinstance(control, dict):
         raise DesignError(f"{where}: no [control] table")
-    vc_lo = _number(control, "vc_lo", f"{where} [control]")
-    vc_hi = _number(control, "vc_hi", f"{where} [control]")
+    vc_lo = number(control, "vc_lo", f"{where} [control]")
+    vc_hi = number(control, "vc_hi", f"{where} [control]")
     if not (VC_MIN <= vc_lo < vc_hi <= VC_MAX):
         raise DesignError(f"{where}: control range {vc_lo} to {vc_hi} V is not inside {VC_MIN} to {VC_MAX} V")
-    if vc_hi - vc_lo < VC_SPAN_MIN - 1e-9 or vc_hi < VC_RATIO_MIN * vc_lo - 1e-9:
+    if not control_range_ok(vc_lo, vc_hi):
         raise DesignError(f"{where}: control range {vc_lo} to {vc_hi} V must be {VC_SPAN_MIN} V wide "
                           f"with VC_HI at least {VC_RATIO_MIN} times VC_LO")
 
@@ -154,18 +162,18 @@ def load(path):
     if (not isinstance(floor, list) or len(floor) != 2
             or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in floor)):
         raise DesignError(f"{where} [bench.tune]: f_floor_ghz must be two positive numbers (VC_LO and VC_HI ends)")
-    tune = Tune(_number(values, "points", f"{where} [bench.tune]", int),
-                _number(values, "settle_ns", f"{where} [bench.tune]"),
-                _number(values, "periods", f"{where} [bench.tune]", int),
-                _number(values, "step_ps", f"{where} [bench.tune]"),
+    tune = Tune(number(values, "points", f"{where} [bench.tune]", int),
+                number(values, "settle_ns", f"{where} [bench.tune]"),
+                number(values, "periods", f"{where} [bench.tune]", int),
+                number(values, "step_ps", f"{where} [bench.tune]"),
                 (float(floor[0]), float(floor[1])))
     if tune.points < 3:
         raise DesignError(f"{where} [bench.tune]: points must be at least 3")
     start = _section(data, "start", START_DEFAULTS, where)
-    start = Start(*(_number(start, key, f"{where} [bench.start]", int if key == "periods" else float)
+    start = Start(*(number(start, key, f"{where} [bench.start]", int if key == "periods" else float)
                     for key in START_DEFAULTS))
     step = _section(data, "step", STEP_DEFAULTS, where)
-    step = Step(*(_number(step, key, f"{where} [bench.step]") for key in STEP_DEFAULTS))
+    step = Step(*(number(step, key, f"{where} [bench.step]") for key in STEP_DEFAULTS))
     if not (vc_lo < step.vc < vc_hi):
         raise DesignError(f"{where} [bench.step]: vc {step.vc} V is not inside the control range")
 
@@ -176,7 +184,7 @@ def load(path):
     missing = sorted(set(DEVICES) - set(entries))
     if unknown or missing:
         raise DesignError(f"{where}: devices unknown {unknown}, missing {missing}")
-    devices = {name: _device(name, entries[name], where) for name in DEVICES}
+    devices = {name: device_from(name, entries[name], where) for name in DEVICES}
 
     return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, start, step, devices)
 

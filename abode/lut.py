@@ -7,12 +7,15 @@ from typing import NamedTuple
 
 import numpy as np
 
+from abode import start
 from abode.kit import KIT, Rppd
 
-FORMAT = 1
+FORMAT = 3
 MOS_QUANTITIES = ("ids", "gm", "gds", "vth", "cgg", "cgs", "cgd", "cdd", "cjd")
 MOS_AXES = ("vsb", "vds", "vgs")
-DELAY_QUANTITIES = ("t_rise", "t_fall", "q_rise", "q_fall")
+DELAY_QUANTITIES = ("t_rise", "t_fall", "q_rise", "q_fall", "v_ps", "v_ns")
+PORTS = ("y11", "y12", "y21", "y22")
+START_QUANTITIES = tuple(f"{port}_{part}" for port in PORTS for part in ("re", "im"))
 STAGE_DEVICES = ("mps", "mp", "mn", "mns", "mtp", "mtn")
 EDGE = 1e-9  # axis ends allow for rounding in the sweep values
 LENGTH_MATCH_UM = 1e-4
@@ -27,6 +30,8 @@ class Delay(NamedTuple):
     t_fall: float  # s, output falling
     q_rise: float  # C from the stage supply over the rising half period
     q_fall: float  # C over the falling half period
+    v_ps: float  # V, PMOS source node as the output rises through VDD/2
+    v_ns: float  # V, NMOS source node as the output falls through VDD/2
 
 
 # FILES
@@ -51,7 +56,8 @@ def _read(path, kind, corner=None):
     if meta.get("kit") != KIT:
         raise LutError(f"{path}: built for kit {meta.get('kit')!r}, not {KIT}")
     if meta.get("format") != FORMAT:
-        raise LutError(f"{path}: table format {meta.get('format')!r}, {FORMAT} expected")
+        raise LutError(f"{path}: table format {meta.get('format')!r}, {FORMAT} expected; build the tables again "
+                       "with abode lut")
     if meta.get("kind") != kind:
         raise LutError(f"{path}: a {meta.get('kind')!r} table, not {kind}")
     if corner is not None and meta.get("corner") != corner:
@@ -121,13 +127,13 @@ def _multilinear(grid, positions):
     for corner in range(2 ** len(positions)):
         weight = 1.0
         index = []
-        for axis, (start, fraction) in enumerate(positions):
+        for axis, (first, fraction) in enumerate(positions):
             upper = (corner >> axis) & 1
             if upper and fraction == 0.0:
                 weight = 0.0
                 break
             weight *= fraction if upper else 1.0 - fraction
-            index.append(min(start + upper, grid.shape[axis] - 1))
+            index.append(min(first + upper, grid.shape[axis] - 1))
         if weight:
             value += weight * grid[tuple(index)]
     return float(value)
@@ -183,31 +189,23 @@ def stage_key(devices):
         raise LutError(f"a stage needs devices {', '.join(STAGE_DEVICES)} with w, l and ng ({error})") from None
 
 
-class DelayTable:
-    """Rise and fall delay and supply charge of the middle stage of a starved chain.
+class _StageTable:
+    """Meta record of a table of stage geometries: their order and their sizes."""
 
-    The current axis is the starving current and the capacitance axis the load added on
-    every chain node beyond the stage devices, so a caller passes wiring only.
-    """
-
-    def __init__(self, path, corner=None):
-        self.meta, arrays = _read(path, "delay", corner)
-        self.path = Path(path)
+    def _geometries(self, path):
         geometries = self.meta.get("geometries")
         if not isinstance(geometries, dict) or not geometries:
             raise LutError(f"{path}: no geometries in the meta record")
-        self.names = list(self.meta.get("order", []))
-        if sorted(self.names) != sorted(geometries):
-            raise LutError(f"{path}: geometry order {self.names} does not list {sorted(geometries)}")
+        names = self.meta.get("order", [])
+        if not isinstance(names, list) or sorted(names) != sorted(geometries):
+            raise LutError(f"{path}: geometry order {names} does not list {sorted(geometries)}")
+        self.names = list(names)
         self.geometries = geometries
-        self.currents = _axis(arrays, "current_a", path)
-        self.caps = _axis(arrays, "cap_f", path)
-        if self.currents[0] <= 0:
-            raise LutError(f"{path}: current axis must be positive")
-        shape = (len(self.names), len(self.currents), len(self.caps))
-        self.grids = _grid(arrays, DELAY_QUANTITIES, shape, path)
-        if np.any(self.grids["t_rise"] <= 0) or np.any(self.grids["t_fall"] <= 0):
-            raise LutError(f"{path}: delays must be positive")
+
+    def _index(self, geometry):
+        if geometry not in self.geometries:
+            raise LutError(f"{self.path}: geometry {geometry!r} is not in the table ({', '.join(self.names)})")
+        return self.names.index(geometry)
 
     def find(self, devices):
         key = stage_key(devices)
@@ -217,21 +215,159 @@ class DelayTable:
                 return name
         raise LutError(f"{self.path}: the stage geometry is not in the table ({', '.join(self.names)})")
 
+
+class DelayTable(_StageTable):
+    """Rise and fall delay, supply charge and source-node voltages of a stage in a running
+    ring of three, whose starving devices are forced as diodes.
+
+    The current axis is the starving current and the capacitance axis the load added on
+    every ring node beyond the stage devices, so a caller passes wiring only.
+    """
+
+    def __init__(self, path, corner=None):
+        self.meta, arrays = _read(path, "delay", corner)
+        self.path = Path(path)
+        self._geometries(path)
+        self.currents = _axis(arrays, "current_a", path)
+        self.caps = _axis(arrays, "cap_f", path)
+        if self.currents[0] <= 0:
+            raise LutError(f"{path}: current axis must be positive")
+        shape = (len(self.names), len(self.currents), len(self.caps))
+        self.grids = _grid(arrays, DELAY_QUANTITIES, shape, path)
+        if np.any(self.grids["t_rise"] <= 0) or np.any(self.grids["t_fall"] <= 0):
+            raise LutError(f"{path}: delays must be positive")
+
     def at(self, geometry, current_a, cap_f):
-        if geometry not in self.geometries:
-            raise LutError(f"{self.path}: geometry {geometry!r} is not in the table ({', '.join(self.names)})")
-        index = self.names.index(geometry)
+        index = self._index(geometry)
         positions = [_position(self.currents, current_a, "starving current", "A", np.log),
                      _position(self.caps, cap_f, "added capacitance", "F")]
         # delays are close to a power of the current, so they are interpolated as logarithms
         t_rise = math.exp(_multilinear(np.log(self.grids["t_rise"][index]), positions))
         t_fall = math.exp(_multilinear(np.log(self.grids["t_fall"][index]), positions))
-        return Delay(t_rise, t_fall, _multilinear(self.grids["q_rise"][index], positions),
-                     _multilinear(self.grids["q_fall"][index], positions))
+        return Delay(t_rise, t_fall, *(_multilinear(self.grids[name][index], positions)
+                                       for name in ("q_rise", "q_fall", "v_ps", "v_ns")))
 
     def frequency(self, geometry, stages, current_a, cap_f):
         delay = self.at(geometry, current_a, cap_f)
         return 1.0 / (stages * (delay.t_rise + delay.t_fall))
+
+
+# START TABLE
+
+def chain_gain(y11, y12, y21, y22):
+    """v(out) / v(in) of a stage inside an endless chain of its own kind, from its two-port admittances.
+
+    At a node between two stages y21 x[k-1] + (y11 + y22) x[k] + y12 x[k+1] = 0, so the gain H
+    solves y12 H^2 + (y11 + y22) H + y21 = 0. The root kept is the one that becomes
+    -y21 / (y11 + y22) as y12 goes to zero.
+    """
+    y11, y12, y21, y22 = (np.asarray(value, dtype=complex) for value in (y11, y12, y21, y22))
+    a, b, c = y21, y11 + y22, y12
+    if np.any(b == 0):
+        raise LutError("the stage has no admittance at its output or input, so it has no chain gain")
+    discriminant = 1 - 4 * a * c / b ** 2
+    if np.any(discriminant.real <= 0):
+        raise LutError("the feedback through the stage is so strong that its chain gain has no unique root")
+    return -2 * a / (b * (1 + np.sqrt(discriminant)))
+
+
+def ring_return(y11, y12, y21, y22, stages):
+    """T of a ring of identical stages broken at the input of stage 0, as Tian's probe gives it.
+
+    Node k is the input of stage k and the output of stage k - 1; node 0 keeps the output of
+    the last stage (the return side) and node `stages` takes the input of stage 0.
+    """
+    ports = np.broadcast_arrays(*(np.asarray(value, dtype=complex) for value in (y11, y12, y21, y22)))
+    count = len(ports[0])
+    size = stages + 2
+    x, y = stages, 0
+    matrix = np.zeros((count, size, size), dtype=complex)
+    for k in range(stages):
+        gate = x if k == 0 else k
+        out = (k + 1) % stages
+        matrix[:, gate, gate] += ports[0]
+        matrix[:, gate, out] += ports[1]
+        matrix[:, out, gate] += ports[2]
+        matrix[:, out, out] += ports[3]
+
+    # branch current j flows from y to x through the probe's source; v(x) - v(y) = V
+    matrix[:, x, -1] -= 1
+    matrix[:, y, -1] += 1
+    matrix[:, -1, x] = 1
+    matrix[:, -1, y] = -1
+    drive = np.zeros((count, size, 2), dtype=complex)
+    drive[:, -1, 0] = 1
+    drive[:, x, 1] = 1
+    try:
+        solved = np.linalg.solve(matrix, drive)
+    except np.linalg.LinAlgError:
+        raise LutError("the ring's nodal matrix is singular at some frequency") from None
+    return start.tian_return(solved[:, x, 0], solved[:, -1, 0], solved[:, x, 1], solved[:, -1, 1])
+
+
+class StartTable(_StageTable):
+    """Small-signal two-port admittances of one stage at the DC point of a ring of its kind.
+
+    Port 1 is the stage input (the gates of MP and MN), port 2 its output with the tap
+    inverter on it. VBP, VBN and the supplies are AC ground. The axes are the starving
+    current and the frequency. The verdict works from the ring's own return ratio. It equals
+    -H**stages only where the stage has no gate-drain feedback (y12 = 0).
+    """
+
+    def __init__(self, path, corner=None):
+        self.meta, arrays = _read(path, "start", corner)
+        self.path = Path(path)
+        self._geometries(path)
+        self.currents = _axis(arrays, "current_a", path)
+        self.frequencies = _axis(arrays, "frequency_hz", path)
+        if self.currents[0] <= 0:
+            raise LutError(f"{path}: current axis must be positive")
+        if self.frequencies[0] <= 0 or len(self.frequencies) < 3:
+            raise LutError(f"{path}: frequency axis must be positive and hold three frequencies or more")
+        shape = (len(self.names), len(self.currents), len(self.frequencies))
+        grids = _grid(arrays, START_QUANTITIES, shape, path)
+        self.grids = {port: grids[f"{port}_re"] + 1j * grids[f"{port}_im"] for port in PORTS}
+
+    def admittances(self, geometry, current_a):
+        """y11, y12, y21 and y22 against frequency, linear in log current between grid points."""
+        index = self._index(geometry)
+        start_index, fraction = _position(self.currents, current_a, "starving current", "A", np.log)
+        result = []
+        for port in PORTS:
+            grid = self.grids[port][index]
+            if fraction == 0.0:
+                result.append(grid[start_index].copy())
+            elif fraction == 1.0:
+                result.append(grid[start_index + 1].copy())
+            else:
+                result.append((1 - fraction) * grid[start_index] + fraction * grid[start_index + 1])
+        return result
+
+    def response(self, geometry, current_a):
+        """Frequency and H = v(out) / v(in) of one stage inside a chain of its own kind."""
+        ports = self.admittances(geometry, current_a)
+        try:
+            return self.frequencies.copy(), chain_gain(*ports)
+        except LutError as error:
+            raise LutError(f"{self.path}: {geometry} at {current_a * 1e6:g} uA: {error}") from None
+
+    def loop_gain(self, geometry, stages, current_a):
+        """Frequency and T of a ring of `stages` stages broken at the gates of stage 0."""
+        if isinstance(stages, bool) or not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
+            raise LutError(f"a ring needs an odd count of 3 stages or more, not {stages!r}")
+        ports = self.admittances(geometry, current_a)
+        try:
+            return self.frequencies.copy(), ring_return(*ports, stages)
+        except (LutError, start.StartError) as error:
+            raise LutError(f"{self.path}: {geometry} at {current_a * 1e6:g} uA: {error}") from None
+
+    def verdict(self, geometry, stages, current_a):
+        """Whether a ring of `stages` stages of this geometry can rest at its DC point (abode.start.verdict)."""
+        frequency, gain = self.loop_gain(geometry, stages, current_a)
+        try:
+            return start.verdict(frequency, gain)
+        except start.StartError as error:
+            raise LutError(f"{self.path}: {geometry}, {stages} stages at {current_a * 1e6:g} uA: {error}") from None
 
 
 # RESISTOR
@@ -270,6 +406,7 @@ class Corner:
     nmos: MosTable
     pmos: MosTable
     delay: DelayTable
+    start: StartTable
     rppd: Rppd
     temp: float
 
@@ -283,7 +420,7 @@ def open_corner(name, root="build/lut"):
         raise LutError(f"no tables for corner {name!r} in {root}; run abode lut")
     model, temp = read_rppd(folder / "rppd.json", name)
     return Corner(name, MosTable(folder / "nmos.npz", name), MosTable(folder / "pmos.npz", name),
-                  DelayTable(folder / "delay.npz", name), model, temp)
+                  DelayTable(folder / "delay.npz", name), StartTable(folder / "start.npz", name), model, temp)
 
 
 # SLICES
@@ -312,6 +449,14 @@ def select(axis, wanted, name, scale=1.0):
     return [int(index) for index in picked]
 
 
+def _pick_geometries(table, picks, source):
+    names = picks.get("geometry", ",".join(table.names)).split(",")
+    for name in names:
+        if name not in table.geometries:
+            raise LutError(f"geometry {name!r} is not in {source}")
+    return names
+
+
 def slice_table(source, target, command, picks):
     """A small copy of a table on a subset of its axes, for unit tests."""
     source = Path(source)
@@ -330,15 +475,24 @@ def slice_table(source, target, command, picks):
         meta = dict(table.meta)
     elif kind == "delay":
         table = DelayTable(source)
-        names = picks.get("geometry", ",".join(table.names)).split(",")
-        for name in names:
-            if name not in table.geometries:
-                raise LutError(f"geometry {name!r} is not in {source}")
+        names = _pick_geometries(table, picks, source)
         keep = [[table.names.index(name) for name in names],
                 select(table.currents, picks.get("current_ua"), "current", 1e-6),
                 select(table.caps, picks.get("cap_ff"), "capacitance", 1e-15)]
         result = {"current_a": table.currents[keep[1]], "cap_f": table.caps[keep[2]]}
         quantities = DELAY_QUANTITIES
+        meta = dict(table.meta, order=names, geometries={name: table.geometries[name] for name in names})
+    elif kind == "start":
+        table = StartTable(source)
+        names = _pick_geometries(table, picks, source)
+        keep = [[table.names.index(name) for name in names],
+                select(table.currents, picks.get("current_ua"), "current", 1e-6),
+                list(range(len(table.frequencies)))]
+        result = {"current_a": table.currents[keep[1]], "frequency_hz": table.frequencies}
+        for port in PORTS:
+            grid = table.grids[port][np.ix_(*keep)]
+            result[f"{port}_re"], result[f"{port}_im"] = grid.real, grid.imag
+        quantities = ()
         meta = dict(table.meta, order=names, geometries={name: table.geometries[name] for name in names})
     else:
         raise LutError(f"{source}: kind {kind!r} has no slices")

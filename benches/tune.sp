@@ -20,61 +20,61 @@ destroy all
 
 * POINT 01
 alter vc dc=0.15
-tran 5p 63.9n
+tran 5p 60.8n
 wrdata tune_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 02
 alter vc dc=0.18
-tran 5p 59n
+tran 5p 54.3n
 wrdata tune_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 03
 alter vc dc=0.21
-tran 5p 55n
+tran 5p 49.4n
 wrdata tune_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 04
 alter vc dc=0.24
-tran 5p 51.7n
+tran 5p 45.6n
 wrdata tune_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 05
 alter vc dc=0.27
-tran 5p 48.8n
+tran 5p 42.5n
 wrdata tune_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 06
 alter vc dc=0.3
-tran 5p 46.4n
+tran 5p 40n
 wrdata tune_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 07
 alter vc dc=0.33
-tran 5p 44.3n
+tran 5p 37.9n
 wrdata tune_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 08
 alter vc dc=0.36
-tran 5p 42.5n
+tran 5p 36.2n
 wrdata tune_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 09
 alter vc dc=0.39
-tran 5p 40.9n
+tran 5p 34.6n
 wrdata tune_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 
 * POINT 10
 alter vc dc=0.42
-tran 5p 39.4n
+tran 5p 33.3n
 wrdata tune_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 destroy all
 .endc

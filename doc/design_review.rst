@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ Before any design work, readers who had only the requirements and the architectu
      - An NMOS V-to-I with its source on RDEG starts conducting at its threshold, which is highest at ss_cold and lowest at ff_hot. No VC_LO makes ss_cold oscillate while ff_hot stays at or below 1.0 GHz.
      - high
      - An OTA forces VCTRL across RDEG, so the current is VCTRL / RDEG with no threshold in it. The control range is 0.12 V to 0.42 V, inside 0.1 V to 1.0 V, 0.3 V wide, with VC_HI 3.5 times VC_LO (checked by the design reader).
-     - Tune bench at all five corners (rows tuning_low, tuning_high). The loop and start benches hold the loop and the start at VC_LO, mid-range and VC_HI. The window test of the sizing is not yet built.
+     - Tune bench at all five corners (rows tuning_low, tuning_high). The loop and start benches hold the loop and the start at VC_LO, mid-range and VC_HI. ``abode size`` prints the window test of every candidate and lists it in the shortfall table (``tests/test_predict.py`` holds the worst corner of each end in both orders).
    * - 2
      - At the 1.08 V corners the V-to-I device sits at the edge of saturation, RDEG is about 12 % above its typical value and the body effect is ignored, so the predicted f_high at ss_hot is more than 10 % high.
      - high
      - RDEG per corner from the kit's resistor files, a VSB axis in the tables, a 50 mV saturation margin for MPV, MPS and MNS, and the prediction check on all 11 points.
-     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The saturation margin, the prediction and ``abode check`` are not yet built.
+     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The prediction and the 50 mV margin of MPV, MPS and MNS at VC_HI at the 1.08 V corners are in ``abode size``, and ``tests/test_predict.py`` holds both against a hand calculation at one point. ``abode check`` against ngspice at 11 points is not yet built.
    * - 3
      - A delay table made for one geometry, whose measured stage already drives a real next stage, counts that load twice and cannot rank candidates of other widths.
      - high
      - Tables for every candidate geometry, with the swept capacitance as load beyond the devices, and the check on three candidates.
-     - The delay table holds four geometries (the design's stage and three of other width ratios), with the capacitance added on every chain node beyond the stage devices. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` on three candidates is not yet built.
+     - The delay table holds six geometries (today's stage, two other width ratios, all widths doubled, narrower and longer starving devices), with the capacitance added on every ring node beyond the stage devices, and the prediction passes wiring only. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` on three candidates is not yet built.
    * - 4
      - Only ring node 0 drives the output buffer, so its stage is slow in every sample, and starving devices at 0.13 um give a stage delay sigma of 2 to 2.5 %.
      - medium
@@ -46,7 +46,7 @@ Before any design work, readers who had only the requirements and the architectu
      - When no candidate meets the spec, the sizing writes no design, nothing is emitted, and the best figure cannot be printed.
      - medium
      - The sizing writes its best candidate marked infeasible with a shortfall table and exits with status 3.
-     - Not yet built (sizing).
+     - ``tests/test_size.py`` (the ranking of the closest candidate with unequal values in both orders, the shortfall table in the design file, status 2 on a garbled spec, ``nokit`` and a corner without tables) and ``make size`` in CI, which writes today's design with status 3.
    * - 8
      - Noise and push benches at every corner put CI at about 141 CPU minutes.
      - high
@@ -135,8 +135,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 25
      - The lookup tables hold ID, gm, gds, vth, cgg, cgs, cgd, cdd and cjd, while ``abode.start`` needs gmb, the full intrinsic capacitance matrix, the overlaps and the source junction. Overlaps and the non-reciprocal terms are near a factor of 2 in the gate and drain capacitance, the junction area per um depends on the finger count, and the starving devices sit near 50 mV VDS at the DC point.
      - medium
-     - Not fixed yet. The sizing step must add those figures and a fine low-VDS grid to the tables before it calls the start condition.
-     - Not yet built (sizing); it stands in the row abode:size of ``signoff/pending``.
+     - Not fixed in the model. The sizing does not call it. It reads the start table instead, which ngspice fills with the stage's own two-port admittances at the ring's DC point, so every capacitance, gmb and the junctions are in it (case 41).
+     - The start check of ``abode lut`` at every corner (case 41).
    * - 26
      - The step cross-check runs at tt and mid-range only, while the smallest phase margin is at ff_cold and VC_HI.
      - low
@@ -165,8 +165,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 31
      - MPS and MNS fall far below the architecture's 50 mV saturation margin at VC_HI on the 1.08 V corners. At ss_hot MPS reaches at most 0.165 V of source-drain voltage against a saturation voltage of 0.305 V, and MNS at most 0.165 V against about 0.25 V.
      - high
-     - Not fixed. The margin belongs to the sizing step, which must either meet it with wider starving devices (more capacitance on the source nodes, which the start needs small, runs w3, w4 and r1) or drop it from the architecture after a review.
-     - Not yet built (sizing; row abode:size of ``signoff/pending``).
+     - Not fixed. The sizing tests it at the source node as the stage output crosses VDD/2 (case 42), and no candidate of its six geometries meets it, the doubled and the longer starving devices included. Either the rule leaves the architecture after a review, or a stage whose starving devices saturate and still let the ring start is found.
+     - The sizing's shortfall table and the row abode:size:saturation of ``signoff/pending``.
    * - 32
      - Supply pushing near 1.47 GHz is +123 %/V at ss_cold and +32 %/V at tt in the reader's deck (ideal OTA), against the stretch limit of 20 %/V. The starving devices in triode (case 31) pass supply changes to the stage current.
      - medium
@@ -200,10 +200,45 @@ Before any design work, readers who had only the requirements and the architectu
    * - 38
      - The start model of ``abode.start`` is 6.5 dB too optimistic on the stage of the window study. At tt and VC_LO it puts the return crossing at 583 MHz with abs(T) of 16.7, and ngspice at 938 MHz with 7.9. The 12 dB rule was set from a 10.9 dB error of the other sign on the first ring.
      - medium
-     - Not fixed. The ring bench on the extracted netlist stays the judge. The sizing step must not call the model with the 12 dB rule until the model is mended (see also case 25).
+     - Not fixed. The ring bench on the extracted netlist stays the judge. The sizing step does not call the model. It reads the start table (case 41).
      - ``tests/test_start.py`` (listed miss) and row start_gain_margin.
    * - 39
      - The tracking row holds by about 1 mV after extraction at both ends of the VBP swing (-8.91 mV at ss_cold and VC_HI, +7.72 mV at ff_hot and VC_LO). An offset trim in the input pair, a wider MI2, moves the ff_hot end about 2.5 times as far as the ss_hot end, so it widens the band that it should centre.
      - low
      - No trim is kept (runs o17t and o20t). The output branch at a quarter of the pair current and MOP of 2.5/1 um balance the two ends.
      - Row vtoi_tracking at every corner.
+   * - 40
+     - The delay table came from a pulse-driven chain whose stage outputs settle to the rails between edges. A running ring of three does not settle, and at the same forced currents its stage edges are shorter: at tt and 54 uA the chain gave 231 and 270 ps, the ring 209 and 245 ps. The prediction then read f_low 4 to 11 % low against the schematic of run o24.
+     - high
+     - The delay table is measured on a running ring of three stages of each geometry, with the starving devices forced as diodes. Fed the block's own VBP and VBN, such a ring gave the block's frequency within 1 % at tt (both ends), ss_hot (VC_HI) and ff_hot (VC_LO).
+     - ``abode lut`` compares the table at 120 uA and 3.5 fF with a ring run at a 0.7 ps step at every corner (Lookup tables, section Checks). The prediction against the schematic and after extraction is in ``doc/sizing.md``.
+   * - 41
+     - A start condition from the gain H of one stage in a pulse-free chain of three, with T = -H^N, reads 7.4 dB of gain margin at tt and 120 uA where Tian's probe on the ring reads 16.85 dB, because the last stage of the chain drives nothing. Even the gain of a stage inside an endless chain misses the probe by up to 1.3 dB (wide2, tt, 20 uA), from the feedback through the gate-drain capacitance.
+     - high
+     - The start table holds the two-port admittances of one stage at the DC point of a ring of its kind, with VBP and VBN held ideal, and the verdict solves the ring of N stages with Tian's probe from them. The sizing calls this table and not the model of ``abode.start`` (cases 25 and 38).
+     - ``abode lut`` compares the table's verdict for three stages at 120 uA with a direct probe run of the ring at every corner, within 1 dB and 3 % of the crossing frequency (Lookup tables, section Checks).
+   * - 42
+     - A saturation test on the mean voltage of the starving devices' source nodes fails every candidate, because a starving device carries current only during its own edge and its source node rests near the rail otherwise (a mean drop of 32 to 38 mV at the ss corners and VC_HI).
+     - high
+     - The table reads each source node where the stage output crosses VDD/2. MPS and MNS still miss the 50 mV margin there in every candidate of the search, by about 0.25 V on the design of commit 6951113, so the test stays printed as failed and the sizing cannot call a design feasible until case 31 is settled. MPV meets its margin.
+     - The sizing's shortfall table (``designs/ringvco.toml``, ``[[sizing.failed]]``) and the row abode:size:saturation of ``signoff/pending``.
+   * - 43
+     - A 12 % margin on the predicted f_low is smaller than the known bias of the prediction at ff_hot. On the design of commit 6951113 the extracted f_low is 1.125 times the predicted one there, mostly from the OTA's offset at VC_LO, which the prediction leaves out, so a candidate at the target would extract near 0.99 GHz, and more at a VC_LO of 0.10 V.
+     - high
+     - The margin is 15 %, set from that ratio, which leaves about 4 % at ff_hot. The OTA offset is not modelled.
+     - Row tuning_low after extraction at every corner.
+   * - 44
+     - Stop times from the slowest predicted corner, with 22 periods at the floor, run about 3.4 times the 110 ns per corner of the architecture's budget, because the floor of ss_cold holds at every corner.
+     - medium
+     - Not fixed here. One deck serves every corner, so one floor must cover the slowest. The floors from the prediction lie above the fixed 0.4 and 0.9 GHz that the bench used before, so the runs are shorter than before. The budget belongs to the shared-rail work.
+     - The CPU time that ``.ci/run`` prints.
+   * - 45
+     - The core current of N f (q_rise + q_fall) would count the charge of the whole ring N times.
+     - low
+     - No fault. The table's charges are those of the measured stage's own supply, without the bias diodes. On the design of commit 6951113 the prediction gives 0.464 to 0.522 mA at 1.47 GHz against 0.440 to 0.499 mA after extraction.
+     - The comparison in ``doc/sizing.md``.
+   * - 46
+     - With wide2 in the search, the sizing chose wide2 at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, with a predicted f_low of 0.833 GHz at ff_hot. After extraction (our own ``make signoff`` run of that design) f_low was 1.002 (tt), 1.037 (ff_cold) and 1.083 GHz (ff_hot), so tuning_low failed, while f_high reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold. The ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot (0 net turns, 18 to 26 dB from -1), although the start benches started within 14 ns. On the schematic the same design ran at 0.939 GHz at ff_hot and VC_LO, so the prediction was 11 % low there and extraction added 15 %, against 5 % and 7 % on the ringvco stage.
+     - high
+     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
+     - Rows tuning_low and start_gain_margin after extraction, and the row abode:size:geometries of ``signoff/pending``.

@@ -50,20 +50,20 @@ def apply_edits(text, edits):
     return text
 
 
-def header(name, cells):
+def header(name, cells, title="window study"):
     corner, models = CORNERS[name], kit.model_dir()
-    return (f"* window study, {name}\n.lib {models}/cornerMOSlv.lib mos_{corner.process}\n"
+    return (f"* {title}, {name}\n.lib {models}/cornerMOSlv.lib mos_{corner.process}\n"
             f".lib {models}/cornerRES.lib res_{corner.res}\n.lib {models}/cornerCAP.lib cap_{corner.cap}\n"
             f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n.include {cells}\n")
 
 
-def point_deck(corner, cells, vc, index, stop_ns, wiring_ff):
-    wires = "".join(f"CW{k} xdut.n{k} 0 {wiring_ff}f\n" for k in range(3)) if wiring_ff else ""
+def point_deck(corner, cells, vc, index, stop_ns, wiring_ff, stages, cell="ringvco", step_ps=5.0, title="window study"):
+    wires = "".join(f"CW{k} xdut.n{k} 0 {wiring_ff}f\n" for k in range(stages)) if wiring_ff else ""
     save = "v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)"
-    return header(corner, cells) + f"""VDD vdd 0 {{vdd}}
+    return header(corner, cells, title) + f"""VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 {vc:.4f}
-XDUT vc out vdd vddo 0 ringvco
+XDUT vc out vdd vddo 0 {cell}
 CL out 0 20f
 {wires}.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 .control
@@ -71,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {save}
-tran 5p {stop_ns:.1f}n
+tran {step_ps:g}p {stop_ns:.1f}n
 wrdata tune_{index:02d}.dat {save}
 .endc
 .end
@@ -79,6 +79,7 @@ wrdata tune_{index:02d}.dat {save}
 
 
 def run_deck(job):
+    """ngspice on one deck in its own folder; returns its exit status."""
     folder, text = job
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -87,6 +88,7 @@ def run_deck(job):
     env = dict(os.environ, PDK=kit.KIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
     (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    return result.returncode
 
 
 def resistances(design, corners):
@@ -199,7 +201,7 @@ def run(name, design_path, edits, out, replace=(), tune=True, benches=(), wiring
     vcs = control_points(design)
     points = len(vcs)
     stop_ns = SETTLE_NS + (2 * PERIODS + 3) / floor_ghz
-    jobs_list = [(str(base / corner / f"p{n:02d}"), point_deck(corner, cells, vc, n, stop_ns, wiring_ff))
+    jobs_list = [(str(base / corner / f"p{n:02d}"), point_deck(corner, cells, vc, n, stop_ns, wiring_ff, design["stages"]))
                  for corner in corners for n, vc in enumerate(vcs)]
     with Pool(jobs) as pool:
         pool.map(run_deck, jobs_list)

@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import design, kit, lut  # noqa: E402
+from abode import characterise, kit, lut, probe, start  # noqa: E402
 from abode.design import DEVICES, Device  # noqa: E402
 from abode.kit import Rppd  # noqa: E402
 from abode.lut import LutError  # noqa: E402
@@ -162,7 +162,9 @@ def delay_arrays():
     grids = {"t_rise": 40e-12 * (100e-6 / current) * (1 + cap / 5e-15),
              "t_fall": 25e-12 * (100e-6 / current) * (1 + cap / 5e-15),
              "q_rise": 12e-15 + 1.2 * cap + 1e-15 * np.log2(current / 50e-6),
-             "q_fall": 10e-15 + 1.0 * cap + 0.5e-15 * np.log2(current / 50e-6)}
+             "q_fall": 10e-15 + 1.0 * cap + 0.5e-15 * np.log2(current / 50e-6),
+             "v_ps": 1.1 - 0.01 * np.log2(current / 50e-6) + 0 * cap,
+             "v_ns": 0.1 + 0.02 * np.log2(current / 50e-6) + 0 * cap}
     arrays = {"current_a": np.array(CURRENTS), "cap_f": np.array(CAPS)}
     for name, grid in grids.items():
         arrays[name] = np.array([SCALE[geometry] * grid for geometry in ORDER])
@@ -196,6 +198,7 @@ def test_delay_rise_and_fall_kept_apart(delay):
     assert found.t_fall == pytest.approx(35e-12, rel=1e-12)
     assert found.q_rise == pytest.approx(15.4e-15, rel=1e-12)
     assert found.q_fall == pytest.approx(12.5e-15, rel=1e-12)
+    assert (found.v_ps, found.v_ns) == (pytest.approx(1.09, rel=1e-12), pytest.approx(0.12, rel=1e-12))
 
 
 def test_delay_between_grid_points(delay):
@@ -284,7 +287,8 @@ FAULTS = {
     "meta_not_json": (meta_not_json, "not JSON"),
     "meta_not_a_record": (meta_not_a_record, "not a table"),
     "nokit": (lambda path: mos_file(path, {"kit": "nokit"}), "kit 'nokit'"),
-    "format": (lambda path: mos_file(path, {"format": 2}), "table format 2"),
+    "format_old": (lambda path: mos_file(path, {"format": 2}), "table format 2, 3 expected"),
+    "format_new": (lambda path: mos_file(path, {"format": 4}), "table format 4, 3 expected"),
     "kind": (lambda path: delay_file(path), "a 'delay' table, not mos"),
     "shape": (lambda path: mos_file(path, ids=mos_arrays()["ids"][..., :-1]), "ids has shape"),
     "not_finite": (lambda path: mos_file(path, gm=np.where(mos_arrays()["gm"] > 0, np.nan, 0.0)), "not finite"),
@@ -349,6 +353,238 @@ def test_delay_corner_mismatch(tmp_path):
         lut.DelayTable(delay_file(tmp_path / "delay.npz"), corner="ss_hot")
 
 
+# SYNTHETIC START TABLE
+
+START_CURRENTS = [50e-6, 100e-6, 200e-6]
+GAINS = [1.9, 3.0, 4.0]  # DC gain of one stage at each current
+POLE = 1e9
+G_OUT = 1e-4
+FREQUENCY = np.logspace(3, math.log10(2e11), 2001)
+
+
+def start_arrays(frequency=FREQUENCY):
+    """First-order inverting stages with no input admittance and no feedback: H = -A / (1 + j f / fp)."""
+    shape = (len(ORDER), len(START_CURRENTS), len(frequency))
+    ports = {"y11": np.zeros(shape, complex), "y12": np.zeros(shape, complex),
+             "y21": np.zeros(shape, complex), "y22": np.zeros(shape, complex)}
+    for g, geometry in enumerate(ORDER):
+        for i, gain in enumerate(GAINS):
+            ports["y21"][g, i] = SCALE[geometry] * gain * G_OUT
+            ports["y22"][g, i] = G_OUT * (1 + 1j * frequency / POLE)
+    arrays = {"current_a": np.array(START_CURRENTS), "frequency_hz": np.array(frequency)}
+    for port, grid in ports.items():
+        arrays[f"{port}_re"], arrays[f"{port}_im"] = grid.real, grid.imag
+    return arrays
+
+
+def start_file(path, meta=None, **arrays):
+    geometries = {"ringvco": {name: list(size) for name, size in RING.items()},
+                  "ratio15": {name: list(size) for name, size in RATIO15.items()}}
+    record = {"kind": "start", "corner": "tt", "vdd": 1.2, "order": ORDER, "geometries": geometries,
+              "generator": "tests/test_lut.py"}
+    record.update(meta or {})
+    return lut.write_table(path, record, {**start_arrays(), **arrays})
+
+
+@pytest.fixture
+def starts(tmp_path):
+    return lut.StartTable(start_file(tmp_path / "start.npz"), corner="tt")
+
+
+def first_order(gain, frequency=FREQUENCY):
+    return -gain / (1 + 1j * frequency / POLE)
+
+
+# START LOOKUP
+
+def test_start_response_at_a_grid_point(starts):
+    frequency, response = starts.response("ringvco", 100e-6)
+    assert np.array_equal(frequency, FREQUENCY)
+    assert np.allclose(response, first_order(3.0), rtol=1e-12, atol=0)
+    stored = [starts.grids[port][ORDER.index("ringvco"), 1] for port in lut.PORTS]
+    assert all(np.array_equal(found, grid) for found, grid in zip(starts.admittances("ringvco", 100e-6), stored))
+
+
+def test_start_response_of_the_other_geometry(starts):
+    assert np.allclose(starts.response("ratio15", 200e-6)[1], first_order(1.5 * 4.0), rtol=1e-12, atol=0)
+
+
+def test_start_response_between_grid_points(starts):
+    # halfway in log current between 50 and 100 uA the gain is the mean of 1.9 and 3.0
+    _, response = starts.response("ringvco", math.sqrt(50e-6 * 100e-6))
+    assert np.allclose(response, first_order(2.45), rtol=1e-12, atol=0)
+    _, low = starts.response("ringvco", 50e-6)
+    _, high = starts.response("ringvco", 100e-6)
+    _, between = starts.response("ringvco", 60e-6)
+    assert np.all(np.abs(low) < np.abs(between)) and np.all(np.abs(between) < np.abs(high))
+    assert np.allclose(np.angle(between), np.angle(low), rtol=0, atol=1e-12)
+
+
+def test_start_admittances_between_grid_points(starts):
+    for low, between, high in zip(starts.admittances("ringvco", 100e-6), starts.admittances("ringvco", 150e-6),
+                                  starts.admittances("ringvco", 200e-6)):
+        for part in (np.real, np.imag):
+            slack = 1e-12 * np.abs(part(low))
+            assert np.all(part(between) >= np.minimum(part(low), part(high)) - slack)
+            assert np.all(part(between) <= np.maximum(part(low), part(high)) + slack)
+
+
+def test_start_loop_gain_of_unilateral_stages(starts):
+    # the solve loses relative precision only where |T| has fallen far below 1
+    for stages in (3, 5, 7):
+        frequency, gain = starts.loop_gain("ringvco", stages, 100e-6)
+        assert np.allclose(gain, -first_order(3.0) ** stages, rtol=1e-6, atol=1e-12)
+
+
+def test_start_verdict_three_stages_that_cannot_rest(starts):
+    # three poles at fp cross the negative axis at fp tan(60 deg), where |T| = A^3 / 8
+    verdict = starts.verdict("ringvco", 3, 100e-6)
+    assert not verdict.rests and verdict.turns == 1
+    assert len(verdict.crossings) == 1
+    assert verdict.crossings[0].frequency == pytest.approx(POLE * math.tan(math.radians(60)), rel=1e-3)
+    assert verdict.crossings[0].gain == pytest.approx(27 / 8, rel=1e-3)
+    assert verdict.margin_db == pytest.approx(20 * math.log10(27 / 8), abs=0.01)
+
+
+def test_start_verdict_three_stages_that_can_rest(starts):
+    verdict = starts.verdict("ringvco", 3, 50e-6)
+    assert verdict.rests and verdict.turns == 0
+    assert verdict.crossings[0].gain == pytest.approx(1.9 ** 3 / 8, rel=1e-3)
+    assert verdict.margin_db == pytest.approx(20 * math.log10(8 / 1.9 ** 3), abs=0.01)
+
+
+@pytest.mark.parametrize("stages", [1, 2, 4, -3, 3.0, True, "3"])
+def test_start_stage_count_refused(starts, stages):
+    with pytest.raises(LutError, match="odd count of 3 stages or more"):
+        starts.verdict("ringvco", stages, 100e-6)
+
+
+@pytest.mark.parametrize("current", [50e-6 * 0.99, 200e-6 * 1.01, math.nan])
+def test_start_current_outside_the_axis(starts, current):
+    with pytest.raises(LutError, match="starving current"):
+        starts.verdict("ringvco", 3, current)
+    with pytest.raises(LutError, match="starving current"):
+        starts.response("ringvco", current)
+
+
+@pytest.mark.parametrize("current", [50e-6 * 1.001, 200e-6 * 0.999])
+def test_start_current_just_inside_the_axis(starts, current):
+    assert starts.verdict("ringvco", 3, current).turns == (0 if current < 100e-6 else 1)
+
+
+def test_start_geometry_not_in_table(starts):
+    with pytest.raises(LutError, match="geometry 'wide2' is not in the table"):
+        starts.verdict("wide2", 3, 100e-6)
+
+
+def test_start_find(starts):
+    assert starts.find(stage(RING)) == "ringvco"
+
+
+def test_start_verdict_undecided_is_refused(tmp_path):
+    # a sweep that ends below the ring's last crossing leaves |T| above 1 at its top
+    table = lut.StartTable(start_file(tmp_path / "start.npz", **start_arrays(np.logspace(3, 8, 101))))
+    with pytest.raises(LutError, match=r"ringvco, 3 stages at 100 uA: .*not below 1"):
+        table.verdict("ringvco", 3, 100e-6)
+
+
+def start_arrays_at(geometry, port):
+    arrays = start_arrays()
+    return arrays[f"{port}_re"][ORDER.index(geometry)] + 1j * arrays[f"{port}_im"][ORDER.index(geometry)]
+
+
+START_FAULTS = {
+    "garbage": (lambda path: garbage(path), "not a readable table"),
+    "kind": (lambda path: delay_file(path), "a 'delay' table, not start"),
+    "format": (lambda path: start_file(path, {"format": 2}), "table format 2, 3 expected; build the tables again"),
+    "nan": (lambda path: start_file(path, y21_re=np.where(start_arrays()["y21_re"] > 0, np.nan, 0.0)),
+            "y21_re holds values that are not finite"),
+    "shape": (lambda path: start_file(path, y22_im=start_arrays()["y22_im"][:, :2]), "y22_im has shape"),
+    "no_port": (lambda path: no_port(path), "no y12_im table"),
+    "complex": (lambda path: start_file(path, y11_re=start_arrays()["y11_re"] + 0j), "not real numbers"),
+    "zero_current": (lambda path: start_file(path, current_a=np.array([0.0, 100e-6, 200e-6])),
+                     "current axis must be positive"),
+    "short_sweep": (lambda path: start_file(path, **start_arrays(np.array([1e3, 1e6]))), "three frequencies"),
+    "falling_sweep": (lambda path: start_file(path, frequency_hz=FREQUENCY[::-1]), "axis frequency_hz"),
+    "no_geometries": (lambda path: start_file(path, {"geometries": {}}), "no geometries"),
+    "order": (lambda path: start_file(path, {"order": ["ringvco"]}), "geometry order"),
+}
+
+
+def no_port(path):
+    start_file(path)
+    with np.load(path) as data:
+        arrays = {name: data[name] for name in data.files if name != "y12_im"}
+    np.savez(path, **arrays)
+    return path
+
+
+@pytest.mark.parametrize("fault", START_FAULTS)
+def test_start_file_fault(tmp_path, fault):
+    make, message = START_FAULTS[fault]
+    with pytest.raises(LutError, match=message):
+        lut.StartTable(make(tmp_path / "start.npz"), corner="tt")
+
+
+def test_start_corner_mismatch(tmp_path):
+    with pytest.raises(LutError, match="corner 'tt', not ff_hot"):
+        lut.StartTable(start_file(tmp_path / "start.npz"), corner="ff_hot")
+
+
+def test_start_missing_file(tmp_path):
+    with pytest.raises(LutError, match="no start table"):
+        lut.StartTable(tmp_path / "start.npz")
+
+
+# CHAIN GAIN AND RING RETURN
+
+def test_chain_gain_of_a_ladder():
+    # an endless ladder of series and shunt conductances g: each node keeps (3 - sqrt 5) / 2 of the one before
+    assert lut.chain_gain([1.0], [-1.0], [-1.0], [2.0])[0] == pytest.approx((3 - math.sqrt(5)) / 2, rel=1e-12)
+
+
+def test_chain_gain_without_feedback():
+    y21, y22, y11 = 2e-3, 1e-4 + 2e-5j, 3e-6j
+    assert lut.chain_gain([y11], [0.0], [y21], [y22])[0] == pytest.approx(-y21 / (y11 + y22), rel=1e-12)
+
+
+def test_chain_gain_solves_the_node_equation():
+    y11, y12, y21, y22 = 5e-5j, -2e-5j, 1e-3 - 2e-5j, 1e-4 + 8e-5j
+    gain = lut.chain_gain([y11], [y12], [y21], [y22])[0]
+    assert abs(y21 + (y11 + y22) * gain + y12 * gain ** 2) < 1e-12 * abs(y21)
+    assert abs(gain - (-y21 / (y11 + y22))) < abs(gain)  # the root near the gain without feedback
+
+
+# with y21 = 1 and y11 + y22 = 3 the discriminant 1 - 4 y21 y12 / (y11 + y22)^2 is zero at y12 = 2.25
+@pytest.mark.parametrize("y12", [2.26, 3.0, 2.25 + 1j])
+def test_chain_gain_refused_past_a_unique_root(y12):
+    with pytest.raises(LutError, match="no unique root"):
+        lut.chain_gain([0.0], [y12], [1.0], [3.0])
+
+
+def test_chain_gain_just_inside_a_unique_root():
+    gain = lut.chain_gain([0.0], [2.24], [1.0], [3.0])[0]
+    assert abs(1 + 3 * gain + 2.24 * gain ** 2) < 1e-12
+
+
+def test_start_response_without_unique_root(tmp_path):
+    # y12 = 1e-5 S against y21 = 3e-4 S and y22 = 1e-4 S at low frequencies: 1 - 4 y21 y12 / y22^2 < 0
+    table = lut.StartTable(start_file(tmp_path / "start.npz", y12_re=np.full(start_arrays()["y12_re"].shape, 1e-5)))
+    with pytest.raises(LutError, match="ringvco at 100 uA: .*no unique root"):
+        table.response("ringvco", 100e-6)
+
+
+def test_ring_return_singular():
+    zeros = np.zeros(3, complex)
+    with pytest.raises(LutError, match="singular"):
+        lut.ring_return(zeros, zeros, zeros, zeros, 3)
+
+
+def test_chain_gain_without_admittance():
+    with pytest.raises(LutError, match="no admittance"):
+        lut.chain_gain([0.0], [0.0], [1.0], [0.0])
+
+
 # CORNER FOLDER
 
 TYP = Rppd(corner="typ", rsh=260.0, width_offset_um=0.006, xw_um=0.006, kappa=1.85, bend_um=0.18,
@@ -360,6 +596,7 @@ def corner_folder(root, name="tt", record=None, temp=27.0):
     mos_file(folder / "nmos.npz", {"corner": name})
     mos_file(folder / "pmos.npz", {"corner": name, "device": "sg13_lv_pmos"})
     delay_file(folder / "delay.npz", {"corner": name})
+    start_file(folder / "start.npz", {"corner": name})
     if record is None:
         record = {"kit": kit.KIT, "corner": name, "temp": temp, "model": asdict(TYP)}
     (folder / "rppd.json").write_text(record if isinstance(record, str) else json.dumps(record))
@@ -372,6 +609,8 @@ def test_open_corner(tmp_path):
     assert tables.temp == 125.0
     assert tables.nmos.device == "sg13_lv_nmos" and tables.pmos.device == "sg13_lv_pmos"
     assert tables.delay.find(stage(RING)) == "ringvco"
+    assert tables.start.find(stage(RING)) == "ringvco"
+    assert tables.start.verdict("ringvco", 3, 100e-6).turns == 1
     delta = 125.0 - 27.0
     body = 260.0 * 7 / 1.012 * (1 + 170e-6 * delta + 0.4e-6 * delta ** 2)
     assert tables.resistance(1.0, 7.0, 0) == pytest.approx(body + 70.0 * (1 - 950e-6 * delta), rel=1e-12)
@@ -386,6 +625,12 @@ def test_open_corner_missing_folder(tmp_path):
 def test_open_corner_missing_rppd(tmp_path):
     (corner_folder(tmp_path) / "rppd.json").unlink()
     with pytest.raises(LutError, match="no rppd table"):
+        lut.open_corner("tt", tmp_path)
+
+
+def test_open_corner_missing_start(tmp_path):
+    (corner_folder(tmp_path) / "start.npz").unlink()
+    with pytest.raises(LutError, match="no start table"):
         lut.open_corner("tt", tmp_path)
 
 
@@ -507,6 +752,19 @@ def delay_arrays_at(geometry, current, cap):
     return tuple(arrays[name][ORDER.index(geometry), current, cap] for name in lut.DELAY_QUANTITIES)
 
 
+def test_slice_of_start_table(tmp_path):
+    source = start_file(tmp_path / "start.npz")
+    command = "abode slice start.npz small.npz --geometry ratio15 --current-ua 100,200"
+    picks = {"geometry": "ratio15", "current_ua": "100,200"}
+    small = lut.StartTable(lut.slice_table(source, tmp_path / "small.npz", command, picks), corner="tt")
+    assert small.names == ["ratio15"] and list(small.currents) == [100e-6, 200e-6]
+    assert np.array_equal(small.frequencies, FREQUENCY)
+    assert np.array_equal(small.grids["y21"][0], start_arrays_at("ratio15", "y21")[[1, 2]])
+    assert np.array_equal(small.grids["y22"][0], start_arrays_at("ratio15", "y22")[[1, 2]])
+    assert small.verdict("ratio15", 3, 100e-6) == lut.StartTable(source).verdict("ratio15", 3, 100e-6)
+    assert small.meta["generator"] == command and small.meta["kind"] == "start"
+
+
 def test_slice_refuses_unknown_geometry(tmp_path):
     with pytest.raises(LutError, match="geometry 'wide2' is not in"):
         lut.slice_table(delay_file(tmp_path / "delay.npz"), tmp_path / "small.npz", "abode slice",
@@ -537,9 +795,40 @@ def test_committed_slices_open_as_tt():
         assert list(table.axes["vsb"]) == pytest.approx([0.0, 0.2])
         assert table.meta["generator"].startswith("abode slice")
     assert (nmos.device, pmos.device) == ("sg13_lv_nmos", "sg13_lv_pmos")
-    assert delay.find(design.load(ROOT / "designs" / "ringvco.toml").devices) == "ringvco"
+    assert delay.find(committed_spec().geometries["ringvco"]) == "ringvco"
     assert list(delay.currents) == pytest.approx([100e-6, 150e-6])
     assert list(delay.caps) == pytest.approx([2e-15, 5e-15])
+
+
+def committed_spec():
+    return characterise.read_spec(ROOT / "specs" / "lut.toml", ROOT / "signoff" / "ringvco.limits.toml")
+
+
+def test_committed_start_slice_opens_as_tt():
+    table = lut.StartTable(CASES / "tt_start.npz", corner="tt")
+    assert table.find(committed_spec().geometries["ringvco"]) == "ringvco" and table.names == ["ringvco"]
+    assert list(table.currents) == pytest.approx([100e-6, 150e-6])
+    assert len(table.frequencies) == 167
+    assert table.frequencies[0] == pytest.approx(1e3) and table.frequencies[-1] == pytest.approx(2e11)
+    assert table.meta["generator"].startswith("abode slice")
+
+
+def test_start_slice_against_the_ngspice_probe(tmp_path, monkeypatch):
+    # Tian's probe on a ring of three, the second simulation that abode lut also runs at every corner
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    spec = committed_spec()
+    tt = next(corner for corner in spec.corners if corner.name == "tt")
+    deck = ["* ring probe at tt", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=10", *characterise.ring_probe(spec), ".endc", ".end", ""]
+    characterise.run_ngspice(tmp_path / "ring", "ring.sp", "\n".join(deck), "ring",
+                             files={"ring.cir": characterise.ring_circuit(spec, tt)})
+    (frequency, gain), = probe.loop_gains(tmp_path / "ring", "ring", 1)
+    direct = start.verdict(frequency, gain)
+    table = lut.StartTable(CASES / "tt_start.npz", corner="tt").verdict("ringvco", 3, 120e-6)
+    assert table.turns == direct.turns == 1
+    assert table.margin_db == pytest.approx(direct.margin_db, abs=0.2)
+    assert max(table.crossings, key=lambda c: c.gain).frequency == pytest.approx(
+        max(direct.crossings, key=lambda c: c.gain).frequency, rel=0.01)
 
 
 OP_DECK = """* sg13_lv_nmos operating point against the tt table

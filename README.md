@@ -7,13 +7,15 @@
 Two commands do all the work on a fresh machine:
 
 ```sh
-make        # build the lookup tables, emit designs/ringvco.toml (netlist, benches, layout) and run signoff on it
-make test   # the unit tests, then the same table build, emit and signoff run
+make        # build the lookup tables, size the ring, emit designs/ringvco.toml (netlist, benches, layout) and run signoff on it
+make test   # the unit tests, then the same table build, sizing, emit and signoff run
 ```
 
-`.ci/run` makes a virtual environment in `.venv`, installs the package with its test extras, and runs `make test`. It passes with an empty HOME and prints its wall time.
+`.ci/run` makes a virtual environment in `.venv`, installs the package with its test extras, and runs `make test`. It passes with an empty HOME and prints the wall and CPU time of `make test` and its own wall time.
 
-`abode lut` (or `make lut`) builds the lookup tables of every corner of `signoff/ringvco.limits.toml` from the grid in `specs/lut.toml`. Each corner runs one ngspice process in `build/lut/CORNER/run` and writes `nmos.npz`, `pmos.npz`, `delay.npz` and `rppd.json` beside it. A second small run per corner compares the tables with direct simulation, and the command fails when a comparison is past its tolerance. The comparisons are written to `build/lut/report.txt`. `doc/lut.md` describes the tables.
+`abode lut` (or `make lut`) builds the lookup tables of every corner of `signoff/ringvco.limits.toml` from the grid in `specs/lut.toml`. Each corner runs one ngspice process in `build/lut/CORNER/run` and writes `nmos.npz`, `pmos.npz`, `delay.npz`, `start.npz` and `rppd.json` beside it. A second small run per corner compares the tables with direct simulation, and the command fails when a comparison is past its tolerance. The comparisons are written to `build/lut/report.txt`. `doc/lut.md` describes the tables.
+
+`abode size specs/ringvco.toml` (or `make size`) searches the stage geometries of the tables, the mirror ratio, RDEG and the control range, predicts every candidate at every corner from the tables, and writes `designs/ringvco.toml` (or the file given with `--out`). It exits 0 with a design that meets every target, 3 with the closest candidate marked infeasible and a shortfall table, and 2 without writing anything when the spec cannot be read, names an unknown kit or corner, or has no tables. The Makefile writes the design to `build/size/`, and signoff compares it with the committed one. `doc/sizing.md` describes the search, and `make stages` runs the stage-count study of `doc/stage_study.md`.
 
 `abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
 
@@ -51,11 +53,11 @@ Every package that the project imports was served by PyPI, so no replacement is 
 
 | Path | Contents |
 |---|---|
-| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, emit, measurements, the start condition, loop figures, Tian's probe, `layout/` |
-| `specs/` | tool inputs (the grid of the lookup tables) |
-| `designs/` | design files (sizes, control range, bench settings) |
+| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, the prediction, the sizing search, emit, measurements, the start condition, loop figures, Tian's probe, `layout/` |
+| `specs/` | tool inputs (the grid of the lookup tables, the sizing spec) |
+| `designs/` | design files written by `abode size` (sizes, control range, bench settings, predicted rows) |
 | `cells/`, `benches/` | emitted netlist and testbenches, their post scripts and the probe runner |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
-| `study/` | the window study harness, its list of runs and the design it starts from |
-| `doc/` | the datasheet, the lookup table notes, the window study and the design review |
+| `study/` | the window study harness, its list of runs and the design it starts from, and the stage-count study harness |
+| `doc/` | the datasheet, the lookup table notes, the sizing notes, the window and stage-count studies and the design review |

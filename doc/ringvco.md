@@ -18,7 +18,7 @@ Every stage has its own tap inverter on VDDO, of the same small size on every st
 
 ## Devices
 
-The ring keeps hand sizes until the sizing step replaces them. The window study (`doc/window_study.md`) chose them. Widths and lengths are in um, and every size is in `designs/ringvco.toml`.
+`abode size` writes every size into `designs/ringvco.toml` from `specs/ringvco.toml` and the lookup tables (`doc/sizing.md`). It finds no design that meets every row, and the closest one it writes has the sizes that the window study (`doc/window_study.md`) chose by hand, so the figures below still hold. Widths and lengths are in um. The OTA and the output buffer pass through the sizing from the spec.
 
 | Device | Type | W / L | Fingers |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The ring keeps hand sizes until the sizing step replaces them. The window study 
 
 A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The start-up repair made the inverters 0.22 um long. The window study found that the capacitance on each inverter's source node decides the start at the ff corners as much as the inverter length does, and with 8/0.13 and 4/0.13 um starving devices the 0.13 um inverters start with margin. The taps are 0.8/0.4 um, and the reasons are in the design file.
 
-The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. `abode.start` gives the same verdict from small-signal figures of one stage, for the sizing step.
+The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. The sizing step reads the same verdict from the start table of `abode lut`, which holds the stage's two-port admittances at that point with VBP and VBN ideal (Lookup tables, section Start table).
 
 The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL already at its value. They use no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % of its final value to the end of the tenth full-swing period in a row at OUT. A full-swing period goes below 10 % and above 90 % of the supply. The VC_LO run of the row startup lasts 630 ns. The runs at mid-range and VC_HI last 250 ns, so their own rows ask for 150 ns.
 
@@ -107,11 +107,15 @@ Against the start-up repair (the `.ci/run` of commit edcd4a5), f_high rises at e
 
 The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still about 220 ps at ss_hot (run o24 of the window study), so 2.0 GHz there sits near half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
 
+The sizing step confirms this over its search (`doc/sizing.md`). No stage of the tables, no mirror ratio from 0.8 to 2 and no RDEG from 4 to 8 squares meets tuning_high at the ss corners while f_low, linearity and current keep their margins. A ring of wide2 stages (every width doubled) reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold after extraction, but its f_low rose to 1.083 GHz at ff_hot and the ring bench found that it can rest at VC_LO, so it is not kept. MPS and MNS also sit 0.12 to 0.19 V below the architecture's saturation margin at VC_HI at the ss corners (design review cases 31 and 42).
+
 The 0.13 um starving devices and mirrors match worse than the 0.3 um ones of the start-up repair. No mismatch run has been made on them, and the stages bench is not built.
 
 The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after extraction (ss_cold at VC_HI, ff_hot at VC_LO). The OTA's random offset is not in that row, because it runs at the corners only.
 
 ## Simulation cost
+
+The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below.
 
 In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 

@@ -1,0 +1,108 @@
+# Sizing
+
+`abode size specs/ringvco.toml` sizes the three-stage current-starved ring from the lookup tables and writes `designs/ringvco.toml`. It chooses the stage geometry, the mirror ratio, RDEG and the control range. The OTA, the taps' length and the output buffer pass through from the spec unchanged. The design file it writes carries every size, the bench settings, the notes of the spec and the predicted rows, and `abode emit` turns it into the netlist, the benches and the layout.
+
+## Prediction
+
+The prediction works from the tables of one corner at a time.
+- The OTA holds the top of RDEG at VCTRL, so MPV carries VCTRL / RDEG with VDD - VCTRL across it. RDEG comes from the kit's rppd model at the corner's resistor corner and temperature.
+- MPV's VSG follows from the PMOS table at that VDS. The starving current of the rising edge is that of MPS as a diode at this VSG, which is how the delay table forces it.
+- VBN solves MND's diode current against MPM's current, whose VDS is VDD - VBN. The starving current of the falling edge is that of MNS as a diode at VBN.
+- The rise delay is read from the delay table at the MPS current and the fall delay at the MNS current, both at 2.5 fF of wiring per ring node. The frequency is 1 / (N (t_rise + t_fall)).
+- The core current is N f (q_rise + q_fall), with the charges of one stage's own supply, plus VCTRL / RDEG, MPM's current and the OTA's reference, tail and output branch from their sizes.
+
+The delay table is measured on a running ring of three stages with its starving devices forced as diodes (Lookup tables, section Tables). A chain driven by a pulse, whose outputs settle at the rails between edges, gave stage edges 4 to 10 % slower than the running ring at the same currents (design review case 40).
+
+The OTA's offset is left out. It is the largest error of the prediction at VC_LO, where a few millivolts are several per cent of the current.
+
+## Search
+
+| Variable | Values |
+|---|---|
+| stage geometry | five of the six of the delay table: ringvco, ratio15, ratio3, narrow, long |
+| mirror ratio, starving width over mirror width | 0.8, 1, 1.25, 1.5, 2 |
+| RDEG | 1 um wide, 4 to 8 um long in 0.25 um steps |
+| VC_LO, VC_HI | 0.10, 0.12 or 0.14 V and 0.40, 0.42 or 0.45 V, where the pair keeps the bounds of the control range |
+
+The mirror devices keep the length and finger count of their starving device, and their width is rounded to 10 nm. Every candidate is predicted at the 11 tune points at all five corners. wide2 is left out of the search for the reason given below, under The wide2 run.
+
+## Targets and tests
+
+The binding targets carry the spec's margins. The f_low margin comes from the design of commit 6951113, whose extracted f_low was 1.055 (tt), 1.095 (ff_cold) and 1.125 (ff_hot) times the predicted one (table below).
+
+| Row | Limit | Target of the search |
+|---|---|---|
+| tuning_low | f_low at most 1.0 GHz | at most 0.85 GHz (15 %) |
+| tuning_high | f_high at least 2.0 GHz | at least 2.04 GHz (2 %) |
+| linearity | at most 5 % | at most 4.5 % |
+| core_current | at most 1 mA at 1.47 GHz | at most 0.9 mA |
+
+Each candidate also has to pass these tests.
+
+| Test | Rule |
+|---|---|
+| window (design review case 1) | each corner's least-squares line, taken at VC_LO, at most the f_low target, and at VC_HI at least the f_high target, with the worst corner for each end |
+| saturation (case 2) | MPV, MPS and MNS keep 50 mV above 2 ID / gm of the device as a diode, at VC_HI at the 1.08 V corners. MPS and MNS are read at their source node as the stage output crosses VDD/2 |
+| start | the start table gives one net clockwise turn with at least 12 dB of gain margin at VC_LO, mid-range and VC_HI at every corner, at the geometric mean of the MPS and MNS currents |
+| OTA range | VBP stays at 0.28 V or more. The design of commit 6951113 reaches 0.287 V at ss_cold and VC_HI with -8.9 mV of tracking after extraction |
+
+## Choice
+
+A candidate that meets every target and test is feasible, and the one with the smallest area measure wins, then the one with the lowest current. The area measure is the sum of W L over the devices, with the stage devices counted once per stage. It ranks candidates and is not the layout's area.
+
+With no feasible candidate the search tries again at the limits, without margins. With none again, it writes the closest candidate marked infeasible and exits with status 3. The closest candidate is chosen among those whose ring starts at every corner and point. It misses the fewest binding rows (with margin), then has the least worst shortfall in % of the target, then fails the fewest tests, then has the smallest area and current. The design file lists every shortfall and failed test, and the terminal prints the same table.
+
+## Result on ringvco
+
+`make size` searched 2550 candidates in 45 to 53 s (single-threaded, in our runs of this change), and none of them reached currents outside the tables. No candidate is feasible, with or without margins, so the design is written marked infeasible. The closest candidate is the design that the window study chose by hand (run o24, signed off in CI since commit 6951113).
+
+| Choice | Value |
+|---|---|
+| geometry | ringvco: MPS 8/0.13 um, MP 4/0.13, MN 2/0.13, MNS 4/0.13 (2 fingers each), taps 0.8/0.4 |
+| mirror ratio | 1 (MPV and MPM 8/0.13 um, MND 4/0.13) |
+| RDEG | 1 by 6 um |
+| control range | 0.12 V to 0.42 V |
+
+| Corner | f_low (GHz) | f_high (GHz) | Linearity (%) | Current at 1.47 GHz (mA) |
+|---|---|---|---|---|
+| tt | 0.755 | 2.200 | 3.71 | 0.464 |
+| ss_hot | 0.717 | 1.775 | 4.48 | 0.465 |
+| ss_cold | 0.567 | 1.612 | 4.40 | 0.521 |
+| ff_cold | 0.748 | 2.584 | 3.45 | 0.511 |
+| ff_hot | 0.792 | 2.674 | 3.55 | 0.522 |
+
+The closest candidate misses tuning_high at ss_hot (13.0 % short of the target) and ss_cold (21.0 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (by 0.12 to 0.19 V below the 50 mV margin). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
+
+## The wide2 run
+
+With all six geometries listed, the search chose wide2 (every stage width doubled) at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, predicted at f_low 0.833 GHz at ff_hot and f_high 1.686 GHz at ss_cold. We ran that design through `make signoff`.
+
+| Corner | f_low predicted / schematic / extracted (GHz) | f_high predicted / schematic / extracted (GHz) |
+|---|---|---|
+| tt | 0.815 / 0.900 / 1.002 | 2.268 / 2.363 / 2.561 |
+| ss_hot | 0.780 / 0.842 / 0.913 | 1.855 / 1.916 / 2.032 |
+| ss_cold | 0.620 / 0.672 / 0.723 | 1.686 / 1.766 / 1.863 |
+| ff_cold | 0.796 / 0.900 / 1.037 | 2.629 / 2.745 / 3.051 |
+| ff_hot | 0.833 / 0.939 / 1.083 | 2.703 / 2.810 / 3.134 |
+
+The schematic figures come from a run of `study/stages.py` on that design. tuning_low failed at tt and both ff corners, and the ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot, although the start benches started within 14 ns. Linearity (3.78 % at worst), current (0.557 mA), the loop rows, tracking and the start times held. The prediction was 7 to 11 % low at f_low on the schematic, against -5 to +3 % on the ringvco stage, and extraction added another 8 to 15 %. The ratio of f_high at ss_cold to the largest f_low is 1.72 after extraction, below the 1.81 of the ringvco design, so the stage does not widen the window. It only looked better through a larger error of its prediction. wide2 therefore stays out of the search until `abode check` measures the error of every geometry (design review case 46).
+
+## Prediction against simulation
+
+We compared the prediction with the design of commit 6951113 (geometry ringvco, ratio 1, RDEG 1 by 6 um, 0.12 V to 0.42 V), whose schematic figures come from window study run o24 (2.5 fF per ring node) and whose extracted figures come from the CI run of that commit.
+
+| Corner | f_low predicted / schematic / extracted (GHz) | f_high predicted / schematic / extracted (GHz) | Current predicted / extracted (mA) |
+|---|---|---|---|
+| tt | 0.755 / 0.768 / 0.796 | 2.200 / 2.197 / 2.257 | 0.464 / 0.440 |
+| ss_hot | 0.717 / 0.719 / 0.730 | 1.775 / 1.765 / 1.775 | 0.465 / 0.449 |
+| ss_cold | 0.567 / 0.552 / 0.557 | 1.612 / 1.606 / 1.610 | 0.521 / 0.499 |
+| ff_cold | 0.748 / 0.770 / 0.819 | 2.584 / 2.588 / 2.720 | 0.511 / 0.481 |
+| ff_hot | 0.792 / 0.835 / 0.891 | 2.674 / 2.699 / 2.842 | 0.522 / 0.495 |
+
+Against the schematic f_high agrees within 1 % and f_low within -5.2 to +2.8 %. The schematic's V(vr) at VC_LO and ff_hot lies 7 mV above VCTRL, which accounts for most of the f_low error there. The stage-count study (`doc/stage_study.md`) runs the chosen design of each stage count on the schematic at all five corners, the three-stage one among them.
+
+## Not covered
+
+- The OTA's offset and its loop are not predicted. The loop, start and tracking rows are judged by signoff on the emitted block only.
+- Mismatch does not enter the search.
+- The start table holds VBP and VBN ideal and has no wiring, so the ring bench on the extracted netlist stays the judge of start-up.

@@ -265,9 +265,10 @@ def shortfall_pct(row, value, target, reach=None):
 
     A curve that never reaches f_ref has no current figure. Its shortfall is then how far
     the curve stops short of f_ref, reach, in % of f_ref, so that a nearer miss ranks first.
+    A figure missing for any other reason is a full miss.
     """
     if value is None:
-        return 100.0 if reach is None else max(reach, 0.0)
+        return reach if reach is not None and reach > 0 else 100.0
     if row == "tuning_high":
         return 100 * (target - value) / target
     return 100 * (value - target) / target
@@ -320,7 +321,8 @@ def judge(spec, result, margins=True):
         reach = 100 * max(f_ref - high, low - f_ref) / f_ref
         for row, figure in ROW_FIGURES.items():
             value = found.rows[figure]
-            rows.append((row, name, value, goal[row], shortfall_pct(row, value, goal[row], reach)))
+            rows.append((row, name, value, goal[row],
+                         shortfall_pct(row, value, goal[row], reach if row == "core_current" else None)))
     (low, low_corner), (high, high_corner) = result.window
     tests = [test for test in result.tests if not test[0].startswith("window")]
     tests.append(("window_low", low_corner, low, goal["tuning_low"], low <= goal["tuning_low"]))

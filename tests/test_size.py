@@ -139,6 +139,18 @@ def test_shortfall_has_the_sense_of_each_row():
     assert size.shortfall_pct("core_current", None, 1.0, reach=12.5) == 12.5
 
 
+def test_a_missing_linearity_is_a_full_miss(tmp_path):
+    spec = size.read_spec(SPEC)
+    found = size.Result(candidate(), area_um2=1.0, current_ma=0.5)
+    pts = tuple(predict.Point(vc, 1e9, 5e-4, 1e-4, 1e-4, 1e-4, 0.6, 0.5) for vc in (0.12, 0.42))
+    found.curves = {"tt": predict.Curve("tt", pts, {"f_low_ghz": 0.9, "f_high_ghz": 2.1, "lin_err_pct": None,
+                                                    "i_core_ma": None}, (), 0.3, 0.1, 0.1)}
+    found.window = ((0.9, "tt"), (2.1, "tt"))
+    rows = {row: shortfall for row, _, _, _, shortfall in size.judge(spec, found).rows}
+    assert rows["linearity"] == 100.0
+    assert rows["core_current"] == 100.0
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_a_curve_nearer_f_ref_ranks_first(order):
     near = result([("core_current", "ss_cold", size.shortfall_pct("core_current", None, 0.9, reach=2.0))], name="near")

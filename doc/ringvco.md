@@ -70,7 +70,7 @@ In the extracted netlist of the signoff run of the Results, the capacitors on th
 
 ## Results
 
-The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit 6951113. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
+The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit 6951113, and the `.ci/run` of commit 3e3f552 gave the same figures for the sized design (its sizes are the same). The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 ## Simulation cost
 
-The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below.
+The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
 
 In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 

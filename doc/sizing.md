@@ -50,7 +50,7 @@ Each candidate also has to pass these tests.
 
 A candidate that meets every target and test is feasible, and the one with the smallest area measure wins, then the one with the lowest current. The area measure is the sum of W L over the devices, with the stage devices counted once per stage. It ranks candidates and is not the layout's area.
 
-With no feasible candidate the search tries again at the limits, without margins. With none again, it writes the closest candidate marked infeasible and exits with status 3. The closest candidate is chosen among those whose ring starts at every corner and point. It misses the fewest binding rows (with margin), then has the least worst shortfall in % of the target, then fails the fewest tests, then has the smallest area and current. The design file lists every shortfall and failed test, and the terminal prints the same table.
+With no feasible candidate the search tries again at the limits, without margins. With none again, it writes the closest candidate marked infeasible and exits with status 3. The closest candidate starts at every corner and point where any candidate does. It misses the fewest binding rows (with margin), then has the least worst shortfall in % of the target, then fails the fewest tests, then has the smallest area and current. We count missed rows first, because a candidate that trades a row it meets for a smaller miss of another would fail a row that CI holds. A curve that never reaches 1.47 GHz has no current figure, and its current shortfall is how far the curve stops short of 1.47 GHz. Any other missing figure is a miss of 100 %. The design file lists every shortfall and failed test, and the terminal prints the same table. A spec whose grid holds no candidate inside the bounds of the control range exits with status 2 and writes nothing.
 
 ## Result on ringvco
 

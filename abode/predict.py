@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from abode import lut
 from abode.measure import NoFigure, interpolate_at_frequency, linearity_error_pct
 
 ROWS = ("f_low_ghz", "f_high_ghz", "lin_err_pct", "i_core_ma")
@@ -67,7 +68,7 @@ class Model:
         table = getattr(self.tables, kind)
         try:
             return table, table.grids["ids"][table._length(l_um), 0]
-        except Exception as error:
+        except lut.LutError as error:
             raise PredictError(str(error)) from None
 
     def rows_at_vds(self, kind, l_um, vds):

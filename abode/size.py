@@ -197,8 +197,6 @@ def open_models(spec):
             tables = lut.open_corner(name, spec.tables)
         except lut.LutError as error:
             raise SpecError(f"corner {name}: {error}") from None
-        if getattr(tables, "start", None) is None:
-            raise SpecError(f"corner {name}: no start table in {spec.tables}; run abode lut")
         try:
             models[name] = predict.Model(tables, corners[name].vdd, spec.target["wiring_ff"] * 1e-15)
         except predict.PredictError as error:

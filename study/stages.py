@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "study"))
 
 from abode import design as design_file  # noqa: E402
+from abode import emit as emitter  # noqa: E402
 from abode import kit  # noqa: E402
 from abode.measure import InputError, tune_figures  # noqa: E402
 from window import CORNERS, StudyError, point_deck, run_deck  # noqa: E402
@@ -97,16 +98,6 @@ def read_designs(paths):
 
 # RUNS
 
-def stop_times(tune, settle_ns):
-    """Stop time of each point: settle_ns, then two windows of periods and three periods more at its floor."""
-    low, high = tune.f_floor_ghz
-    stops = []
-    for k in range(tune.points):
-        floor = low + (high - low) * k / (tune.points - 1)
-        stops.append(settle_ns + (2 * tune.periods + 3) / floor)
-    return stops
-
-
 def emit(entry, folder):
     if folder.exists():
         shutil.rmtree(folder)
@@ -123,10 +114,10 @@ def emit(entry, folder):
 
 
 def point_jobs(entry, folder, cells, wiring_ff, corners=tuple(CORNERS)):
-    # The design's own settle_ns is used, not the window study's 6 ns, because the tune bench of
-    # the emitted design reads after it and the bias loop of a new sizing may settle more slowly.
+    # The design's own settle_ns and stop times are used, not the window study's 6 ns, because
+    # the tune bench of the emitted design reads after them and a new sizing may settle more slowly.
     tune = entry.design.tune
-    stops = stop_times(tune, tune.settle_ns)
+    stops = emitter.stop_times(entry.design)
     jobs = []
     for corner in corners:
         for n, (vc, stop) in enumerate(zip(entry.design.control_points(), stops)):
@@ -140,7 +131,7 @@ def collect(entry, folder, codes, wiring_ff, corners=tuple(CORNERS)):
     """Tune figures of every corner from the point runs in folder, stored beside them as result.json."""
     tune = entry.design.tune
     result = {"design": entry.name, "stages": entry.design.stages, "wiring_ff": wiring_ff, "settle_ns": tune.settle_ns,
-              "periods": tune.periods, "stop_ns": [round(stop, 3) for stop in stop_times(tune, tune.settle_ns)],
+              "periods": tune.periods, "stop_ns": emitter.stop_times(entry.design),
               "corners": {}}
     for corner in corners:
         failed = []

@@ -199,3 +199,23 @@ def test_window_takes_the_worst_corner_for_each_end(order):
 def test_window_needs_a_corner():
     with pytest.raises(predict.PredictError):
         predict.window([], 0.1, 0.4)
+
+
+def test_model_delays_equal_the_table_lookup(tmp_path):
+    # the model keeps its own vectorised copy of DelayTable.at, so the two must agree off the grid
+    folder = tmp_path / "tt"
+    currents = np.array([10e-6, 30e-6, 100e-6])
+    caps = np.array([0.0, 2e-15, 5e-15])
+    rng = np.random.default_rng(7)
+    arrays = {"current_a": currents, "cap_f": caps}
+    for quantity in lut.DELAY_QUANTITIES:
+        arrays[quantity] = rng.uniform(0.5, 2.0, (1, 3, 3)) * (1e-10 if quantity.startswith("t_") else 1e-14)
+    meta = {"kind": "delay", "corner": "tt", "vdd": VDD, "order": ["g"], "geometries": {"g": GEOMETRY}}
+    table = lut.DelayTable(lut.write_table(folder / "delay.npz", meta, arrays))
+    model = predict.Model(SimpleNamespace(name="tt", nmos=mos_table(folder / "nmos.npz", "nmos"),
+                                          pmos=mos_table(folder / "pmos.npz", "pmos"), delay=table), VDD, 3.1e-15)
+    found = model.delays("g", [17e-6, 55e-6])
+    for k, current in enumerate((17e-6, 55e-6)):
+        expected = table.at("g", current, 3.1e-15)
+        for column, quantity in enumerate(("t_rise", "t_fall", "q_rise", "q_fall", "v_ps", "v_ns")):
+            assert found[column][k] == pytest.approx(getattr(expected, quantity), rel=1e-12), quantity

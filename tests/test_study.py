@@ -145,15 +145,13 @@ def test_stage_study_wires_the_ring_nodes_of_the_netlist(kit_root, tmp_path):
         assert "XDUT vc out vdd vddo 0 ringvco\n" in deck and deck.startswith("* stage-count study, sized5, ")
 
 
-def test_stop_time_follows_the_floor(kit_root, tmp_path):
-    tune = design_file.load(SIZED).tune  # floor 0.3 to 0.6 GHz, 15 ns, 10 periods
-    stops = stages.stop_times(tune, tune.settle_ns)
-    assert stops[0] == pytest.approx(15 + 23 / 0.3)
-    assert stops[5] == pytest.approx(15 + 23 / 0.45)
-    assert stops[10] == pytest.approx(15 + 23 / 0.6)
+def test_stop_time_is_the_tune_bench_s(kit_root, tmp_path):
+    loaded = design_file.load(SIZED)  # floor 0.3 to 0.6 GHz, 15 ns, 10 periods
     jobs = dict(stages.point_jobs(stages.read_design(SIZED), tmp_path, tmp_path / "x.spice", 2.5, corners=("tt",)))
-    assert "tran 5p 91.7n\n" in jobs[str(tmp_path / "tt" / "p00")]
-    assert "tran 5p 53.3n\n" in jobs[str(tmp_path / "tt" / "p10")]
+    assert emit.stop_times(loaded)[0] == pytest.approx(15 + 22 / 0.3, abs=0.05)
+    assert emit.stop_times(loaded)[10] == pytest.approx(15 + 22 / 0.6, abs=0.05)
+    assert "tran 5p 88.3n\n" in jobs[str(tmp_path / "tt" / "p00")]
+    assert "tran 5p 51.7n\n" in jobs[str(tmp_path / "tt" / "p10")]
     assert "VC vc 0 0.4200\n" in jobs[str(tmp_path / "tt" / "p10")]
 
 

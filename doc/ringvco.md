@@ -18,7 +18,7 @@ Every stage has its own tap inverter on VDDO, of the same small size on every st
 
 ## Devices
 
-`abode size` writes every size into `designs/ringvco.toml` from `specs/ringvco.toml` and the lookup tables (`doc/sizing.md`). It finds no design that meets every row, and the closest one it writes has the sizes that the window study (`doc/window_study.md`) chose by hand, so the figures below still hold. Widths and lengths are in um. The OTA and the output buffer pass through the sizing from the spec.
+`abode size` writes every size into `designs/ringvco.toml` from `specs/ringvco.toml` and the lookup tables (`doc/sizing.md`). It finds no design that meets every row, and the closest one it writes has the sizes that the window study (`doc/window_study.md`) chose before the tool existed, so the figures below still hold. Widths and lengths are in um. The OTA and the output buffer pass through the sizing from the spec.
 
 | Device | Type | W / L | Fingers |
 |---|---|---|---|
@@ -107,7 +107,7 @@ Against the start-up repair (the `.ci/run` of commit edcd4a5), f_high rises at e
 
 The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still about 220 ps at ss_hot (run o24 of the window study), so 2.0 GHz there sits near half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
 
-The sizing step confirms this over its search (`doc/sizing.md`). No stage of the tables, no mirror ratio from 0.8 to 2 and no RDEG from 4 to 8 squares meets tuning_high at the ss corners while f_low, linearity and current keep their margins. A ring of wide2 stages (every width doubled) reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold after extraction, but its f_low rose to 1.083 GHz at ff_hot and the ring bench found that it can rest at VC_LO, so it is not kept. MPS and MNS also sit 0.12 to 0.19 V below the architecture's saturation margin at VC_HI at the ss corners (design review cases 31 and 42).
+The sizing step confirms this over its search (`doc/sizing.md`). No stage of the tables, no mirror ratio from 0.8 to 2 and no RDEG from 4 to 8 squares meets tuning_high at the ss corners while f_low, linearity and current keep their margins. A ring of wide2 stages (every width doubled) reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold after extraction, but its f_low rose to 1.083 GHz at ff_hot and the ring bench found that it can rest at VC_LO, so it is not kept. By the sizing's prediction, MPS and MNS also have 0.12 to 0.19 V less drain voltage than their saturation voltage at VC_HI at the ss corners, against the 50 mV above it that the architecture asks for (design review cases 31 and 42).
 
 The 0.13 um starving devices and mirrors match worse than the 0.3 um ones of the start-up repair. No mismatch run has been made on them, and the stages bench is not built.
 

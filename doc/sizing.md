@@ -54,7 +54,7 @@ With no feasible candidate the search tries again at the limits, without margins
 
 ## Result on ringvco
 
-`make size` searched 2550 candidates in 45 to 53 s (single-threaded, in our runs of this change), and none of them reached currents outside the tables. No candidate is feasible, with or without margins, so the design is written marked infeasible. The closest candidate is the design that the window study chose by hand (run o24, signed off in CI since commit 6951113).
+`make size` searched 2550 candidates in 45 to 62 s (single-threaded, in our runs and the two CI runs of this change), and none of them reached currents outside the tables. No candidate is feasible, with or without margins, so the design is written marked infeasible. The closest candidate is the design that the window study chose in its run o24, signed off in CI since commit 6951113.
 
 | Choice | Value |
 |---|---|
@@ -71,7 +71,7 @@ With no feasible candidate the search tries again at the limits, without margins
 | ff_cold | 0.748 | 2.584 | 3.45 | 0.511 |
 | ff_hot | 0.792 | 2.674 | 3.55 | 0.522 |
 
-The closest candidate misses tuning_high at ss_hot (13.0 % short of the target) and ss_cold (21.0 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (by 0.12 to 0.19 V below the 50 mV margin). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
+The closest candidate misses tuning_high at ss_hot (13.0 % short of the target) and ss_cold (21.0 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (their drain voltage lies 0.12 to 0.19 V below their saturation voltage, against the 50 mV above it that the test asks for). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
 
 ## The wide2 run
 

@@ -4,14 +4,16 @@ DESIGN ?= designs/ringvco.toml
 CONFIG ?= signoff/ringvco.toml
 LUT_SPEC ?= specs/lut.toml
 SIZE_SPEC ?= specs/ringvco.toml
+CANDIDATES ?= 0
+EXTRACTED := build/signoff/ringvco/netlists/ringvco.spice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all lut size emit views signoff study stages unit test clean
+.PHONY: all lut size predict emit views signoff check study stages unit test clean
 
-all: lut size signoff
+all: lut size predict signoff
 
 lut:
 	$(PYTHON) -m abode lut $(LUT_SPEC) --out build/lut
@@ -21,6 +23,9 @@ lut:
 size:
 	$(PYTHON) -m abode size $(SIZE_SPEC) --out build/size/ringvco.toml; status=$$?; \
 	[ $$status -eq 0 ] || [ $$status -eq 3 ]
+
+predict: size
+	$(PYTHON) -m abode predict $(DESIGN) --spec $(SIZE_SPEC)
 
 # Text views go to build/emit so that signoff can compare them with the committed ones.
 emit:
@@ -33,6 +38,15 @@ signoff: size emit
 	signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
+
+# The prediction against ngspice on the schematic and on the extracted netlist. The extracted side
+# reads signoff's runs of the same tune bench on the same netlist, so those 55 transients run once.
+# CI checks the sized design alone. CANDIDATES=2 REPORT=doc/check_runs.md adds the two designs of
+# other width ratios (110 more runs) and rewrites the committed report.
+check: signoff
+	$(PYTHON) -m abode predict $(DESIGN) --spec $(SIZE_SPEC) --extracted $(EXTRACTED)
+	$(PYTHON) -m abode check $(DESIGN) --spec $(SIZE_SPEC) --candidates $(CANDIDATES) \
+	  --extracted $(EXTRACTED) --extracted-runs build/signoff/ringvco/spec/tune $(if $(REPORT),--report $(REPORT))
 
 # Schematic runs of the window study; about 1.5 hours on 8 cores.
 study:
@@ -51,7 +65,7 @@ stages: lut
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: unit lut size signoff
+test: unit lut size predict signoff check
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import sys
 
-from abode import characterise
+from abode import characterise, check, curves
 from abode import design as design_file
 from abode import emit
 from abode import lut as lut_tables
@@ -28,6 +28,23 @@ def main(argv=None):
     size_command.add_argument("spec", nargs="?", default="specs/ringvco.toml")
     size_command.add_argument("--out", help="design file to write (default: designs/NAME.toml)")
     size_command.add_argument("--stages", type=int, help="stage count in place of the spec's, for the stage-count study")
+    predict_command = commands.add_parser("predict", help="frequency and core current against VCTRL from the tables")
+    predict_command.add_argument("design")
+    predict_command.add_argument("--spec", default="specs/ringvco.toml", help="sizing spec that names the tables")
+    predict_command.add_argument("--corner", action="append", help="this corner only (repeatable)")
+    predict_command.add_argument("--extracted", help="extracted netlist whose ring node capacitances replace the spec's wiring")
+    predict_command.add_argument("--out", default="build/predict", help="folder for NAME.csv and NAME.png")
+    check_command = commands.add_parser("check", help="the prediction against ngspice's tune bench, within 10 %")
+    check_command.add_argument("design")
+    check_command.add_argument("--spec", default="specs/ringvco.toml", help="sizing spec of the tables and the search")
+    check_command.add_argument("--candidates", type=int, default=2, help="candidates of other width ratios (0 to 2)")
+    check_command.add_argument("--extracted", help="extracted netlist of the design, also checked")
+    check_command.add_argument("--extracted-runs", help="folder of CORNER/tune_NN.dat already run on that netlist")
+    check_command.add_argument("--corner", action="append", help="this corner only (repeatable), while working")
+    check_command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    check_command.add_argument("--out", default="build/check")
+    check_command.add_argument("--pending", default="signoff/pending")
+    check_command.add_argument("--report", help="markdown summary to write, for doc/")
     slice_command = commands.add_parser("slice", help="copy a small part of a table, for unit tests")
     slice_command.add_argument("table")
     slice_command.add_argument("out")
@@ -41,6 +58,12 @@ def main(argv=None):
         return lut(args)
     if args.command == "size":
         return sizing.size(args.spec, args.out, stages=args.stages)
+    if args.command == "predict":
+        return curves.command(args.design, args.spec, args.corner, args.extracted, args.out)
+    if args.command == "check":
+        return check.check(args.design, args.spec, args.extracted, args.extracted_runs, args.candidates, args.jobs,
+                           args.out, args.pending, args.corner, args.report,
+                           "abode " + " ".join(sys.argv[1:] if argv is None else argv))
     if args.command == "slice":
         return table_slice(args, argv)
     try:

@@ -30,11 +30,14 @@ RING_SETTLED = 0.005  # largest spread of the measured periods
 # so the check step is kept off a round grid
 CHECK_STEP = 0.7e-12
 PROGRESS_EVERY = 11
-TABLE_FILES = ("nmos.npz", "pmos.npz", "delay.npz", "start.npz", "rppd.json")
+TABLE_FILES = ("nmos.npz", "pmos.npz", "delay.npz", "delay_layout.npz", "start.npz", "rppd.json")
 START_CIRCUIT = "start.cir"
 RING_CIRCUIT = "ring.cir"
 RING_BENCH = "ring"
 ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix", re.I)
+
+
+LAYOUT_SUFFIX = "_layout"
 
 
 class CharacteriseError(Exception):
@@ -86,6 +89,12 @@ class Spec:
     geometries: dict
     band: Band
     check: dict
+    layout: tuple = ()  # geometries also tabled with the kit's post-layout devices
+
+    def rings(self):
+        """Every delay ring of the table run: (ring name, geometry, post-layout devices)."""
+        return ([(name, name, False) for name in self.geometries]
+                + [(f"{name}{LAYOUT_SUFFIX}", name, True) for name in self.layout])
 
 
 # SPEC
@@ -215,7 +224,7 @@ def read_spec(path, limits=None):
     vsb = _increasing(mos.get("vsb"), f"{where} [mos] vsb", first_may_be_zero=True)
 
     delay = _table(data, "delay", where)
-    _known(delay, ("current_ua", "cap_ff", "geometry"), f"{where} [delay]")
+    _known(delay, ("current_ua", "cap_ff", "geometry", "layout"), f"{where} [delay]")
     listed = delay.get("geometry")
     if not isinstance(listed, dict) or not listed:
         raise CharacteriseError(f"{where}: [delay.geometry] must hold named geometries")
@@ -224,6 +233,14 @@ def read_spec(path, limits=None):
         if not name.isidentifier():
             raise CharacteriseError(f"{where}: geometry name {name!r} is not an identifier")
         geometries[name] = _geometry(name, table, where)
+
+    layout = delay.get("layout", [])
+    if not isinstance(layout, list) or not all(isinstance(name, str) for name in layout):
+        raise CharacteriseError(f"{where} [delay] layout must be a list of geometry names")
+    unknown = sorted(set(layout) - set(geometries))
+    if unknown or len(set(layout)) != len(layout):
+        raise CharacteriseError(f"{where} [delay] layout must name each geometry of [delay.geometry] once, "
+                                f"not {layout}")
 
     ring = _table(data, "start", where)
     _known(ring, ("frequency_hz", "per_decade"), f"{where} [start]")
@@ -242,7 +259,7 @@ def read_spec(path, limits=None):
                 _sweep(mos.get("vgs"), f"{where} [mos] vgs"), _sweep(mos.get("vds"), f"{where} [mos] vds"), vsb,
                 [1e-6 * value for value in _increasing(delay.get("current_ua"), f"{where} current_ua")],
                 [1e-15 * value for value in _increasing(delay.get("cap_ff"), f"{where} cap_ff", True)],
-                geometries, band, check)
+                geometries, band, check, tuple(layout))
 
 
 # DECKS
@@ -298,16 +315,19 @@ def mos_vectors(spec):
     return vectors
 
 
-def stage_cell(name, devices):
+def stage_cell(name, devices, post_layout=False):
+    """One stage; post_layout sets the kit's pre_layout=0, whose devices leave their overlap and
+    fringe capacitance to the extracted netlist, as Magic writes them."""
     d = devices
+    mode = " pre_layout=0" if post_layout else ""
     return [
         f".subckt stage_{name} IN OUT TAP VBP VBN VDD VDDO VSS",
-        f"XMPS ps VBP VDD VDD sg13_lv_pmos {size(d['mps'])}",
-        f"XMP OUT IN ps VDD sg13_lv_pmos {size(d['mp'])}",
-        f"XMN OUT IN ns VSS sg13_lv_nmos {size(d['mn'])}",
-        f"XMNS ns VBN VSS VSS sg13_lv_nmos {size(d['mns'])}",
-        f"XMTP TAP OUT VDDO VDD sg13_lv_pmos {size(d['mtp'])}",
-        f"XMTN TAP OUT VSS VSS sg13_lv_nmos {size(d['mtn'])}",
+        f"XMPS ps VBP VDD VDD sg13_lv_pmos {size(d['mps'])}{mode}",
+        f"XMP OUT IN ps VDD sg13_lv_pmos {size(d['mp'])}{mode}",
+        f"XMN OUT IN ns VSS sg13_lv_nmos {size(d['mn'])}{mode}",
+        f"XMNS ns VBN VSS VSS sg13_lv_nmos {size(d['mns'])}{mode}",
+        f"XMTP TAP OUT VDDO VDD sg13_lv_pmos {size(d['mtp'])}{mode}",
+        f"XMTN TAP OUT VSS VSS sg13_lv_nmos {size(d['mtn'])}{mode}",
         f".ends stage_{name}",
     ]
 
@@ -320,11 +340,11 @@ def diodes(name, devices, current, gates):
             f"IBN_{name} vdd vbn_{gates} {current}"]
 
 
-def ring(name, devices, current, cap, vdd):
+def ring(name, devices, current, cap, vdd, post_layout=False):
     """Three stages in a ring, started from a logic state; the second stage has its own supply."""
     return [
         f"* RING {name}",
-        *stage_cell(name, devices),
+        *stage_cell(name, devices, post_layout),
         *diodes(name, devices, current, name),
         f"VMID_{name} vdd vmid_{name} 0",
         f"X1_{name} n3_{name} n1_{name} t1_{name} vbp_{name} vbn_{name} vdd vddo 0 stage_{name}",
@@ -350,8 +370,8 @@ def head(title, corner, extra=()):
 def rings(spec, vdd, point):
     lines = ["* DELAY RINGS", f".param current={number(point.current)} cap={number(point.cap)}",
              f"VDD vdd 0 {number(vdd)}", f"VDDO vddo 0 {number(vdd)}"]
-    for name, devices in spec.geometries.items():
-        lines += ring(name, devices, "{current}", "{cap}", vdd)
+    for name, geometry, post_layout in spec.rings():
+        lines += ring(name, spec.geometries[geometry], "{current}", "{cap}", vdd, post_layout)
     return lines
 
 
@@ -373,7 +393,7 @@ def table_deck(spec, corner):
 
     # Every point sets parameters and resets the circuit, so each ring starts again from
     # its .ic state. The models stay loaded.
-    vectors = ring_vectors(spec.geometries)
+    vectors = ring_vectors([name for name, _, _ in spec.rings()])
     lines += ["", "delete all"] + [f"save {' '.join(vectors[i:i + 10])}" for i in range(0, len(vectors), 10)]
     for point in runs:
         lines += ["", f"* DELAY POINT {point.index:02d}", f"echo abode point {point.index + 1} of {len(runs)}",
@@ -633,22 +653,33 @@ def mos_tables(folder, spec, corner):
 
 
 def delay_table(folder, spec, corner, runs):
-    names = list(spec.geometries)
-    shape = (len(names), len(spec.currents), len(spec.caps))
-    grids = {quantity: np.empty(shape) for quantity in lut.DELAY_QUANTITIES}
+    """delay.npz of every geometry, and delay_layout.npz of the post-layout rings where the spec lists any."""
+    rings = spec.rings()
+    found = {}
     for point in runs:
-        found = ring_file_delays(Path(folder) / f"delay_{point.index:02d}.dat", names, corner.vdd, point.settle)
-        i, c = spec.currents.index(point.current), spec.caps.index(point.cap)
-        for g, name in enumerate(names):
-            for quantity, value in zip(lut.DELAY_QUANTITIES, found[name]):
-                grids[quantity][g, i, c] = value
-    meta = {"kind": "delay", "corner": corner.name, "process": corner.process, "temp": corner.temp,
-            "vdd": corner.vdd, "generator": "abode lut", "order": names,
-            "geometries": {name: lut.stage_key(devices) for name, devices in spec.geometries.items()},
-            "units": "delays s, charges C per half period of the stage supply, source nodes V, current A, "
-                     "capacitance F"}
-    arrays = {"current_a": np.array(spec.currents), "cap_f": np.array(spec.caps), **grids}
-    return lut.write_table(Path(folder).parent / "delay.npz", meta, arrays)
+        found[point.index] = ring_file_delays(Path(folder) / f"delay_{point.index:02d}.dat",
+                                              [name for name, _, _ in rings], corner.vdd, point.settle)
+    written = []
+    for post_layout, file in ((False, "delay.npz"), (True, "delay_layout.npz")):
+        chosen = [(name, geometry) for name, geometry, mode in rings if mode == post_layout]
+        if not chosen:
+            continue
+        shape = (len(chosen), len(spec.currents), len(spec.caps))
+        grids = {quantity: np.empty(shape) for quantity in lut.DELAY_QUANTITIES}
+        for point in runs:
+            i, c = spec.currents.index(point.current), spec.caps.index(point.cap)
+            for g, (name, _) in enumerate(chosen):
+                for quantity, value in zip(lut.DELAY_QUANTITIES, found[point.index][name]):
+                    grids[quantity][g, i, c] = value
+        meta = {"kind": "delay", "corner": corner.name, "process": corner.process, "temp": corner.temp,
+                "vdd": corner.vdd, "generator": "abode lut", "order": [geometry for _, geometry in chosen],
+                "geometries": {geometry: lut.stage_key(spec.geometries[geometry]) for _, geometry in chosen},
+                "devices": "pre_layout=0" if post_layout else "pre_layout=1",
+                "units": "delays s, charges C per half period of the stage supply, source nodes V, current A, "
+                         "capacitance F"}
+        arrays = {"current_a": np.array(spec.currents), "cap_f": np.array(spec.caps), **grids}
+        written.append(lut.write_table(Path(folder).parent / file, meta, arrays))
+    return written
 
 
 def start_table(folder, spec, corner):

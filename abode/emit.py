@@ -57,22 +57,25 @@ set wr_singlescale
 set wr_vecnames
 """
 
-TUNE_HEAD = """\
-* {name} tune testbench, written by abode emit from {source}
+TUNE_BODY = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
-VC vc 0 {vc_lo}
-""" + DUT + """.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
+VC vc 0 {vc}
+""" + DUT + """{wires}.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 
 """ + CONTROL + """save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+"""
+
+TUNE_HEAD = "* {name} tune testbench, written by abode emit from {source}\n" + TUNE_BODY
+
+TUNE_RUN = """tran {step}p {stop}n
+wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
 """
 
 TUNE_POINT = """
 * POINT {index:02d}
 alter vc dc={vc}
-tran {step}p {stop}n
-wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
-destroy all
+""" + TUNE_RUN + """destroy all
 """
 
 
@@ -182,10 +185,22 @@ def stop_times(design):
 
 
 def tune_bench(design, source):
-    text = TUNE_HEAD.format(name=design.name, source=source, vc_lo=number(design.vc_lo))
+    text = TUNE_HEAD.format(name=design.name, source=source, vc=number(design.vc_lo), wires="")
     for index, (vc, stop) in enumerate(zip(design.control_points(), stop_times(design))):
         text += TUNE_POINT.format(index=index, vc=number(vc), step=number(design.tune.step_ps), stop=number(stop))
     return text + ".endc\n.end\n"
+
+
+def tune_point(design, index, wiring_ff=0.0):
+    """Point INDEX of the tune bench as a deck of its own, for runs in parallel.
+
+    The caller puts the title, the corner's models and the netlist first. Where wiring_ff
+    is given, each ring node carries that capacitance to ground.
+    """
+    vc, stop = design.control_points()[index], stop_times(design)[index]
+    wires = "".join(f"CW{k} xdut.n{k} 0 {number(wiring_ff)}f\n" for k in range(design.stages)) if wiring_ff else ""
+    return (TUNE_BODY.format(name=design.name, vc=number(vc), wires=wires)
+            + TUNE_RUN.format(index=index, step=number(design.tune.step_ps), stop=number(stop)) + ".endc\n.end\n")
 
 
 def start_bench(design, source, indices):

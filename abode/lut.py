@@ -409,6 +409,7 @@ class Corner:
     start: StartTable
     rppd: Rppd
     temp: float
+    delay_layout: DelayTable = None  # the same rings with the kit's post-layout devices, where tabled
 
     def resistance(self, w_um, l_um, bends):
         return self.rppd.resistance(w_um, l_um, bends, self.temp)
@@ -419,8 +420,10 @@ def open_corner(name, root="build/lut"):
     if not folder.is_dir():
         raise LutError(f"no tables for corner {name!r} in {root}; run abode lut")
     model, temp = read_rppd(folder / "rppd.json", name)
+    layout = folder / "delay_layout.npz"
     return Corner(name, MosTable(folder / "nmos.npz", name), MosTable(folder / "pmos.npz", name),
-                  DelayTable(folder / "delay.npz", name), StartTable(folder / "start.npz", name), model, temp)
+                  DelayTable(folder / "delay.npz", name), StartTable(folder / "start.npz", name), model, temp,
+                  DelayTable(layout, name) if layout.exists() else None)
 
 
 # SLICES

@@ -46,11 +46,18 @@ class Model:
     delays are linear in the logarithm of the current, as DelayTable.at has them.
     """
 
-    def __init__(self, tables, vdd, wiring_f):
+    def __init__(self, tables, vdd, wiring_f, post_layout=False):
         self.tables = tables
         self.name = tables.name
         self.vdd = vdd
         self.wiring_f = wiring_f
+        self.post_layout = post_layout
+        self.delay = tables.delay
+        if post_layout:
+            self.delay = getattr(tables, "delay_layout", None)
+            if self.delay is None:
+                raise PredictError(f"corner {tables.name} has no delay table of post-layout devices; "
+                                   f"list the geometry under [delay] layout of the table spec and run abode lut")
         self._diodes = {}
         self._delays = {}
         for kind in ("nmos", "pmos"):
@@ -59,7 +66,7 @@ class Model:
                 raise PredictError(f"{table.path}: the VSB axis does not start at 0 V")
             if vdd > table.axes["vds"][-1] + 1e-9 or vdd > table.axes["vgs"][-1] + 1e-9:
                 raise PredictError(f"{table.path}: VDD {vdd:g} V lies beyond the table")
-        delay = tables.delay
+        delay = self.delay
         if not delay.caps[0] - 1e-21 <= wiring_f <= delay.caps[-1] + 1e-21:
             raise PredictError(f"wiring of {wiring_f * 1e15:g} fF is outside the delay table, "
                                f"{delay.caps[0] * 1e15:g} to {delay.caps[-1] * 1e15:g} fF")
@@ -104,30 +111,35 @@ class Model:
     def axis(self, kind):
         return getattr(self.tables, kind).axes["vgs"]
 
-    def delays(self, geometry, currents):
-        """Rise delay, fall delay and the two supply charges at each current, at this model's wiring."""
-        if geometry not in self._delays:
-            table = self.tables.delay
+    def delays(self, geometry, currents, wiring_f=None):
+        """Rise delay, fall delay and the two supply charges at each current, at this model's wiring or the one given."""
+        wiring_f = self.wiring_f if wiring_f is None else wiring_f
+        key = (geometry, round(wiring_f * 1e21))
+        if key not in self._delays:
+            table = self.delay
             if geometry not in table.geometries:
                 raise PredictError(f"{table.path}: geometry {geometry!r} is not in the table ({', '.join(table.names)})")
-            g = table.names.index(geometry)
             caps = table.caps
-            c = int(np.clip(np.searchsorted(caps, self.wiring_f, side="right") - 1, 0, max(len(caps) - 2, 0)))
-            w = 0.0 if len(caps) == 1 else (self.wiring_f - caps[c]) / (caps[c + 1] - caps[c])
+            if not caps[0] - 1e-21 <= wiring_f <= caps[-1] + 1e-21:
+                raise PredictError(f"wiring of {wiring_f * 1e15:.4g} fF is outside the delay table, "
+                                   f"{caps[0] * 1e15:g} to {caps[-1] * 1e15:g} fF")
+            g = table.names.index(geometry)
+            c = int(np.clip(np.searchsorted(caps, wiring_f, side="right") - 1, 0, max(len(caps) - 2, 0)))
+            w = 0.0 if len(caps) == 1 else (wiring_f - caps[c]) / (caps[c + 1] - caps[c])
             upper = min(c + 1, len(caps) - 1)
 
             def at_cap(grid):
                 return (1 - w) * grid[g, :, c] + w * grid[g, :, upper]
             grids = table.grids
-            self._delays[geometry] = (np.log(table.currents), at_cap(np.log(grids["t_rise"])),
-                                      at_cap(np.log(grids["t_fall"])), at_cap(grids["q_rise"]), at_cap(grids["q_fall"]),
-                                      at_cap(grids["v_ps"]), at_cap(grids["v_ns"]))
-        log_current, t_rise, t_fall, q_rise, q_fall, v_ps, v_ns = self._delays[geometry]
+            self._delays[key] = (np.log(table.currents), at_cap(np.log(grids["t_rise"])),
+                                 at_cap(np.log(grids["t_fall"])), at_cap(grids["q_rise"]), at_cap(grids["q_fall"]),
+                                 at_cap(grids["v_ps"]), at_cap(grids["v_ns"]))
+        log_current, t_rise, t_fall, q_rise, q_fall, v_ps, v_ns = self._delays[key]
         x = np.log(np.asarray(currents, dtype=float))
         if np.any(x < log_current[0] - 1e-9) or np.any(x > log_current[-1] + 1e-9):
             low, high = np.exp(x.min()), np.exp(x.max())
             raise PredictError(f"starving currents {low * 1e6:.4g} to {high * 1e6:.4g} uA reach outside the delay table, "
-                               f"{self.tables.delay.currents[0] * 1e6:g} to {self.tables.delay.currents[-1] * 1e6:g} uA")
+                               f"{self.delay.currents[0] * 1e6:g} to {self.delay.currents[-1] * 1e6:g} uA")
         return (np.exp(np.interp(x, log_current, t_rise)), np.exp(np.interp(x, log_current, t_fall)),
                 np.interp(x, log_current, q_rise), np.interp(x, log_current, q_fall),
                 np.interp(x, log_current, v_ps), np.interp(x, log_current, v_ns))
@@ -201,17 +213,33 @@ def ota_current(model, devices):
 
 # ONE CORNER
 
-def curve(model, devices, geometry, stages, vcs, f_ref):
-    """Frequency and core current at each control voltage, and the rows of the tune bench."""
+def curve(model, devices, geometry, stages, vcs, f_ref, wiring=None):
+    """Frequency and core current at each control voltage, and the rows of the tune bench.
+
+    wiring holds the capacitance of each ring node in F; without it every node carries the model's.
+    """
     if stages < 3 or stages % 2 == 0:
         raise PredictError(f"a ring needs an odd stage count of 3 or more, not {stages}")
+    wiring = (model.wiring_f,) * stages if wiring is None else tuple(wiring)
+    if len(wiring) != stages:
+        raise PredictError(f"{len(wiring)} ring node capacitances for a ring of {stages} stages")
     rdeg = devices["rdeg"]
     resistance = model.tables.resistance(rdeg.w, rdeg.l, rdeg.b)
     i_ref, i_mirror, i_p, i_n, vbp, vbn = bias(model, devices, vcs, resistance)
-    t_rise, _, q_rise, _, v_ps, _ = model.delays(geometry, i_p)
-    _, t_fall, _, q_fall, _, v_ns = model.delays(geometry, i_n)
-    f = 1.0 / (stages * (t_rise + t_fall))
-    core = stages * f * (q_rise + q_fall) + i_ref + i_mirror + ota_current(model, devices)
+    period = np.zeros(len(vcs))
+    charge = np.zeros(len(vcs))
+    v_ps = v_ns = None
+    for load in sorted(set(wiring)):
+        count = wiring.count(load)
+        t_rise, _, q_rise, _, rise_ps, _ = model.delays(geometry, i_p, load)
+        _, t_fall, _, q_fall, _, fall_ns = model.delays(geometry, i_n, load)
+        period += count * (t_rise + t_fall)
+        charge += count * (q_rise + q_fall)
+        # the least drain voltage of MPS and MNS over the nodes
+        v_ps = rise_ps if v_ps is None else np.maximum(v_ps, rise_ps)
+        v_ns = fall_ns if v_ns is None else np.minimum(v_ns, fall_ns)
+    f = 1.0 / period
+    core = f * charge + i_ref + i_mirror + ota_current(model, devices)
     points = tuple(Point(*values) for values in zip(map(float, vcs), f, core, i_ref, i_p, i_n, vbp, vbn))
     rows, reasons = tune_rows(points, f_ref)
     top = points[-1]

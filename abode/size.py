@@ -351,6 +351,20 @@ def pick_closest(results):
     return min(found, key=lambda r: (not r.starts(), *rank_key(r)), default=None)
 
 
+def choose(spec, results):
+    """The chosen candidate, "feasible" or "infeasible", and whether the margins held.
+
+    A feasible candidate with margins wins, then one at the limits, then the closest.
+    """
+    chosen = pick_feasible(results)
+    if chosen is not None:
+        return chosen, "feasible", True
+    chosen = pick_feasible([judge(spec, r, margins=False) for r in results])
+    if chosen is not None:
+        return chosen, "feasible", False
+    return pick_closest(results), "infeasible", True
+
+
 # DESIGN FILE
 
 def _value(value):
@@ -503,21 +517,14 @@ def size(spec_path, out=None, stages=None, stream=None):
     print(f"size: {len(pool)} candidates predicted in {clock.monotonic() - started:.1f} s, "
           f"{len(faults)} outside the tables", file=stream)
 
-    margins = True
-    chosen = pick_feasible(results)
-    if chosen is None:
+    chosen, status, margins = choose(spec, results)
+    if not (status == "feasible" and margins):
         print("size: no candidate meets every row with margin; trying the limits", file=stream)
-        margins = False
-        chosen = pick_feasible([judge(spec, r, margins=False) for r in results])
-    status = "feasible"
     if chosen is None:
-        status, margins = "infeasible", True
-        chosen = pick_closest(results)
-        if chosen is None:
-            print("abode: no candidate can be predicted within the tables; nothing written", file=sys.stderr)
-            return INFEASIBLE
-        if not chosen.starts():
-            print("size: no candidate passes the start test at every corner and point", file=stream)
+        print("abode: no candidate can be predicted within the tables; nothing written", file=sys.stderr)
+        return INFEASIBLE
+    if status == "infeasible" and not chosen.starts():
+        print("size: no candidate passes the start test at every corner and point", file=stream)
     for line in summary_lines(chosen):
         print(f"size: {line}", file=stream)
     if status == "infeasible":

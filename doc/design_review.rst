@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ Before any design work, readers who had only the requirements and the architectu
      - At the 1.08 V corners the V-to-I device sits at the edge of saturation, RDEG is about 12 % above its typical value and the body effect is ignored, so the predicted f_high at ss_hot is more than 10 % high.
      - high
      - RDEG per corner from the kit's resistor files, a VSB axis in the tables, a 50 mV saturation margin for MPV, MPS and MNS, and the prediction check on all 11 points.
-     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The prediction and the 50 mV margin of MPV, MPS and MNS at VC_HI at the 1.08 V corners are in ``abode size``, and ``tests/test_predict.py`` holds both against a hand calculation at one point. ``abode check`` against ngspice at 11 points is not yet built.
+     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The prediction and the 50 mV margin of MPV, MPS and MNS at VC_HI at the 1.08 V corners are in ``abode size``, and ``tests/test_predict.py`` holds both against a hand calculation at one point. ``abode check`` holds the prediction against the tune bench at 11 points and five corners on the schematic and after extraction, in CI on the sized design (``doc/check_runs.md``: worst frequency error +6.1 % on the schematic, +6.5 % at ss_cold and VC_HI after extraction). The saturation margins are not held against simulation (case 49).
    * - 3
      - A delay table made for one geometry, whose measured stage already drives a real next stage, counts that load twice and cannot rank candidates of other widths.
      - high
      - Tables for every candidate geometry, with the swept capacitance as load beyond the devices, and the check on three candidates.
-     - The delay table holds six geometries (today's stage, two other width ratios, all widths doubled, narrower and longer starving devices), with the capacitance added on every ring node beyond the stage devices, and the prediction passes wiring only. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` on three candidates is not yet built.
+     - The delay table holds six geometries (today's stage, two other width ratios, all widths doubled, narrower and longer starving devices), with the capacitance added on every ring node beyond the stage devices, and the prediction passes wiring only. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` runs the sized design and the search's candidates of width ratios 1.5 and 3 on the schematic (``make check CANDIDATES=2``, ``doc/check_runs.md``), within -5.4 to +6.1 % in frequency. CI runs the sized design only (case 51).
    * - 4
      - Only ring node 0 drives the output buffer, so its stage is slow in every sample, and starving devices at 0.13 um give a stage delay sigma of 2 to 2.5 %.
      - medium
@@ -236,9 +236,39 @@ Before any design work, readers who had only the requirements and the architectu
      - The core current of N f (q_rise + q_fall) would count the charge of the whole ring N times.
      - low
      - No fault. The table's charges are those of the measured stage's own supply, without the bias diodes. On the design of commit 6951113 the prediction gives 0.464 to 0.522 mA at 1.47 GHz against 0.440 to 0.499 mA after extraction.
-     - The comparison in ``doc/sizing.md``.
+     - ``abode check`` in CI: the core current at every point within -4.8 to +5.2 % on the schematic and after extraction (``doc/check_runs.md``).
    * - 46
      - With wide2 in the search, the sizing chose wide2 at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, with a predicted f_low of 0.833 GHz at ff_hot. After extraction (our own ``make signoff`` run of that design) f_low was 1.002 (tt), 1.037 (ff_cold) and 1.083 GHz (ff_hot), so tuning_low failed, while f_high reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold. The ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot (0 net turns, 18 to 26 dB from -1), although the start benches started within 14 ns. On the schematic the same design ran at 0.939 GHz at ff_hot and VC_LO, so the prediction was 11 % low there and extraction added 15 %, against 5 % and 7 % on the ringvco stage.
      - high
-     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
+     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. It measures ringvco, ratio15 and ratio3 today. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
      - Rows tuning_low and start_gain_margin after extraction, and the row abode:size:geometries of ``signoff/pending``.
+   * - 47
+     - The prediction after extraction read each ring node's extracted capacitance (4.86 to 5.03 fF, coupling counted once) with the table of the kit's schematic devices, and missed every point of every corner, by -11.4 to -21.5 % (our first full ``abode check``). The kit's models take ``pre_layout=1`` by default and then hold an estimate of the overlap and fringe capacitance that Magic writes into the extracted netlist as capacitors, so that capacitance was counted twice. With ``pre_layout=0`` the emitted netlist plus the extracted capacitance ran +8.2 to +13.5 % faster than the extracted block, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (our own runs at points 00, 05 and 10 of every corner).
+     - high
+     - ``abode lut`` measures the geometries listed under ``layout`` a second time with ``pre_layout=0`` on the stage devices (``delay_layout.npz``), and ``abode predict --extracted`` reads that table with each node's extracted capacitance, the coupling to nets that swing rail to rail counted twice. The capacitance axis is now 0, 2.5 and 8 fF, because the weighted nodes carry 6.08 to 6.50 fF.
+     - ``abode check`` in CI, extracted view: -3.0 to +6.5 % in frequency (``doc/check_runs.md``). ``tests/test_characterise.py`` holds the post-layout rings and their table, ``tests/test_curves.py`` the weighting against a hand sum.
+   * - 48
+     - The sizing predicts with 2.5 fF per ring node, the block carries about 5 fF, and the schematic view of the check adds the same 2.5 fF in ngspice. Nothing holds the prediction that the sizing acts on against the block. In the reader's ring of schematic devices, 2.5 fF ran 13.7 to 15.8 % faster than 5 fF at every point, so a design with less margin than that would miss after layout unnoticed.
+     - high
+     - The check has a floorplan view, which holds the sizing's own prediction against the extracted runs. It measures -11.3 % at ff_hot and VC_LO, where the OTA's offset adds to the error, -9.6 % at the next point, and within -8.8 to +1.6 % at every other corner (``doc/check_runs.md``). The reader's fix of 5 fF is not taken. With schematic devices, which already carry the layout's overlap and fringe capacitance (case 47), the extracted block runs like the schematic with about 2 fF per node at tt (our own runs of point 00).
+     - ``abode check`` in CI, floorplan view, and the row abode:check:ringvco/floorplan/ff_hot/p00/f of ``signoff/pending``. The floorplan estimate itself stands as abode:predict:floorplan.
+   * - 49
+     - The check holds frequency and current point by point only. Point errors of 1.7 to 2.5 % with a bow over the range moved the reader's linearity by a factor of about 2 (3.88 % simulated against 1.44 or 6.28 % predicted at tt), and the printed saturation margins of MPS and MNS have no second method. At ss_cold and VC_HI the reader's MPS saw 0.168 V against a saturation voltage of 0.245 V.
+     - high
+     - Partly fixed. The check prints f_low, f_high, linearity and the current at 1.47 GHz, predicted and simulated, for every design, view and corner, and gates none of them. In the last full run the predicted linearity lay within 0.47 points of the simulated one (ff_hot, schematic). A bound on linearity would be a new limit for the architecture. The margins are not compared, because the tune bench does not save the source nodes. The printed margins are read at the source node from the delay table, not from a diode, and give -0.14 V for MPS at ss_cold, below zero as the reader's run.
+     - The row table of ``abode check`` (``doc/check_runs.md``). Saturation margins against simulation: not built.
+   * - 50
+     - A pending row with a wildcard, such as ``abode:check:ringvco/extracted/ss_cold/*``, would hide every later miss under it while one miss still matches.
+     - medium
+     - A pending row names one point and figure, carries the error it was written for (as -11.3%), and the miss fails once it grows 0.2 points past that error or its figure goes missing. Wildcards, a row without its error and a twice-listed point are refused.
+     - ``tests/test_check.py`` (pending rows, a grown miss, a missing figure, a stale row).
+   * - 51
+     - The two candidates of other width ratios never run in CI, so a change that breaks the prediction for them alone lands green, and the committed report goes stale.
+     - medium
+     - Not fixed. The 110 candidate runs cost about 13 CPU-minutes, and ``make test`` then passes the budget of 100. The reader's reduced set (VC_LO, mid-range and VC_HI at five corners, about 4 CPU-minutes) would leave too little headroom at the measured CI cost. The report names the command that wrote it, and ``doc/sizing.md`` names the run.
+     - ``make check CANDIDATES=2`` outside CI, ``doc/check_runs.md``.
+   * - 52
+     - In CI the extracted view reads the waves of signoff's own tune runs from signoff's run folder. Checked only against the netlist, a wave left from an earlier run could pass, and the folder's layout is not an interface that signoff documents.
+     - medium
+     - The check takes a run folder only when its ``cells.spice`` holds the extracted netlist, its ``run.sp`` steps through the design's own tune points (``alter``, ``tran`` and ``wrdata`` lines), and every wave is newer than the netlist. A missing file or a changed layout fails the check, never passes it. Our own runs of the same 55 extracted points gave the same frequency and current at every point, to the printed digits.
+     - ``tests/test_check.py`` (runs made elsewhere: another netlist, another bench, an old wave, no deck).

@@ -14,8 +14,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import kit  # noqa: E402
+from abode import kit, runs  # noqa: E402
 from abode.measure import InputError, tune_figures  # noqa: E402
+from abode.runs import run_deck  # noqa: E402
 
 CORNERS = {corner.name: corner for corner in kit.corners(ROOT / kit.LIMITS)}
 F_REF = 1.47e9
@@ -51,10 +52,7 @@ def apply_edits(text, edits):
 
 
 def header(name, cells, title="window study"):
-    corner, models = CORNERS[name], kit.model_dir()
-    return (f"* {title}, {name}\n.lib {models}/cornerMOSlv.lib mos_{corner.process}\n"
-            f".lib {models}/cornerRES.lib res_{corner.res}\n.lib {models}/cornerCAP.lib cap_{corner.cap}\n"
-            f".temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n.include {cells}\n")
+    return runs.header(CORNERS[name], cells, title)
 
 
 def point_deck(corner, cells, vc, index, stop_ns, wiring_ff, stages, cell="ringvco", step_ps=5.0, title="window study"):
@@ -76,19 +74,6 @@ wrdata tune_{index:02d}.dat {save}
 .endc
 .end
 """
-
-
-def run_deck(job):
-    """ngspice on one deck in its own folder; returns its exit status."""
-    folder, text = job
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.spiceinit(), folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    env = dict(os.environ, PDK=kit.KIT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    return result.returncode
 
 
 def resistances(design, corners):

@@ -187,6 +187,27 @@ def test_ring_delays_from_file(tmp_path):
         characterise.ring_file_delays(tmp_path / "delay_01.dat", ["ringvco"], VDD, SETTLE)
 
 
+def test_post_layout_rings_go_to_their_own_table(tmp_path):
+    path = spec_variant(tmp_path, "current_ua = [20, 30, 50, 70, 100, 150, 200, 300, 500, 700, 1000]\ncap_ff = [0, 2.5, 8]",
+                        "current_ua = [100]\ncap_ff = [0]")
+    small = characterise.read_spec(path, ROOT / "signoff" / "ringvco.limits.toml")
+    names = [name for name, _, _ in small.rings()]
+    waves = {name: stage(rise=90e-12 if name == "ringvco_layout" else 60e-12) for name in names}
+    columns = [waves[names[0]][0]] + [column for name in names for column in waves[name][1:]]
+    header = "time " + " ".join(characterise.ring_vectors(names))
+    run = tmp_path / "tt" / "run"
+    run.mkdir(parents=True)
+    np.savetxt(run / "delay_00.dat", np.column_stack(columns), fmt="%.12e", header=header, comments=" ")
+    tt = corner(small, "tt")
+    written = characterise.delay_table(run, small, dataclasses.replace(tt, vdd=VDD), characterise.points(small, VDD))
+    assert [path.name for path in written] == ["delay.npz", "delay_layout.npz"]
+    schematic, layout = (lut.DelayTable(path) for path in written)
+    assert schematic.names == list(small.geometries) and layout.names == ["ringvco"]
+    assert layout.meta["devices"] == "pre_layout=0" and schematic.meta["devices"] == "pre_layout=1"
+    assert schematic.at("ringvco", 100e-6, 0).t_rise == pytest.approx(60e-12, rel=1e-3)
+    assert layout.at("ringvco", 100e-6, 0).t_rise == pytest.approx(90e-12, rel=1e-3)
+
+
 # COMPARE
 
 @pytest.mark.parametrize("direct", [2.0, -2.0])
@@ -263,7 +284,7 @@ def test_committed_spec(spec):
     assert [entry.name for entry in spec.corners] == ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
     assert list(spec.geometries) == ["ringvco", "ratio15", "ratio3", "wide2", "narrow", "long"]
     assert len(spec.vgs.values()) == 133 and len(spec.vds.values()) == 23
-    assert spec.currents[0] == near(20e-6) and spec.caps[-1] == near(5e-15) and len(spec.caps) == 3
+    assert spec.currents[0] == near(20e-6) and spec.caps[-1] == near(8e-15) and len(spec.caps) == 3
     assert spec.geometries["ratio3"]["mp"].w == 6.0
     assert spec.band == characterise.Band(1e3, 2e11, 20)
 
@@ -307,12 +328,15 @@ def test_spec_reads_no_design_file(tmp_path):
      r"unknown keys \['seed'\]"),
     ("[mos]", "[mos", "not valid TOML"),
     ('limits = "signoff/ringvco.limits.toml"', "limits = 5", "limits must be a path"),
-    ("cap_ff = [0, 2, 5]", 'cap_ff = [0, 2, 5]\ndesign = "designs/ringvco.toml"',
+    ("cap_ff = [0, 2.5, 8]", 'cap_ff = [0, 2.5, 8]\ndesign = "designs/ringvco.toml"',
      r"\[delay\]: unknown keys \['design'\]"),
     ("width_um = 2.0", "width_um = 2.0\nstep = 1", r"\[mos\]: unknown keys \['step'\]"),
     ('geometry = "ringvco"', 'geometry = "ringvco"\nseed = 1', r"\[check\]: unknown keys \['seed'\]"),
     ("per_decade = 20", "per_decade = 20\npoints = 5", r"\[start\]: unknown keys \['points'\]"),
     ("[delay.geometry.ringvco]", "[delay.geometry.ring-vco]", "not an identifier"),
+    ('layout = ["ringvco"]', 'layout = ["nostage"]', "layout must name each geometry"),
+    ('layout = ["ringvco"]', 'layout = ["ringvco", "ringvco"]', "layout must name each geometry"),
+    ('layout = ["ringvco"]', 'layout = "ringvco"', "layout must be a list of geometry names"),
     ('geometry = "ringvco"', 'geometry = "nostage"', "geometry 'nostage' is not one of ringvco, ratio15"),
     ("rdeg = {w = 1.0, l = 6.0, b = 0}", "rdeg = {w = 1.0, l = 6.0}", r"rdeg must be \{w, l, b\}"),
     ("rdeg = {w = 1.0, l = 6.0, b = 0}", "rdeg = {w = 1.0, l = 6.0, b = -1}", "rdeg b must be a whole number of 0"),
@@ -525,6 +549,17 @@ def test_table_deck_tt(spec):
     assert lines.count("reset") == len(runs) + len(spec.currents)
     assert sum(line.startswith("tran ") for line in lines) == len(runs)
     assert "alter @vin" not in text
+
+
+def test_post_layout_ring_is_the_stage_with_pre_layout_0(spec):
+    assert spec.layout == ("ringvco",)
+    assert ("ringvco_layout", "ringvco", True) in spec.rings() and ("ringvco", "ringvco", False) in spec.rings()
+    text, _ = characterise.table_deck(spec, corner(spec, "tt"))
+    cells = {name: text.split(f".subckt stage_{name} ")[1].split(".ends")[0] for name in ("ringvco", "ringvco_layout")}
+    assert cells["ringvco_layout"] == cells["ringvco"].replace("\n", " pre_layout=0\n").replace(
+        "VSS pre_layout=0\n", "VSS\n", 1)
+    assert cells["ringvco_layout"].count("pre_layout=0") == 6 and "pre_layout" not in cells["ringvco"]
+    assert "v(n1_ringvco_layout)" in text and "v(x2_ringvco_layout.ps)" in text
 
 
 def test_table_deck_start_runs(spec):

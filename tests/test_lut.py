@@ -797,7 +797,7 @@ def test_committed_slices_open_as_tt():
     assert (nmos.device, pmos.device) == ("sg13_lv_nmos", "sg13_lv_pmos")
     assert delay.find(committed_spec().geometries["ringvco"]) == "ringvco"
     assert list(delay.currents) == pytest.approx([100e-6, 150e-6])
-    assert list(delay.caps) == pytest.approx([2e-15, 5e-15])
+    assert list(delay.caps) == pytest.approx([2.5e-15, 8e-15])
 
 
 def committed_spec():

@@ -5,7 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from abode import measure  # noqa: E402
 from abode.design import load  # noqa: E402
+from support import write_point  # noqa: E402
 
 VDD = 1.2
 VC = [0.12 + 0.03 * k for k in range(11)]
@@ -20,30 +20,6 @@ F_GHZ = [0.9 + 0.13 * k + (0.02 if k == 6 else 0) for k in range(11)]
 I_MA = [0.15 + 0.045 * k for k in range(11)]
 VR_ERR_MV = [0.5, 1.0, -3.0, 0.2, 0.0, -0.4, 1.5, 2.0, 2.5, -1.0, 0.3]
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(e[-+]?\d+)?)$")
-
-
-# SYNTHETIC BENCH OUTPUT
-
-def write_point(path, vc, f_ghz, i_ma, running=True, vr_err_mv=None, step_at_ns=None, step=0.0, kick_mv=0.0):
-    index = np.arange(3501)
-    time = index * 8e-12 + 2.4e-12 * np.sin(index)
-    if running:
-        # a frequency step of relative size step at step_at_ns, with the phase kept continuous
-        phase = f_ghz * 1e9 * (time - 3.1e-9)
-        if step_at_ns is not None:
-            phase += step * f_ghz * 1e9 * np.clip(time - step_at_ns * 1e-9, 0, None)
-        out = VDD / 2 + VDD / 2 * np.clip(4 * np.sin(2 * np.pi * phase), -1, 1)
-    else:
-        out = np.full_like(time, VDD)
-    names = list(measure.COLUMNS)
-    columns = [time, out, np.full_like(time, vc), np.full_like(time, VDD), np.full_like(time, -i_ma * 1e-3)]
-    if vr_err_mv is not None:
-        names += [measure.TRACKING, measure.BIAS]
-        # a kick that decays with a 2 ns time constant from the start
-        columns += [vc + vr_err_mv * 1e-3 + kick_mv * 1e-3 * np.exp(-time / 2e-9), np.full_like(time, 0.9 - vc)]
-    columns = np.column_stack(columns)
-    header = " " + "".join(f"{name:<18}" for name in names)
-    np.savetxt(path, columns, fmt="% .10e", header=header, comments="")
 
 
 @pytest.fixture(scope="module")

@@ -8,8 +8,10 @@ The prediction works from the tables of one corner at a time.
 - The OTA holds the top of RDEG at VCTRL, so MPV carries VCTRL / RDEG with VDD - VCTRL across it. RDEG comes from the kit's rppd model at the corner's resistor corner and temperature.
 - MPV's VSG follows from the PMOS table at that VDS. The starving current of the rising edge is that of MPS as a diode at this VSG, which is how the delay table forces it.
 - VBN solves MND's diode current against MPM's current, whose VDS is VDD - VBN. The starving current of the falling edge is that of MNS as a diode at VBN.
-- The rise delay is read from the delay table at the MPS current and the fall delay at the MNS current, both at 2.5 fF of wiring per ring node. The frequency is 1 / (N (t_rise + t_fall)).
-- The core current is N f (q_rise + q_fall), with the charges of one stage's own supply, plus VCTRL / RDEG, MPM's current and the OTA's reference, tail and output branch from their sizes.
+- The rise delay is read from the delay table at the MPS current and the fall delay at the MNS current, each at the wiring of its ring node. The frequency is 1 / (sum over the nodes of t_rise + t_fall), which is 1 / (N (t_rise + t_fall)) for equal nodes.
+- The core current is f times the sum over the nodes of q_rise + q_fall, with the charges of one stage's own supply, plus VCTRL / RDEG, MPM's current and the OTA's reference, tail and output branch from their sizes.
+
+Before layout every ring node carries the spec's 2.5 fF, and the table of the kit's schematic devices is read (`pre_layout=1`, whose models already hold an estimate of the layout's overlap and fringe capacitance). The wiring estimate from the floorplan's wire lengths that the architecture plans is not built. After layout (`abode predict --extracted NETLIST`) each node carries its own capacitance from the extracted netlist, with the coupling to the other ring nodes, the taps and OUT counted twice, because those nets swing against the node, and the post-layout table is read (Lookup tables, section Tables).
 
 The delay table is measured on a running ring of three stages with its starving devices forced as diodes (Lookup tables, section Tables). A chain driven by a pulse, whose outputs settle at the rails between edges, gave stage edges 4 to 10 % slower than the running ring at the same currents (design review case 40).
 
@@ -28,7 +30,7 @@ The mirror devices keep the length and finger count of their starving device, an
 
 ## Targets and tests
 
-The binding targets carry the spec's margins. The f_low margin comes from the design of commit 6951113, whose extracted f_low was 1.055 (tt), 1.095 (ff_cold) and 1.125 (ff_hot) times the predicted one (table below).
+The binding targets carry the spec's margins. The f_low margin comes from the design of commit 6951113, whose extracted f_low was 1.055 (tt), 1.095 (ff_cold) and 1.125 (ff_hot) times the predicted one in the CI run of that commit.
 
 | Row | Limit | Target of the search |
 |---|---|---|
@@ -65,13 +67,13 @@ With no feasible candidate the search tries again at the limits, without margins
 
 | Corner | f_low (GHz) | f_high (GHz) | Linearity (%) | Current at 1.47 GHz (mA) |
 |---|---|---|---|---|
-| tt | 0.755 | 2.200 | 3.71 | 0.464 |
-| ss_hot | 0.717 | 1.775 | 4.48 | 0.465 |
-| ss_cold | 0.567 | 1.612 | 4.40 | 0.521 |
-| ff_cold | 0.748 | 2.584 | 3.45 | 0.511 |
-| ff_hot | 0.792 | 2.674 | 3.55 | 0.522 |
+| tt | 0.753 | 2.196 | 3.71 | 0.465 |
+| ss_hot | 0.715 | 1.772 | 4.48 | 0.466 |
+| ss_cold | 0.566 | 1.609 | 4.40 | 0.522 |
+| ff_cold | 0.746 | 2.579 | 3.43 | 0.511 |
+| ff_hot | 0.790 | 2.669 | 3.54 | 0.523 |
 
-The closest candidate misses tuning_high at ss_hot (13.0 % short of the target) and ss_cold (21.0 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (their drain voltage lies 0.12 to 0.19 V below their saturation voltage, against the 50 mV above it that the test asks for). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
+These figures come from the tables of the capacitance grid 0, 2.5 and 8 fF. The grid of 0, 2 and 5 fF gave figures within 0.2 % of them and chose the same candidate. The closest candidate misses tuning_high at ss_hot (13.2 % short of the target) and ss_cold (21.1 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (their drain voltage lies 0.12 to 0.19 V below their saturation voltage, against the 50 mV above it that the test asks for). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
 
 ## The wide2 run
 
@@ -87,22 +89,38 @@ With all six geometries listed, the search chose wide2 (every stage width double
 
 The schematic figures come from a run of `study/stages.py` on that design. tuning_low failed at tt and both ff corners, and the ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot, although the start benches started within 14 ns. Linearity (3.78 % at worst), current (0.557 mA), the loop rows, tracking and the start times held. The prediction was 7 to 11 % low at f_low on the schematic, against -5 to +3 % on the ringvco stage, and extraction added another 8 to 15 %. The ratio of f_high at ss_cold to the largest f_low is 1.72 after extraction, below the 1.81 of the ringvco design, so the stage does not widen the window. It only looked better through a larger error of its prediction. wide2 therefore stays out of the search until `abode check` measures the error of every geometry (design review case 46).
 
-## Prediction against simulation
+## Prediction check
 
-We compared the prediction with the design of commit 6951113 (geometry ringvco, ratio 1, RDEG 1 by 6 um, 0.12 V to 0.42 V), whose schematic figures come from window study run o24 (2.5 fF per ring node) and whose extracted figures come from the CI run of that commit.
+`abode check` runs the tune bench of a design at its 11 control points and five corners in ngspice, one point per run, and compares frequency and core current point by point with the prediction. A point misses when either error lies beyond 10 % or ngspice gives no figure. Four views are compared.
 
-| Corner | f_low predicted / schematic / extracted (GHz) | f_high predicted / schematic / extracted (GHz) | Current predicted / extracted (mA) |
+| View | Prediction | ngspice |
+|---|---|---|
+| schematic | schematic devices, 2.5 fF per ring node | the emitted netlist with 2.5 fF on every ring node |
+| extracted | post-layout devices, each node's extracted capacitance | the extracted netlist (signoff's runs of the tune bench in CI) |
+| floorplan | the sizing's own prediction, as in the schematic view | the same extracted runs |
+
+The schematic view holds the tables and the model alone. The extracted view holds the prediction after layout, and the floorplan view holds what the sizing acted on against the block as built. The two candidates of other P to N width ratios (ratio15 and ratio3, against 2) are the designs that the search picks among each geometry's candidates. Both chose a mirror ratio of 1 and 0.12 V to 0.42 V, and they run in the schematic view only, because they have no layout.
+
+The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md` on the tables of this change) is in `doc/check_runs.md`. Its errors, as the median of magnitudes and the worst with its sign, were:
+
+| View | Frequency median / worst (%) | Current median / worst (%) | Misses |
 |---|---|---|---|
-| tt | 0.755 / 0.768 / 0.796 | 2.200 / 2.197 / 2.257 | 0.464 / 0.440 |
-| ss_hot | 0.717 / 0.719 / 0.730 | 1.775 / 1.765 / 1.775 | 0.465 / 0.449 |
-| ss_cold | 0.567 / 0.552 / 0.557 | 1.612 / 1.606 / 1.610 | 0.521 / 0.499 |
-| ff_cold | 0.748 / 0.770 / 0.819 | 2.584 / 2.588 / 2.720 | 0.511 / 0.481 |
-| ff_hot | 0.792 / 0.835 / 0.891 | 2.674 / 2.699 / 2.842 | 0.522 / 0.495 |
+| schematic, ringvco | 0.7 / -5.4 (ff_hot, VC_LO) | 1.5 / -4.8 | none |
+| schematic, ratio15 | 2.0 / +6.1 (ss_cold, VC_LO) | 1.7 / +4.3 | none |
+| schematic, ratio3 | 0.8 / +4.9 (ss_cold, VC_LO) | 1.2 / -4.0 | none |
+| extracted, ringvco | 3.1 / +6.5 (ss_cold, VC_HI) | 2.4 / +5.2 | none |
+| floorplan, ringvco | 3.0 / -11.3 (ff_hot, VC_LO) | 2.3 / +5.1 | ff_hot at VC_LO |
 
-Against the schematic f_high agrees within 1 % and f_low within -5.2 to +2.8 %. The schematic's V(vr) at VC_LO and ff_hot lies 7 mV above VCTRL, which accounts for most of the f_low error there. The stage-count study (`doc/stage_study.md`) runs the chosen design of each stage count on the schematic at all five corners, the three-stage one among them.
+The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The post-layout prediction misses the same point by -3.0 %. The error of the extracted view is largest at VC_HI at the ss corners, where MPS and MNS leave saturation and the diode-forced table overstates their current.
+
+The first extracted run read the extracted capacitance (4.86 to 5.03 fF per node, coupling counted once) with the table of schematic devices, and every point of every corner missed, by -11.4 to -21.5 %. The kit's schematic devices already hold the overlap and fringe capacitance that the extracted netlist holds again. With `pre_layout=0` on every device of the emitted netlist, our own runs at points 00 and 10 of every corner gave +8.2 to +13.5 % against the extracted block with coupling counted once, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (points 00, 05 and 10). The post-layout table and that weighting are what `abode predict --extracted` uses now (design review case 47).
+
+In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, about 13 CPU-minutes, beyond the budget of `make test`). The candidates' figures above therefore come from the run in `doc/check_runs.md` only.
 
 ## Not covered
 
 - The OTA's offset and its loop are not predicted. The loop, start and tracking rows are judged by signoff on the emitted block only.
 - Mismatch does not enter the search.
 - The start table holds VBP and VBN ideal and has no wiring, so the ring bench on the extracted netlist stays the judge of start-up.
+- The post-layout table holds the ringvco geometry only, so a design of another geometry can be predicted after extraction only once that geometry is listed under `layout` in `specs/lut.toml`.
+- The check compares frequency and current point by point. It prints the tune bench's rows (f_low, f_high, linearity and the current at 1.47 GHz), predicted and simulated, and gates none of them. Linearity is a small difference of frequencies, and 1 to 2 % per point can move it by a point or more, so signoff's row after extraction stays its judge. The saturation margins are not held against simulation.

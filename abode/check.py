@@ -283,8 +283,16 @@ def gather(folder, corners, design, statuses):
     return failed
 
 
-def same_runs(run_folder, netlist, design):
-    """The runs in run_folder are the design's tune bench on netlist, made after it was written."""
+def corner_lines(corner):
+    """Lines that a deck of this corner must hold: its model sections, temperature and supply."""
+    return [re.compile(rf"\.lib \S*cornerMOSlv\.lib mos_{corner.process}"),
+            re.compile(rf"\.lib \S*cornerRES\.lib res_{corner.res}"),
+            re.compile(rf"\.lib \S*cornerCAP\.lib cap_{corner.cap}"),
+            re.compile(rf"\.temp {corner.temp:g}"), re.compile(rf"\.param vdd={corner.vdd:g}")]
+
+
+def same_runs(run_folder, netlist, design, corner):
+    """The runs in run_folder are the design's tune bench on netlist at corner, made after the netlist was written."""
     run_folder = Path(run_folder)
     try:
         used = (run_folder / "cells.spice").read_text()
@@ -303,6 +311,10 @@ def same_runs(run_folder, netlist, design):
         return [line.strip() for line in text.splitlines() if line.strip().startswith(("alter vc", "tran ", "wrdata "))]
     if steps(deck) != steps(emit.tune_bench(design, "")):
         raise CheckError(f"{run_folder}: run.sp is not the tune bench of {design.path}")
+    lines = [line.strip() for line in deck.splitlines()]
+    for wanted_line in corner_lines(corner):
+        if not any(wanted_line.fullmatch(line) for line in lines):
+            raise CheckError(f"{run_folder}: run.sp has no line {wanted_line.pattern!r} of corner {corner.name}")
     if any(age < written for age in ages):
         raise CheckError(f"{run_folder}: a wave is older than {netlist}, so it is from an earlier run")
     return waves
@@ -539,7 +551,7 @@ def prepare(design_path, spec_path, extracted, extracted_runs, candidates, out, 
         if extracted_runs:
             for corner in corners:
                 (folder / corner.name).mkdir()
-                for wave in same_runs(Path(extracted_runs) / corner.name, extracted, design):
+                for wave in same_runs(Path(extracted_runs) / corner.name, extracted, design, corner):
                     shutil.copy(wave, folder / corner.name / wave.name)
             jobs = []
         else:

@@ -121,6 +121,17 @@ def _position(axis, value, name, unit, transform=None):
     return index, float(np.clip(fraction, 0.0, 1.0))
 
 
+def _delay(grid, positions):
+    """A delay at one (current, capacitance) position.
+
+    Delay grows almost linearly with the load and close to a power of the current, so it is
+    interpolated linearly in the capacitance and then as a logarithm between the two currents.
+    """
+    (current, fraction), capacitance = positions
+    rows = [_multilinear(grid[row], [capacitance]) for row in (current, min(current + 1, grid.shape[0] - 1))]
+    return math.exp((1.0 - fraction) * math.log(rows[0]) + fraction * math.log(rows[1]))
+
+
 def _multilinear(grid, positions):
     """Interpolate grid at one (index, fraction) per axis."""
     value = 0.0
@@ -241,9 +252,8 @@ class DelayTable(_StageTable):
         index = self._index(geometry)
         positions = [_position(self.currents, current_a, "starving current", "A", np.log),
                      _position(self.caps, cap_f, "added capacitance", "F")]
-        # delays are close to a power of the current, so they are interpolated as logarithms
-        t_rise = math.exp(_multilinear(np.log(self.grids["t_rise"][index]), positions))
-        t_fall = math.exp(_multilinear(np.log(self.grids["t_fall"][index]), positions))
+        t_rise = _delay(self.grids["t_rise"][index], positions)
+        t_fall = _delay(self.grids["t_fall"][index], positions)
         return Delay(t_rise, t_fall, *(_multilinear(self.grids[name][index], positions)
                                        for name in ("q_rise", "q_fall", "v_ps", "v_ns")))
 

@@ -43,7 +43,8 @@ class Model:
     """The tables of one corner, arranged for many lookups at one wiring load.
 
     MOS currents are linear in VGS and VDS on the table's own grid, with VSB at 0, and
-    delays are linear in the logarithm of the current, as DelayTable.at has them.
+    delays are linear in the capacitance and their logarithm linear in the logarithm of the
+    current, as DelayTable.at has them.
     """
 
     def __init__(self, tables, vdd, wiring_f, post_layout=False):
@@ -131,8 +132,8 @@ class Model:
             def at_cap(grid):
                 return (1 - w) * grid[g, :, c] + w * grid[g, :, upper]
             grids = table.grids
-            self._delays[key] = (np.log(table.currents), at_cap(np.log(grids["t_rise"])),
-                                 at_cap(np.log(grids["t_fall"])), at_cap(grids["q_rise"]), at_cap(grids["q_fall"]),
+            self._delays[key] = (np.log(table.currents), np.log(at_cap(grids["t_rise"])),
+                                 np.log(at_cap(grids["t_fall"])), at_cap(grids["q_rise"]), at_cap(grids["q_fall"]),
                                  at_cap(grids["v_ps"]), at_cap(grids["v_ns"]))
         log_current, t_rise, t_fall, q_rise, q_fall, v_ps, v_ns = self._delays[key]
         x = np.log(np.asarray(currents, dtype=float))

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import check, curves, emit, predict  # noqa: E402
+from abode import check, curves, emit, kit, predict  # noqa: E402
 from abode import size as sizing  # noqa: E402
 from abode.check import CheckError, Entry  # noqa: E402
 from abode.design import load  # noqa: E402
@@ -361,6 +361,8 @@ def test_other_ratios(order):
 
 # RUNS MADE ELSEWHERE
 
+TT = next(corner for corner in kit.corners(ROOT / kit.LIMITS) if corner.name == "tt")
+
 @pytest.fixture
 def made_elsewhere(tmp_path):
     design = load(DESIGN)
@@ -369,7 +371,9 @@ def made_elsewhere(tmp_path):
     folder = tmp_path / "tune" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* The cells of bench tune\n" + netlist.read_text().split("\n", 1)[1])
-    (folder / "run.sp").write_text("* run at tt\n" + emit.tune_bench(design, "designs/ringvco.toml"))
+    (folder / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.lib /kit/cornerMOSlv.lib mos_tt\n"
+                                   ".lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n.temp 27\n"
+                                   ".param vdd=1.2\n" + emit.tune_bench(design, "designs/ringvco.toml"))
     for n in range(11):
         (folder / f"tune_{n:02d}.dat").write_text("0 0\n")
     return design, netlist, folder
@@ -377,32 +381,41 @@ def made_elsewhere(tmp_path):
 
 def test_runs_made_elsewhere_are_taken(made_elsewhere):
     design, netlist, folder = made_elsewhere
-    assert [wave.name for wave in check.same_runs(folder, netlist, design)] == [f"tune_{n:02d}.dat" for n in range(11)]
+    assert [wave.name for wave in check.same_runs(folder, netlist, design, TT)] == [f"tune_{n:02d}.dat" for n in range(11)]
 
 
 def test_runs_of_another_netlist_are_refused(made_elsewhere):
     design, netlist, folder = made_elsewhere
     (folder / "cells.spice").write_text((folder / "cells.spice").read_text().replace("1f", "2f"))
     with pytest.raises(CheckError, match="did not use the extracted netlist"):
-        check.same_runs(folder, netlist, design)
+        check.same_runs(folder, netlist, design, TT)
 
 
 def test_runs_of_another_bench_are_refused(made_elsewhere):
     design, netlist, folder = made_elsewhere
     (folder / "run.sp").write_text((folder / "run.sp").read_text().replace("tran 5p 70n", "tran 5p 60n"))
     with pytest.raises(CheckError, match="not the tune bench"):
-        check.same_runs(folder, netlist, design)
+        check.same_runs(folder, netlist, design, TT)
 
 
 def test_waves_older_than_the_netlist_are_refused(made_elsewhere):
     design, netlist, folder = made_elsewhere
     os.utime(folder / "tune_03.dat", (netlist.stat().st_mtime - 60,) * 2)
     with pytest.raises(CheckError, match="older than"):
-        check.same_runs(folder, netlist, design)
+        check.same_runs(folder, netlist, design, TT)
+
+
+@pytest.mark.parametrize("old, new", [("mos_tt", "mos_ss"), (".temp 27", ".temp -40"), ("vdd=1.2\n", "vdd=1.08\n"),
+                                      ("res_typ", "res_wcs")])
+def test_runs_of_another_corner_are_refused(made_elsewhere, old, new):
+    design, netlist, folder = made_elsewhere
+    (folder / "run.sp").write_text((folder / "run.sp").read_text().replace(old, new, 1))
+    with pytest.raises(CheckError, match="of corner tt"):
+        check.same_runs(folder, netlist, design, TT)
 
 
 def test_runs_without_a_deck_are_refused(made_elsewhere):
     design, netlist, folder = made_elsewhere
     (folder / "run.sp").unlink()
     with pytest.raises(CheckError, match="run.sp"):
-        check.same_runs(folder, netlist, design)
+        check.same_runs(folder, netlist, design, TT)

@@ -202,11 +202,11 @@ def test_delay_rise_and_fall_kept_apart(delay):
 
 
 def test_delay_between_grid_points(delay):
-    # halfway in log current (100 and 200 uA) and in capacitance (2 and 5 fF): delays are the
-    # geometric means of the four corners, charges their plain means
+    # halfway in log current (100 and 200 uA) and in capacitance (2 and 5 fF): delays are linear
+    # in the capacitance, then geometric means of the two currents; charges are plain means
     found = delay.at("ringvco", 100e-6 * math.sqrt(2), 3.5e-15)
-    assert found.t_rise == pytest.approx(40e-12 / math.sqrt(2) * math.sqrt(1.4 * 2.0), rel=1e-12)
-    assert found.t_fall == pytest.approx(25e-12 / math.sqrt(2) * math.sqrt(1.4 * 2.0), rel=1e-12)
+    assert found.t_rise == pytest.approx(40e-12 / math.sqrt(2) * 1.7, rel=1e-12)
+    assert found.t_fall == pytest.approx(25e-12 / math.sqrt(2) * 1.7, rel=1e-12)
     assert found.q_rise == pytest.approx(12e-15 + 1.2 * 3.5e-15 + 1.5e-15, rel=1e-12)
     assert found.q_fall == pytest.approx(10e-15 + 3.5e-15 + 0.75e-15, rel=1e-12)
 

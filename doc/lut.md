@@ -16,13 +16,13 @@ The table format is 3. A table of another format is refused with a request to bu
 
 The MOS tables come from one finger of 2 um at nine lengths (0.13, 0.18, 0.22, 0.25, 0.3, 0.35, 0.5, 0.75 and 1.0 um). VGS runs from 0 to 1.32 V in 10 mV steps and VDS from 0 to 1.32 V in 60 mV steps, as nested `dc` sweeps, once for each VSB of 0, 0.2 and 0.4 V. The PMOS is driven with the same magnitudes through sources of opposite sign, so both tables are looked up with positive voltages. The quantities are the operating-point outputs of the PSP model. Its cdd holds no junction capacitance, so the drain junction is kept apart as cjd. A lookup must name a length of the grid, and interpolates linearly in the three voltages.
 
-The delay table is measured on a running ring of three starved stages, each with its tap inverter, started from a logic state (`.ic` on two nodes). Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance (0, 2.5 or 8 fF) is added on every ring node, so it is load beyond the stage devices and a caller passes wiring only. The second stage has its own supply. Its rise and fall delays (input edge through VDD/2 to output edge through VDD/2) and the supply charge of each half period are averaged over every whole period after two rough ring periods, and at least two periods must follow within the run of six rough periods. The periods must agree within 0.5 %, so a ring that has not settled fails the build. A rough period is six rough stage delays, (C + 60 fF) VDD / 2 I each, and at least 0.5 ns. The PMOS source node is read where the output rises through VDD/2, and the NMOS source node where it falls, because a starving device carries the edge current only then and rests near its rail otherwise. Delays are interpolated as logarithms against the logarithm of the current, and every other quantity linearly. The table and check decks integrate with Gear's method, because trapezoidal steps stopped the wide2 stage at tt, 300 uA and 2 fF with a time step too small.
+The delay table is measured on a running ring of three starved stages, each with its tap inverter, started from a logic state (`.ic` on two nodes). Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance (0, 2.5 or 8 fF) is added on every ring node, so it is load beyond the stage devices and a caller passes wiring only. The second stage has its own supply. Its rise and fall delays (input edge through VDD/2 to output edge through VDD/2) and the supply charge of each half period are averaged over every whole period after two rough ring periods, and at least two periods must follow within the run of six rough periods. The periods must agree within 0.5 %, so a ring that has not settled fails the build. A rough period is six rough stage delays, (C + 60 fF) VDD / 2 I each, and at least 0.5 ns. The PMOS source node is read where the output rises through VDD/2, and the NMOS source node where it falls, because a starving device carries the edge current only then and rests near its rail otherwise. Delays are interpolated linearly in the capacitance and then as logarithms against the logarithm of the current, and every other quantity linearly. The table and check decks integrate with Gear's method, because trapezoidal steps stopped the wide2 stage at tt, 300 uA and 2 fF with a time step too small.
 
 The table was first measured on a chain of three stages driven by a pulse, with every output settled at its rail before the next input edge. A running ring does not settle, and its stage edges are shorter at the same currents. At tt and 54 uA the chain gave 231 and 270 ps, a ring 209 and 245 ps (design review case 40). A ring biased by the diodes at the currents that the block's own VBP and VBN give matched the block's frequency within 1 % at tt, ss_hot and ff_hot.
 
 The kit's MOS models take `pre_layout=1` unless told otherwise. In that mode they add an estimate of the overlap and fringe capacitance that a layout brings (a longer overlap length and charge length), which is what a schematic needs. Magic writes its extracted devices with `pre_layout=0` and puts those capacitances in the netlist as capacitors, so a table of `pre_layout=1` stages read with the extracted capacitors counts them twice. The geometries listed under `layout` in `specs/lut.toml` (today `ringvco`, the stage of the block) are therefore measured a second time in the same transients, with `pre_layout=0` on the six stage devices, and written to `delay_layout.npz`. The bias diodes keep the default, because the mode changes capacitance only. `abode predict --extracted` reads this table (Prediction check, in the sizing notes). At tt, the schematic of the block with `pre_layout=0` on every device and no added capacitance ran at 1.36 GHz at VC_LO, against 0.77 GHz in the default mode with 2.5 fF per ring node (our own runs of points 00 of the tune bench).
 
-The delay grows close to linearly with the added capacitance. Interpolating its logarithm between 2.5 and 8 fF reads about 1 % short of the table at 5 fF (the four-capacitance table of a trial build of this grid, 0, 2.5, 5 and 8 fF, at tt).
+The delay grows close to linearly with the added capacitance. In a trial build with 0, 2.5, 5 and 8 fF at tt, a linear interpolation between 2.5 and 8 fF read the table at 5 fF within 0.1 %, and an interpolation of the delay's logarithm 0.8 to 1.3 % short, so the capacitance axis is interpolated linearly.
 
 Six geometries are tabled. `ringvco` is the stage of the design before the sizing step. ratio15 and ratio3 change the P to N width ratio, wide2 scales every width by 2, and narrow and long change the starving devices only.
 

@@ -115,13 +115,13 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 ## Prediction
 
-`abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -3.0 to +6.5 % of the extracted block at every point, and its core current within -4.8 to +5.2 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
+`abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -4.2 to +5.3 % of the extracted block at every point, and its core current within -4.8 to +4.9 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
 
-In that run of `abode check`, the prediction of the 11 points at five corners took 29 ms, and the 55 schematic runs of the same points took 296 s of ngspice added up, about 10 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 116 s of wall time on 8 cores. The prediction's time varied from 11 to 29 ms between our runs of the check.
+In that run of `abode check`, the prediction of the 11 points at five corners took 11.9 ms, and the 55 schematic runs of the same points took 322 s of ngspice added up, about 27 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 130 s of wall time on 8 cores. The prediction's time varied from 11 to 29 ms between our runs of the check, and the CI run of `make check` on the same machine took 25.5 ms against 423 s.
 
 ## Simulation cost
 
-The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
+The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit d15a632 on a clean clone, the first with the prediction check and the post-layout table, `make test` took 998 s of wall time and 92.7 CPU-minutes on 8 cores: the tables 276 to 299 s per corner and `abode check` 56 s for its 55 schematic runs. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
 
 In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 

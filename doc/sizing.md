@@ -108,14 +108,14 @@ The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md` on the tab
 | schematic, ringvco | 0.7 / -5.4 (ff_hot, VC_LO) | 1.5 / -4.8 | none |
 | schematic, ratio15 | 2.0 / +6.1 (ss_cold, VC_LO) | 1.7 / +4.3 | none |
 | schematic, ratio3 | 0.8 / +4.9 (ss_cold, VC_LO) | 1.2 / -4.0 | none |
-| extracted, ringvco | 3.1 / +6.5 (ss_cold, VC_HI) | 2.4 / +5.2 | none |
+| extracted, ringvco | 2.5 / +5.3 (ss_cold, VC_HI) | 2.2 / +4.9 | none |
 | floorplan, ringvco | 3.0 / -11.3 (ff_hot, VC_LO) | 2.3 / +5.1 | ff_hot at VC_LO |
 
-The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The post-layout prediction misses the same point by -3.0 %. The error of the extracted view is largest at VC_HI at the ss corners, where MPS and MNS leave saturation and the diode-forced table overstates their current.
+The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The post-layout prediction misses the same point by -4.2 %. The error of the extracted view is largest at VC_HI at the ss corners, where MPS and MNS leave saturation and the diode-forced table overstates their current.
 
-The first extracted run read the extracted capacitance (4.86 to 5.03 fF per node, coupling counted once) with the table of schematic devices, and every point of every corner missed, by -11.4 to -21.5 %. The kit's schematic devices already hold the overlap and fringe capacitance that the extracted netlist holds again. With `pre_layout=0` on every device of the emitted netlist, our own runs at points 00 and 10 of every corner gave +8.2 to +13.5 % against the extracted block with coupling counted once, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (points 00, 05 and 10). The post-layout table and that weighting are what `abode predict --extracted` uses now (design review case 47).
+The first extracted run read the extracted capacitance (4.86 to 5.03 fF per node, coupling counted once) with the table of schematic devices, and every point of every corner missed, by -11.4 to -21.5 %. The kit's schematic devices already hold the overlap and fringe capacitance that the extracted netlist holds again. With `pre_layout=0` on every device of the emitted netlist, our own runs at points 00 and 10 of every corner gave +8.2 to +13.5 % against the extracted block with coupling counted once, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (points 00, 05 and 10). The post-layout table and that weighting are what `abode predict --extracted` uses now (design review case 47). A reader's runs on the extracted netlist put the effective weight of that coupling nearer 1.2 than 2, so part of this agreement is a cancellation against a fast bias of about 8 % that we have not explained yet (case 53, row abode:predict:coupling of `signoff/pending`).
 
-In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, about 13 CPU-minutes, beyond the budget of `make test`). The candidates' figures above therefore come from the run in `doc/check_runs.md` only.
+In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, about 13 CPU-minutes, beyond the budget of `make test`, which measured 92.7 CPU-minutes without them). The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
 
 ## Not covered
 

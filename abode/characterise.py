@@ -38,6 +38,8 @@ ERROR_LINE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix",
 
 
 LAYOUT_SUFFIX = "_layout"
+Z1_UM = 0.34  # the kit's outer diffusion length (z1 of its MOS subcircuits), as Magic extracts it
+Z2_UM = 0.38  # the kit's diffusion length between two gates (z2)
 
 
 class CharacteriseError(Exception):
@@ -315,21 +317,43 @@ def mos_vectors(spec):
     return vectors
 
 
+def fingers(name, drain, gate, source, bulk, model, device):
+    """A device as Magic's extraction writes it: one instance of ng=1 per finger, with pre_layout=0
+    and the diffusion of each side given. Sources and drains alternate from a source at the left,
+    an outer side has z1 of diffusion and a shared one half of z2 on each finger."""
+    width = device.w / device.ng
+    sides = [source if k % 2 == 0 else drain for k in range(device.ng + 1)]
+
+    def diffusion(k):
+        if k in (0, device.ng):
+            return width * Z1_UM, 2 * (width + Z1_UM)
+        return width * Z2_UM / 2, width + Z2_UM
+    lines = []
+    for k in range(device.ng):
+        left, right = diffusion(k), diffusion(k + 1)
+        at_drain, at_source = (right, left) if sides[k + 1] == drain else (left, right)
+        lines.append(f"{name}F{k} {drain} {gate} {source} {bulk} {model} w={number(width)}u l={number(device.l)}u "
+                     f"ng=1 ad={number(at_drain[0])}p pd={number(at_drain[1])}u as={number(at_source[0])}p "
+                     f"ps={number(at_source[1])}u pre_layout=0")
+    return lines
+
+
 def stage_cell(name, devices, post_layout=False):
-    """One stage; post_layout sets the kit's pre_layout=0, whose devices leave their overlap and
-    fringe capacitance to the extracted netlist, as Magic writes them."""
+    """One stage; post_layout writes its devices as the extracted netlist holds them."""
     d = devices
-    mode = " pre_layout=0" if post_layout else ""
-    return [
-        f".subckt stage_{name} IN OUT TAP VBP VBN VDD VDDO VSS",
-        f"XMPS ps VBP VDD VDD sg13_lv_pmos {size(d['mps'])}{mode}",
-        f"XMP OUT IN ps VDD sg13_lv_pmos {size(d['mp'])}{mode}",
-        f"XMN OUT IN ns VSS sg13_lv_nmos {size(d['mn'])}{mode}",
-        f"XMNS ns VBN VSS VSS sg13_lv_nmos {size(d['mns'])}{mode}",
-        f"XMTP TAP OUT VDDO VDD sg13_lv_pmos {size(d['mtp'])}{mode}",
-        f"XMTN TAP OUT VSS VSS sg13_lv_nmos {size(d['mtn'])}{mode}",
-        f".ends stage_{name}",
-    ]
+    instances = [("XMPS", "ps", "VBP", "VDD", "VDD", "sg13_lv_pmos", d["mps"]),
+                 ("XMP", "OUT", "IN", "ps", "VDD", "sg13_lv_pmos", d["mp"]),
+                 ("XMN", "OUT", "IN", "ns", "VSS", "sg13_lv_nmos", d["mn"]),
+                 ("XMNS", "ns", "VBN", "VSS", "VSS", "sg13_lv_nmos", d["mns"]),
+                 ("XMTP", "TAP", "OUT", "VDDO", "VDD", "sg13_lv_pmos", d["mtp"]),
+                 ("XMTN", "TAP", "OUT", "VSS", "VSS", "sg13_lv_nmos", d["mtn"])]
+    lines = [f".subckt stage_{name} IN OUT TAP VBP VBN VDD VDDO VSS"]
+    for instance, drain, gate, source, bulk, model, device in instances:
+        if post_layout:
+            lines += fingers(instance, drain, gate, source, bulk, model, device)
+        else:
+            lines.append(f"{instance} {drain} {gate} {source} {bulk} {model} {size(device)}")
+    return lines + [f".ends stage_{name}"]
 
 
 def diodes(name, devices, current, gates):

@@ -12,7 +12,6 @@ from abode import kit, lut, predict
 from abode import size as sizing
 
 CSV_COLUMNS = ("corner", "vctrl_v", "f_ghz", "i_core_ma")
-SWINGING = re.compile(r"n\d+|tap\d+|OUT")  # nets of the ring that swing rail to rail
 
 
 class CurveError(ValueError):
@@ -32,10 +31,9 @@ def _farads(text):
 def ring_wiring(path, stages):
     """Capacitance of each ring node n0 .. n(stages-1) in an extracted netlist, in F.
 
-    Every capacitor with one plate on a piece of the node (NODE or NODE__*) counts. One whose
-    other plate lies on a net that swings rail to rail (a ring node, a tap, OUT) counts twice,
-    because that net can move against the node during its edge. The devices' own
-    capacitance is in their models, so the post-layout delay table must be read with these.
+    Every capacitor with one plate on a piece of the node (NODE or NODE__*) counts once, to ground
+    or to another net. The devices' own capacitance is in their models, so these go with the
+    post-layout delay table, whose devices are written as the extracted netlist holds them.
     """
     path = Path(path)
     try:
@@ -64,9 +62,9 @@ def ring_wiring(path, stages):
         bases = [fields[1].split("__")[0], fields[2].split("__")[0]]
         if bases[0] == bases[1]:
             continue
-        for base, other in (bases, bases[::-1]):
+        for base in bases:
             if base in totals:
-                totals[base] += value * (2 if SWINGING.fullmatch(other) else 1)
+                totals[base] += value
                 found[base] += 1
     missing = [node for node in nodes if not found[node]]
     if missing:
@@ -196,7 +194,7 @@ def command(design_path, spec_path, corners=None, extracted=None, out="build/pre
         source = f"{spec.target['wiring_ff']:g} fF on every ring node, the spec's floorplan figure"
     else:
         source = ("extracted " + ", ".join(f"n{k} {c * 1e15:.2f} fF" for k, c in enumerate(wiring))
-                  + ", post-layout devices")
+                  + ", devices as extracted")
     stem = design.name + ("_extracted" if extracted else "")
     table = write_csv(Path(out) / f"{stem}.csv", curves)
     picture = plot(Path(out) / f"{stem}.png", curves, f"{design.name}, geometry {geometry}, {source}",

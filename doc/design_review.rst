@@ -21,7 +21,7 @@ Before any design work, readers who had only the requirements and the architectu
      - At the 1.08 V corners the V-to-I device sits at the edge of saturation, RDEG is about 12 % above its typical value and the body effect is ignored, so the predicted f_high at ss_hot is more than 10 % high.
      - high
      - RDEG per corner from the kit's resistor files, a VSB axis in the tables, a 50 mV saturation margin for MPV, MPS and MNS, and the prediction check on all 11 points.
-     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The prediction and the 50 mV margin of MPV, MPS and MNS at VC_HI at the 1.08 V corners are in ``abode size``, and ``tests/test_predict.py`` holds both against a hand calculation at one point. ``abode check`` holds the prediction against the tune bench at 11 points and five corners on the schematic and after extraction, in CI on the sized design (``doc/check_runs.md``: worst frequency error +6.1 % on the schematic, +5.3 % at ss_cold and VC_HI after extraction). The saturation margins are not held against simulation (case 49).
+     - RDEG per corner and the VSB axis are built. ``abode lut`` compares RDEG from the kit's files with an ngspice operating point, and drain current and gm at VSB 0.2 V with a direct operating point, at all five corners (Lookup tables, section Checks). ``tests/test_kit.py`` holds RDEG against a hand calculation. The prediction and the 50 mV margin of MPV, MPS and MNS at VC_HI at the 1.08 V corners are in ``abode size``, and ``tests/test_predict.py`` holds both against a hand calculation at one point. ``abode check`` holds the prediction against the tune bench at 11 points and five corners on the schematic and after extraction, in CI on the sized design (``doc/check_runs.md``: worst frequency error +6.1 % on the schematic, -4.6 % at ff_hot and VC_LO after extraction). The saturation margins are not held against simulation (case 49).
    * - 3
      - A delay table made for one geometry, whose measured stage already drives a real next stage, counts that load twice and cannot rank candidates of other widths.
      - high
@@ -236,7 +236,7 @@ Before any design work, readers who had only the requirements and the architectu
      - The core current of N f (q_rise + q_fall) would count the charge of the whole ring N times.
      - low
      - No fault. The table's charges are those of the measured stage's own supply, without the bias diodes. On the design of commit 6951113 the prediction gives 0.464 to 0.522 mA at 1.47 GHz against 0.440 to 0.499 mA after extraction.
-     - ``abode check`` in CI: the core current at every point within -4.8 to +4.9 % on the schematic and after extraction (``doc/check_runs.md``).
+     - ``abode check`` in CI: the core current at every point within -4.8 to +5.0 % on the schematic and after extraction (``doc/check_runs.md``).
    * - 46
      - With wide2 in the search, the sizing chose wide2 at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, with a predicted f_low of 0.833 GHz at ff_hot. After extraction (our own ``make signoff`` run of that design) f_low was 1.002 (tt), 1.037 (ff_cold) and 1.083 GHz (ff_hot), so tuning_low failed, while f_high reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold. The ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot (0 net turns, 18 to 26 dB from -1), although the start benches started within 14 ns. On the schematic the same design ran at 0.939 GHz at ff_hot and VC_LO, so the prediction was 11 % low there and extraction added 15 %, against 5 % and 7 % on the ringvco stage.
      - high
@@ -245,8 +245,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 47
      - The prediction after extraction read each ring node's extracted capacitance (4.86 to 5.03 fF, coupling counted once) with the table of the kit's schematic devices, and missed every point of every corner, by -11.4 to -21.5 % (our first full ``abode check``). The kit's models take ``pre_layout=1`` by default and then hold an estimate of the overlap and fringe capacitance that Magic writes into the extracted netlist as capacitors, so that capacitance was counted twice. With ``pre_layout=0`` the emitted netlist plus the extracted capacitance ran +8.2 to +13.5 % faster than the extracted block, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (our own runs at points 00, 05 and 10 of every corner).
      - high
-     - ``abode lut`` measures the geometries listed under ``layout`` a second time with ``pre_layout=0`` on the stage devices (``delay_layout.npz``), and ``abode predict --extracted`` reads that table with each node's extracted capacitance, the coupling to nets that swing rail to rail counted twice. The capacitance axis is now 0, 2.5 and 8 fF, because the weighted nodes carry 6.08 to 6.50 fF.
-     - ``abode check`` in CI, extracted view: -4.2 to +5.3 % in frequency (``doc/check_runs.md``). ``tests/test_characterise.py`` holds the post-layout rings and their table, ``tests/test_curves.py`` the weighting against a hand sum.
+     - ``abode lut`` measures the geometries listed under ``layout`` a second time with their stage devices written as Magic writes them (one ``ng=1`` instance per finger, diffusion given, ``pre_layout=0``) into ``delay_layout.npz``, and ``abode predict --extracted`` reads that table with each node's extracted capacitance, every capacitor counted once. The first version of this fix kept one instance per device and counted the coupling to the ring twice (case 53). The capacitance axis is now 0, 2.5 and 8 fF.
+     - ``abode check`` in CI, extracted view: -4.6 to +3.9 % in frequency (``doc/check_runs.md``). ``tests/test_characterise.py`` holds the post-layout rings, their fingers and their table, ``tests/test_curves.py`` the extracted capacitance against a hand sum.
    * - 48
      - The sizing predicts with 2.5 fF per ring node, the block carries about 5 fF, and the schematic view of the check adds the same 2.5 fF in ngspice. Nothing holds the prediction that the sizing acts on against the block. In the reader's ring of schematic devices, 2.5 fF ran 13.7 to 15.8 % faster than 5 fF at every point, so a design with less margin than that would miss after layout unnoticed.
      - high
@@ -275,8 +275,8 @@ Before any design work, readers who had only the requirements and the architectu
    * - 53
      - The weight of 2 on coupling to nets that swing is not derived. On the extracted netlist, the reader replaced every capacitor of a ring node by one to ground: weighted by 2 the ring ran 5.5 % (ss_cold, VC_HI) and 6.5 % (ff_hot, VC_LO) slower than with its real coupling, weighted by 1 it ran 1.7 and 1.4 % faster, so the effective factor is near 1.2. The extracted view agrees within -4.2 to +5.3 % partly because the weight cancels a fast bias: the emitted netlist with ``pre_layout=0`` and the weighted capacitance ran +4.8 % and +0.8 % against the extracted block at those points (our own runs), where the reader's extracted devices with the same lumped wiring ran -3.7 % and -6.4 %, so the two sets of devices differ by about 8 %.
      - high
-     - Not fixed. The weight stays at 2, and the agreement of the extracted view is printed as measured. We have not found the 8 % between the emitted devices and the extracted ones (the extracted devices are split per finger with their own diffusion, and the extracted V-to-I tracks differently). A weight derived from a table run with coupling comes after that.
-     - ``abode check`` in CI, extracted view, and the row abode:predict:coupling of ``signoff/pending``.
+     - Fixed. The 8 % came from the devices. Magic writes one ``ng=1`` instance per finger, and the kit's model gives those more fringe capacitance than one instance of two fingers (its parameter file divides ``cfrw`` by ``ng``). Our own runs at tt (VC_LO): the emitted netlist with ``pre_layout=0`` 1.360 GHz, the same devices written per finger with their diffusion 1.185 GHz, the extracted netlist without its wiring 1.191 GHz. The post-layout table now writes the devices per finger, and every extracted capacitor counts once. The extracted view then lies within -4.6 to +3.9 %, and the weight is gone.
+     - ``abode check`` in CI, extracted view. ``tests/test_characterise.py`` (the fingers of the post-layout ring, and z1 and z2 against the kit's model file).
    * - 54
      - The prediction takes the top of RDEG at VCTRL at both ends. At ss_cold and VC_HI the reader's deck put it 16 mV below VCTRL (3.8 % less current) at the extracted view's worst point, and at ff_hot and VC_LO 5.0 mV above.
      - medium
@@ -285,7 +285,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 55
      - The delay was interpolated as its logarithm, linearly in the capacitance. Between 2.5 and 8 fF that read the frequency 1.0 % (ss_cold) and 1.2 % (ff_hot) high at 6.29 fF in the reader's runs, and only the extracted view reads between grid points.
      - low
-     - The delay is now interpolated linearly in the capacitance and as a logarithm against the logarithm of the current, in the table and in the prediction alike. It moved the extracted view by about 1 % (worst +6.5 % before, +5.3 % after).
+     - The delay is now interpolated linearly in the capacitance and as a logarithm against the logarithm of the current, in the table and in the prediction alike. It moved the extracted view of the weighted table by about 1 % (worst +6.5 % before, +5.3 % after).
      - ``tests/test_lut.py`` (a point between grid points), ``tests/test_predict.py`` (the model against the table), and the table check of ``abode lut`` at 3.5 fF at every corner.
    * - 56
      - CI holds the prediction only on the design that the post-layout path was built on, and the skipped candidates stood on no pending row. The table build's cost after the change was not measured.

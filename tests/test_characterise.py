@@ -1,5 +1,6 @@
 import dataclasses
 import math
+import re
 import io
 import sys
 from pathlib import Path
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import characterise, lut, measure, start  # noqa: E402
+from abode import characterise, kit, lut, measure, start  # noqa: E402
 from abode.__main__ import main  # noqa: E402
 from abode.characterise import CharacteriseError, Sweep  # noqa: E402
 from abode.lut import LutError  # noqa: E402
@@ -551,15 +552,35 @@ def test_table_deck_tt(spec):
     assert "alter @vin" not in text
 
 
-def test_post_layout_ring_is_the_stage_with_pre_layout_0(spec):
+def test_post_layout_ring_holds_the_devices_as_extracted(spec):
     assert spec.layout == ("ringvco",)
     assert ("ringvco_layout", "ringvco", True) in spec.rings() and ("ringvco", "ringvco", False) in spec.rings()
     text, _ = characterise.table_deck(spec, corner(spec, "tt"))
     cells = {name: text.split(f".subckt stage_{name} ")[1].split(".ends")[0] for name in ("ringvco", "ringvco_layout")}
-    assert cells["ringvco_layout"] == cells["ringvco"].replace("\n", " pre_layout=0\n").replace(
-        "VSS pre_layout=0\n", "VSS\n", 1)
-    assert cells["ringvco_layout"].count("pre_layout=0") == 6 and "pre_layout" not in cells["ringvco"]
+    assert "pre_layout" not in cells["ringvco"] and "XMP OUT IN ps VDD sg13_lv_pmos w=4u l=0.13u ng=2\n" in cells["ringvco"]
+    # ten fingers of ng=1, as the extracted netlist of ringvco holds them (MP: drain shared, sources outer)
+    assert cells["ringvco_layout"].count("pre_layout=0") == 10 and cells["ringvco_layout"].count(" ng=1 ") == 10
+    assert ("XMPF0 OUT IN ps VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.38p pd=2.38u as=0.68p ps=4.68u pre_layout=0"
+            in cells["ringvco_layout"])
+    assert ("XMTPF0 TAP OUT VDDO VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p pd=2.28u as=0.272p ps=2.28u "
+            "pre_layout=0" in cells["ringvco_layout"])
     assert "v(n1_ringvco_layout)" in text and "v(x2_ringvco_layout.ps)" in text
+
+
+def test_four_fingers_share_their_inner_sides():
+    device = dataclasses.replace(characterise.read_spec(SPEC).geometries["ratio3"]["mps"])
+    lines = characterise.fingers("XMPS", "ps", "VBP", "VDD", "VDD", "sg13_lv_pmos", device)
+    assert device.ng == 4 and len(lines) == 4
+    # S D S D S: the outer sources carry z1 of diffusion, every inner side half of z2
+    assert "ad=0.57p pd=3.38u as=1.02p ps=6.68u" in lines[0]
+    assert "ad=0.57p pd=3.38u as=0.57p ps=3.38u" in lines[1] and "ad=0.57p pd=3.38u as=0.57p ps=3.38u" in lines[2]
+    assert "ad=0.57p pd=3.38u as=1.02p ps=6.68u" in lines[3]
+
+
+def test_diffusion_lengths_are_the_kit_s():
+    text = (kit.kit_root() / "libs.tech" / "ngspice" / "models" / "sg13g2_moslv_mod.lib").read_text()
+    found = set(re.findall(r"z1=([0-9.e-]+) z2=([0-9.e-]+)", text))
+    assert found == {(f"{characterise.Z1_UM:g}e-6", f"{characterise.Z2_UM:g}e-6")}
 
 
 def test_table_deck_start_runs(spec):

@@ -18,11 +18,10 @@ CASES = ROOT / "tests" / "cases" / "check"
 
 def test_wiring_per_node_by_hand():
     found = curves.ring_wiring(CASES / "ring.spice", 3)
-    # n0: to ground, on a piece, and the coupling to n1 twice; n1: that coupling twice, 1.2f and the
-    # bias net once, not the capacitor between its own pieces; n2: a continued line, 0.25fF and the
-    # coupling to its tap twice
-    assert found == pytest.approx((1.0e-15 + 5.3e-17 + 2 * 2e-16, 2 * 2e-16 + 1.2e-15 + 5e-17,
-                                   7.5e-16 + 0.25e-15 + 2 * 1e-16), rel=1e-12)
+    # n0: to ground, on a piece, and the coupling to n1; n1: that coupling, 1.2f and the bias net,
+    # not the capacitor between its own pieces; n2: a continued line, 0.25fF and the coupling to its tap
+    assert found == pytest.approx((1.0e-15 + 5.3e-17 + 2e-16, 2e-16 + 1.2e-15 + 5e-17, 7.5e-16 + 0.25e-15 + 1e-16),
+                                  rel=1e-12)
 
 
 def test_node_without_capacitor_is_refused():

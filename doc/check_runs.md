@@ -9,7 +9,7 @@ Each point is the tune bench at one control voltage, run on its own in ngspice a
 | ringvco | schematic | ringvco | schematic | 2.50, 2.50, 2.50 |
 | ringvco_ratio15 | schematic | ratio15 | schematic | 2.50, 2.50, 2.50 |
 | ringvco_ratio3 | schematic | ratio3 | schematic | 2.50, 2.50, 2.50 |
-| ringvco | extracted | ringvco | post-layout | 6.50, 6.20, 6.08 |
+| ringvco | extracted | ringvco | post-layout | 5.03, 4.91, 4.86 |
 | ringvco | floorplan | ringvco | schematic | 2.50, 2.50, 2.50 |
 
 | design / view / corner | f median (%) | f worst (%) | current median (%) | current worst (%) |
@@ -29,11 +29,11 @@ Each point is the tune bench at one control voltage, run on its own in ngspice a
 | ringvco_ratio3 / schematic / ss_cold | 2.0 | +4.9 | 2.9 | +3.2 |
 | ringvco_ratio3 / schematic / ff_cold | 0.8 | +1.2 | 0.6 | -1.7 |
 | ringvco_ratio3 / schematic / ff_hot | 0.2 | -1.6 | 0.7 | -4.0 |
-| ringvco / extracted / tt | 2.1 | +3.5 | 2.2 | +3.0 |
-| ringvco / extracted / ss_hot | 3.9 | +5.2 | 3.2 | +4.2 |
-| ringvco / extracted / ss_cold | 4.9 | +5.3 | 4.5 | +4.9 |
-| ringvco / extracted / ff_cold | 1.3 | -3.5 | 1.3 | +2.1 |
-| ringvco / extracted / ff_hot | 1.1 | -4.2 | 1.0 | -4.2 |
+| ringvco / extracted / tt | 1.8 | +2.5 | 2.3 | +3.1 |
+| ringvco / extracted / ss_hot | 2.9 | +3.7 | 3.3 | +4.2 |
+| ringvco / extracted / ss_cold | 3.7 | +3.9 | 4.6 | +5.0 |
+| ringvco / extracted / ff_cold | 1.0 | -3.2 | 1.4 | +2.2 |
+| ringvco / extracted / ff_hot | 0.8 | -4.6 | 1.1 | -4.0 |
 | ringvco / floorplan / tt | 3.0 | -5.4 | 2.3 | +3.0 |
 | ringvco / floorplan / ss_hot | 0.5 | -2.0 | 3.3 | +4.2 |
 | ringvco / floorplan / ss_cold | 0.6 | +1.6 | 4.8 | +5.1 |
@@ -42,7 +42,7 @@ Each point is the tune bench at one control voltage, run on its own in ngspice a
 | ringvco / schematic / every corner | 0.7 | -5.4 | 1.5 | -4.8 |
 | ringvco_ratio15 / schematic / every corner | 2.0 | +6.1 | 1.7 | +4.3 |
 | ringvco_ratio3 / schematic / every corner | 0.8 | +4.9 | 1.2 | -4.0 |
-| ringvco / extracted / every corner | 2.5 | +5.3 | 2.2 | +4.9 |
+| ringvco / extracted / every corner | 1.9 | -4.6 | 2.3 | +5.0 |
 | ringvco / floorplan / every corner | 3.0 | -11.3 | 2.3 | +5.1 |
 
 The rows of the tune bench, predicted / simulated. They are not gated here, and signoff holds the extracted ones against the limits.
@@ -64,11 +64,11 @@ The rows of the tune bench, predicted / simulated. They are not gated here, and 
 | ringvco_ratio3 / schematic / ss_cold | 0.596 / 0.568 | 1.548 / 1.553 | 3.83 / 3.54 | 0.791 / 0.773 |
 | ringvco_ratio3 / schematic / ff_cold | 0.796 / 0.795 | 2.502 / 2.486 | 3.05 / 2.83 | 0.714 / 0.722 |
 | ringvco_ratio3 / schematic / ff_hot | 0.846 / 0.860 | 2.597 / 2.602 | 3.26 / 2.80 | 0.724 / 0.736 |
-| ringvco / extracted / tt | 0.780 / 0.796 | 2.336 / 2.257 | 3.53 / 3.63 | 0.443 / 0.440 |
-| ringvco / extracted / ss_hot | 0.734 / 0.730 | 1.866 / 1.775 | 4.46 / 4.37 | 0.441 / 0.449 |
-| ringvco / extracted / ss_cold | 0.580 / 0.557 | 1.694 / 1.610 | 4.25 / 4.27 | 0.491 / 0.499 |
-| ringvco / extracted / ff_cold | 0.790 / 0.819 | 2.771 / 2.720 | 3.00 / 3.36 | 0.487 / 0.481 |
-| ringvco / extracted / ff_hot | 0.853 / 0.891 | 2.886 / 2.842 | 3.29 / 3.37 | 0.494 / 0.495 |
+| ringvco / extracted / tt | 0.781 / 0.796 | 2.314 / 2.257 | 3.59 / 3.63 | 0.445 / 0.440 |
+| ringvco / extracted / ss_hot | 0.732 / 0.730 | 1.841 / 1.775 | 4.46 / 4.37 | 0.447 / 0.449 |
+| ringvco / extracted / ss_cold | 0.577 / 0.557 | 1.670 / 1.610 | 4.30 / 4.27 | 0.499 / 0.499 |
+| ringvco / extracted / ff_cold | 0.793 / 0.819 | 2.756 / 2.720 | 3.17 / 3.36 | 0.487 / 0.481 |
+| ringvco / extracted / ff_hot | 0.850 / 0.891 | 2.866 / 2.842 | 3.43 / 3.37 | 0.496 / 0.495 |
 | ringvco / floorplan / tt | 0.753 / 0.796 | 2.196 / 2.257 | 3.71 / 3.63 | 0.465 / 0.440 |
 | ringvco / floorplan / ss_hot | 0.715 / 0.730 | 1.772 / 1.775 | 4.48 / 4.37 | 0.466 / 0.449 |
 | ringvco / floorplan / ss_cold | 0.566 / 0.557 | 1.609 / 1.610 | 4.40 / 4.27 | 0.522 / 0.499 |
@@ -81,4 +81,4 @@ The rows of the tune bench, predicted / simulated. They are not gated here, and 
 
 ## Speed
 
-The prediction of ringvco (11 points, 5 corners) took 11.9 ms. Its 55 schematic runs took 322 s of ngspice added up, 2.71e+04 times as long, and all 165 runs of the check took 130 s of wall time on 8 cores.
+The prediction of ringvco (11 points, 5 corners) took 28.0 ms. Its 55 schematic runs took 422 s of ngspice added up, 1.51e+04 times as long, and all 165 runs of the check took 145 s of wall time on 8 cores.

@@ -8,7 +8,7 @@
 |---|---|---|
 | `nmos.npz`, `pmos.npz` | ids, gm, gds, cgg, cgs, cgd, cdd and cjd per um of width, and vth | L, VSB, VDS, VGS |
 | `delay.npz` | rise and fall delay of a starved stage in a running ring, the charge its supply delivers in each half period, and its source nodes at its output edges | stage geometry, starving current, added capacitance |
-| `delay_layout.npz` | the same for the geometries listed under `layout`, with the kit's post-layout devices | stage geometry, starving current, added capacitance |
+| `delay_layout.npz` | the same for the geometries listed under `layout`, with the devices written as the extracted netlist holds them | stage geometry, starving current, added capacitance |
 | `start.npz` | two-port admittances y11, y12, y21 and y22 of one stage at the DC point of a ring of its kind | stage geometry, starving current, frequency |
 | `rppd.json` | the rppd model at the corner's resistor corner, and the corner's temperature | |
 
@@ -20,7 +20,9 @@ The delay table is measured on a running ring of three starved stages, each with
 
 The table was first measured on a chain of three stages driven by a pulse, with every output settled at its rail before the next input edge. A running ring does not settle, and its stage edges are shorter at the same currents. At tt and 54 uA the chain gave 231 and 270 ps, a ring 209 and 245 ps (design review case 40). A ring biased by the diodes at the currents that the block's own VBP and VBN give matched the block's frequency within 1 % at tt, ss_hot and ff_hot.
 
-The kit's MOS models take `pre_layout=1` unless told otherwise. In that mode they add an estimate of the overlap and fringe capacitance that a layout brings (a longer overlap length and charge length), which is what a schematic needs. Magic writes its extracted devices with `pre_layout=0` and puts those capacitances in the netlist as capacitors, so a table of `pre_layout=1` stages read with the extracted capacitors counts them twice. The geometries listed under `layout` in `specs/lut.toml` (today `ringvco`, the stage of the block) are therefore measured a second time in the same transients, with `pre_layout=0` on the six stage devices, and written to `delay_layout.npz`. The bias diodes keep the default, because the mode changes capacitance only. `abode predict --extracted` reads this table (Prediction check, in the sizing notes). At tt, the schematic of the block with `pre_layout=0` on every device and no added capacitance ran at 1.36 GHz at VC_LO, against 0.77 GHz in the default mode with 2.5 fF per ring node (our own runs of points 00 of the tune bench).
+The kit's MOS models take `pre_layout=1` unless told otherwise. In that mode they add an estimate of the overlap and fringe capacitance that a layout brings (a longer overlap length and charge length), which is what a schematic needs. Magic writes its extracted devices differently: one instance of `ng=1` per finger, its source and drain diffusion given (z1 of the kit, 0.34 um, on an outer side and half of z2, 0.38 um, on a side shared with the next finger), and `pre_layout=0`, with the overlap and fringe capacitance of the wiring written as capacitors. The kit's parameter file divides the fringe capacitance `cfrw` of an instance by its `ng`, so the same fingers carry more of it as separate instances. The geometries listed under `layout` in `specs/lut.toml` (today `ringvco`, the stage of the block) are therefore measured a second time in the same transients, with their six stage devices written as Magic writes them, and stored in `delay_layout.npz`. The bias diodes keep the default, because they set the current only. `abode predict --extracted` reads this table (Prediction check, in the sizing notes).
+
+At tt and VC_LO (our own runs of point 00 of the tune bench, no wiring), the emitted netlist ran at 1.360 GHz with `pre_layout=0` on every device, at 1.185 GHz with its devices written as Magic writes them, and the extracted netlist with its wiring capacitors and resistors removed at 1.191 GHz. The last two also agreed within 0.6 % at ss_cold and VC_HI and at ff_hot and VC_LO, so the devices as written account for the difference.
 
 The delay grows close to linearly with the added capacitance. In a trial build with 0, 2.5, 5 and 8 fF at tt, a linear interpolation between 2.5 and 8 fF read the table at 5 fF within 0.1 %, and an interpolation of the delay's logarithm 0.8 to 1.3 % short, so the capacitance axis is interpolated linearly.
 

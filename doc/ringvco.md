@@ -115,9 +115,9 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 ## Prediction
 
-`abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -4.2 to +5.3 % of the extracted block at every point, and its core current within -4.8 to +4.9 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
+`abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -4.6 to +3.9 % of the extracted block at every point, and its core current within -4.8 to +5.0 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
 
-In that run of `abode check`, the prediction of the 11 points at five corners took 11.9 ms, and the 55 schematic runs of the same points took 322 s of ngspice added up, about 27 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 130 s of wall time on 8 cores. The prediction's time varied from 11 to 29 ms between our runs of the check, and the CI run of `make check` on the same machine took 25.5 ms against 423 s.
+In that run of `abode check`, the prediction of the 11 points at five corners took 28.0 ms, and the 55 schematic runs of the same points took 422 s of ngspice added up, about 15 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 145 s of wall time on 8 cores. The prediction's time varied from 11 to 29 ms between our runs of the check, and the CI run of `make check` on the same machine took 25.5 ms against 423 s.
 
 ## Simulation cost
 

@@ -11,7 +11,7 @@ The prediction works from the tables of one corner at a time.
 - The rise delay is read from the delay table at the MPS current and the fall delay at the MNS current, each at the wiring of its ring node. The frequency is 1 / (sum over the nodes of t_rise + t_fall), which is 1 / (N (t_rise + t_fall)) for equal nodes.
 - The core current is f times the sum over the nodes of q_rise + q_fall, with the charges of one stage's own supply, plus VCTRL / RDEG, MPM's current and the OTA's reference, tail and output branch from their sizes.
 
-Before layout every ring node carries the spec's 2.5 fF, and the table of the kit's schematic devices is read (`pre_layout=1`, whose models already hold an estimate of the layout's overlap and fringe capacitance). The wiring estimate from the floorplan's wire lengths that the architecture plans is not built. After layout (`abode predict --extracted NETLIST`) each node carries its own capacitance from the extracted netlist, with the coupling to the other ring nodes, the taps and OUT counted twice, because those nets swing against the node, and the post-layout table is read (Lookup tables, section Tables).
+Before layout every ring node carries the spec's 2.5 fF, and the table of the kit's schematic devices is read (`pre_layout=1`, whose models already hold an estimate of the layout's overlap and fringe capacitance). The wiring estimate from the floorplan's wire lengths that the architecture plans is not built. After layout (`abode predict --extracted NETLIST`) each node carries its own capacitance from the extracted netlist, every capacitor counted once, and the table of the stage's devices as the extracted netlist holds them is read (Lookup tables, section Tables).
 
 The delay table is measured on a running ring of three stages with its starving devices forced as diodes (Lookup tables, section Tables). A chain driven by a pulse, whose outputs settle at the rails between edges, gave stage edges 4 to 10 % slower than the running ring at the same currents (design review case 40).
 
@@ -96,7 +96,7 @@ The schematic figures come from a run of `study/stages.py` on that design. tunin
 | View | Prediction | ngspice |
 |---|---|---|
 | schematic | schematic devices, 2.5 fF per ring node | the emitted netlist with 2.5 fF on every ring node |
-| extracted | post-layout devices, each node's extracted capacitance | the extracted netlist (signoff's runs of the tune bench in CI) |
+| extracted | devices as extracted, each node's extracted capacitance | the extracted netlist (signoff's runs of the tune bench in CI) |
 | floorplan | the sizing's own prediction, as in the schematic view | the same extracted runs |
 
 The schematic view holds the tables and the model alone. The extracted view holds the prediction after layout, and the floorplan view holds what the sizing acted on against the block as built. The two candidates of other P to N width ratios (ratio15 and ratio3, against 2) are the designs that the search picks among each geometry's candidates. Both chose a mirror ratio of 1 and 0.12 V to 0.42 V, and they run in the schematic view only, because they have no layout.
@@ -108,12 +108,21 @@ The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md` on the tab
 | schematic, ringvco | 0.7 / -5.4 (ff_hot, VC_LO) | 1.5 / -4.8 | none |
 | schematic, ratio15 | 2.0 / +6.1 (ss_cold, VC_LO) | 1.7 / +4.3 | none |
 | schematic, ratio3 | 0.8 / +4.9 (ss_cold, VC_LO) | 1.2 / -4.0 | none |
-| extracted, ringvco | 2.5 / +5.3 (ss_cold, VC_HI) | 2.2 / +4.9 | none |
+| extracted, ringvco | 1.9 / -4.6 (ff_hot, VC_LO) | 2.3 / +5.0 | none |
 | floorplan, ringvco | 3.0 / -11.3 (ff_hot, VC_LO) | 2.3 / +5.1 | ff_hot at VC_LO |
 
-The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The post-layout prediction misses the same point by -4.2 %. The error of the extracted view is largest at VC_HI at the ss corners, where MPS and MNS leave saturation and the diode-forced table overstates their current.
+The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The prediction after layout misses the same point by -4.6 %, its largest error, which is about the offset. At the ss corners and VC_HI it reads up to 3.9 % fast, where the OTA holds VR 8 to 9 mV below VCTRL and the wiring resistance, which the prediction leaves out, slows the ring.
 
-The first extracted run read the extracted capacitance (4.86 to 5.03 fF per node, coupling counted once) with the table of schematic devices, and every point of every corner missed, by -11.4 to -21.5 %. The kit's schematic devices already hold the overlap and fringe capacitance that the extracted netlist holds again. With `pre_layout=0` on every device of the emitted netlist, our own runs at points 00 and 10 of every corner gave +8.2 to +13.5 % against the extracted block with coupling counted once, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (points 00, 05 and 10). The post-layout table and that weighting are what `abode predict --extracted` uses now (design review case 47). A reader's runs on the extracted netlist put the effective weight of that coupling nearer 1.2 than 2, so part of this agreement is a cancellation against a fast bias of about 8 % that we have not explained yet (case 53, row abode:predict:coupling of `signoff/pending`).
+The prediction after layout took four attempts, each measured against the extracted tune bench.
+
+| Attempt | Devices of the delay table | Ring node wiring | Error against the extracted block |
+|---|---|---|---|
+| 1 | schematic (`pre_layout=1`, one instance per device) | every extracted capacitor once | -11.4 to -21.5 % at every point (our first full `abode check`) |
+| 2 | `pre_layout=0`, one instance per device | every capacitor once | +8.2 to +13.5 % (our own runs of the emitted netlist, points 00 and 10) |
+| 3 | as 2 | coupling to ring nodes, taps and OUT twice | -4.2 to +5.3 % (the post-layout table of commit 430ed28) |
+| 4 | as Magic writes them: one `ng=1` instance per finger, diffusion given, `pre_layout=0` | every capacitor once | -4.6 to +3.9 % (the table of this change) |
+
+Attempt 1 counted the layout's overlap and fringe capacitance twice, once in the kit's schematic models and once in the extracted capacitors (design review case 47). Attempt 3 matched only by cancelling a device error with a weight that a reader's runs on the extracted netlist put near 1.2, not 2 (case 53). The devices themselves made that error. The kit's model gives separate one-finger instances more fringe capacitance than one instance of two fingers, and Magic writes the fingers separately. With the devices written as Magic writes them, the plain sum of the extracted capacitors needs no weight (Lookup tables, section Tables).
 
 In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, about 13 CPU-minutes, beyond the budget of `make test`, which measured 92.7 CPU-minutes without them). The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
 
@@ -122,5 +131,5 @@ In CI, `make check` runs the sized design alone, so the two candidates do not ru
 - The OTA's offset and its loop are not predicted. The loop, start and tracking rows are judged by signoff on the emitted block only.
 - Mismatch does not enter the search.
 - The start table holds VBP and VBN ideal and has no wiring, so the ring bench on the extracted netlist stays the judge of start-up.
-- The post-layout table holds the ringvco geometry only, so a design of another geometry can be predicted after extraction only once that geometry is listed under `layout` in `specs/lut.toml`.
+- The table of the devices as extracted holds the ringvco geometry only, so a design of another geometry can be predicted after extraction only once that geometry is listed under `layout` in `specs/lut.toml`.
 - The check compares frequency and current point by point. It prints the tune bench's rows (f_low, f_high, linearity and the current at 1.47 GHz), predicted and simulated, and gates none of them. Linearity is a small difference of frequencies, and 1 to 2 % per point can move it by a point or more, so signoff's row after extraction stays its judge. The saturation margins are not held against simulation.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. A third reader with a note of the per-finger devices of the post-layout table added cases 58 and 59, from a ring of their own like the table's and from the extracted netlist with its wiring changed. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -290,10 +290,20 @@ Before any design work, readers who had only the requirements and the architectu
    * - 56
      - CI holds the prediction only on the design that the post-layout path was built on, and the skipped candidates stood on no pending row. The table build's cost after the change was not measured.
      - medium
-     - The skip stands as abode:ci:candidates with its reason. In our ``.ci/run`` of commit d15a632 on a clean clone the tables took 276 to 299 s per corner against 235 to 254 s in that of commit 3e3f552, and ``make test`` 92.7 CPU-minutes.
+     - The skip stands as abode:ci:candidates with its reason. In four runs of ``.ci/run`` of this change on clean clones the tables took 235 to 355 s per corner (235 to 254 s in the CI run of commit 3e3f552) and ``make test`` 62.5 to 102 CPU-minutes, as the machine's speed and other jobs varied.
      - ``signoff/pending`` and the CPU time that ``.ci/run`` prints.
    * - 57
      - The check of signoff's run folder compared the deck's steps but not its corner, so a wave filed under another corner would pass.
      - low
      - The deck must also hold the corner's MOS, resistor and capacitor sections, its temperature and its supply.
      - ``tests/test_check.py`` (runs of another corner).
+   * - 58
+     - The plain sum of the extracted capacitance counts coupling to the other ring nodes and to the taps once, although those nets move against the node. On the extracted netlist, those couplings moved to ground made the ring 3.1 % (tt, VC_LO), 3.3 % (ss_cold, VC_HI) and 4.8 % (ff_hot, VC_LO) faster, and the wiring resistance shorted 2.4 % faster at ss_cold. With the OTA's tracking error and the source-node capacitance, four terms of 2 to 6 % each enter the extracted view, and some of them cancel.
+     - medium
+     - Not fixed. The extracted view lies within -4.6 to +3.9 % with these terms in it, and the check prints the error at every point. A table ring with coupling between its nodes, or a weight per class of capacitor calibrated from one ring run, and the V-to-I's own VR (case 54) would separate them. We judged that work larger than this step.
+     - ``abode check`` in CI, extracted view.
+   * - 59
+     - The sizing's table of schematic devices (``pre_layout=1``, one instance per device) runs 17 to 22 % slower than the devices as Magic writes them at equal wiring, on every geometry and corner the reader ran. For the block this cancels against the 2.5 fF figure (the layout carries about 5 fF), and the reader found the sizing within -1.7 to -7.0 % of the per-finger devices at 5 fF. For the geometry with every width doubled it was -10.1 to -14.8 %, so the search ranks wider stages too low and skews the window test between ff_hot and ss_cold.
+     - medium
+     - Not fixed. The per-finger devices need only the widths, finger counts and the kit's z1 and z2, so every geometry of the search can be tabled that way, with the wiring before layout from the floorplan. That is the work of the row abode:predict:floorplan. The floorplan view measures the sizing's own figure against the block (-11.3 to +1.6 %), and a geometry without a post-layout table is refused after extraction rather than read from the schematic table.
+     - The floorplan view of ``abode check`` in CI, and the row abode:predict:floorplan of ``signoff/pending``.

@@ -19,7 +19,7 @@ make test   # the unit tests, then the same table build, sizing, emit and signof
 
 `abode predict designs/ringvco.toml` (or `make predict`) predicts frequency and core current at the 11 control points of every corner from the tables, in milliseconds. It writes `build/predict/ringvco.csv` (corner, VCTRL, f, core current) and a plot of f against VCTRL, and prints f_low, f_high, linearity, the current at 1.47 GHz and the saturation margins of MPV, MPS and MNS at VC_HI per corner. Before layout each ring node carries the spec's wiring of 2.5 fF and the table of schematic devices is read. With `--extracted NETLIST` each node carries its own capacitance from the extracted netlist, the table of the devices as extracted is read, and the files are named `ringvco_extracted.*`. `--corner` picks corners.
 
-`abode check designs/ringvco.toml` runs the same points through the tune bench in ngspice, one point per run and one thread per run, and prints the predicted and simulated frequency and current with their errors at every point, the median and worst error per corner, the tune bench's rows predicted and simulated, and every point where an error lies beyond 10 % or ngspice gives no figure. It checks the design on the schematic (2.5 fF on every ring node, as predicted). With `--extracted NETLIST` it also checks the prediction after layout against the extracted netlist, and the sizing's own prediction before layout against the same runs (the floorplan view). With `--candidates 2` it also checks, on the schematic, the search's best candidate of each of two other P to N width ratios. It exits 1 on a miss that does not stand in `signoff/pending`, on a pending miss that has grown, on a pending row whose point no longer misses, and on any run without a result, and 2 on input it cannot read. A pending row names one point and figure and the error it was written for, as in `abode:check:ringvco/floorplan/ff_hot/p00/f   -11.3%   reason`. `make check` runs it after signoff on the sized design alone. Its extracted side reads signoff's own runs of the tune bench on the same netlist (`--extracted-runs`), after checking their netlist, their deck's steps and corner, and their age, so those 55 transients are not run twice. `make check CANDIDATES=2 REPORT=doc/check_runs.md` adds the two candidates (110 more schematic runs, about 13 CPU-minutes), which `make test` leaves out to stay within its budget of 100 CPU-minutes, and rewrites `doc/check_runs.md`.
+`abode check designs/ringvco.toml` runs the same points through the tune bench in ngspice, one point per run and one thread per run, and prints the predicted and simulated frequency and current with their errors at every point, the median and worst error per corner, the tune bench's rows predicted and simulated, and every point where an error lies beyond 10 % or ngspice gives no figure. It checks the design on the schematic (2.5 fF on every ring node, as predicted). With `--extracted NETLIST` it also checks the prediction after layout against the extracted netlist, and the sizing's own prediction before layout against the same runs (the floorplan view). With `--candidates 2` it also checks, on the schematic, the search's best candidate of each of two other P to N width ratios. It exits 1 on a miss that does not stand in `signoff/pending`, on a pending miss that has grown, on a pending row whose point no longer misses, and on any run without a result, and 2 on input it cannot read. A pending row names one point and figure and the error it was written for, as in `abode:check:ringvco/floorplan/ff_hot/p00/f   -11.3%   reason`. `make check` runs it after signoff on the sized design alone. Its extracted side reads signoff's own runs of the tune bench on the same netlist (`--extracted-runs`), after checking their netlist, their deck's steps and corner, and their age, so those 55 transients are not run twice. `make check CANDIDATES=2 REPORT=doc/check_runs.md` adds the two candidates (110 more schematic runs, 7 to 15 CPU-minutes as the machine's speed varies), which `make test` leaves out to stay within its budget of 100 CPU-minutes, and rewrites `doc/check_runs.md`.
 
 `abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
 

@@ -121,7 +121,7 @@ In that run of `abode check`, the prediction of the 11 points at five corners to
 
 ## Simulation cost
 
-The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit d15a632 on a clean clone, the first with the prediction check and the post-layout table, `make test` took 998 s of wall time and 92.7 CPU-minutes on 8 cores: the tables 276 to 299 s per corner and `abode check` 56 s for its 55 schematic runs. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
+The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit fb4ea79 on a clean clone, with the prediction check and the table of the devices as extracted, `make test` took 667 s of wall time and 62.5 CPU-minutes on 8 cores: the tables 235 to 256 s per corner, the sizing 33.6 s and `abode check` 28 s for its 55 schematic runs. Our four runs of this change measured 62.5 to 102 CPU-minutes, because the machine's speed varied (the same sizing took up to 63.7 s) and other jobs ran beside one of them. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
 
 In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 

@@ -124,12 +124,14 @@ The prediction after layout took four attempts, each measured against the extrac
 
 Attempt 1 counted the layout's overlap and fringe capacitance twice, once in the kit's schematic models and once in the extracted capacitors (design review case 47). Attempt 3 matched only by cancelling a device error with a weight that a reader's runs on the extracted netlist put near 1.2, not 2 (case 53). The devices themselves made that error. The kit's model gives separate one-finger instances more fringe capacitance than one instance of two fingers, and Magic writes the fingers separately. With the devices written as Magic writes them, the plain sum of the extracted capacitors needs no weight (Lookup tables, section Tables).
 
-In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, about 13 CPU-minutes, beyond the budget of `make test`, which measured 92.7 CPU-minutes without them). The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
+In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, 7 to 15 CPU-minutes). Without them `make test` measured 62.5 to 102 CPU-minutes in our four `.ci/run`s of this change, against its budget of 100, because the machine's speed varied by a factor near 2 (the single-threaded sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
 
 ## Not covered
 
 - The OTA's offset and its loop are not predicted. The loop, start and tracking rows are judged by signoff on the emitted block only.
 - Mismatch does not enter the search.
 - The start table holds VBP and VBN ideal and has no wiring, so the ring bench on the extracted netlist stays the judge of start-up.
+- The prediction after layout counts the coupling to the other ring nodes and the taps once, and leaves out the wiring resistance, the capacitance on the source nodes and the OTA's tracking error. A reader measured each of these at 2 to 6 % on the extracted block, and some of them cancel (design review case 58).
+- The sizing's table of schematic devices runs 17 to 22 % slower than the devices as extracted at equal wiring, which the 2.5 fF figure offsets for this block but not for wider stages (case 59).
 - The table of the devices as extracted holds the ringvco geometry only, so a design of another geometry can be predicted after extraction only once that geometry is listed under `layout` in `specs/lut.toml`.
 - The check compares frequency and current point by point. It prints the tune bench's rows (f_low, f_high, linearity and the current at 1.47 GHz), predicted and simulated, and gates none of them. Linearity is a small difference of frequencies, and 1 to 2 % per point can move it by a point or more, so signoff's row after extraction stays its judge. The saturation margins are not held against simulation.

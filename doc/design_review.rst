@@ -26,7 +26,7 @@ Before any design work, readers who had only the requirements and the architectu
      - A delay table made for one geometry, whose measured stage already drives a real next stage, counts that load twice and cannot rank candidates of other widths.
      - high
      - Tables for every candidate geometry, with the swept capacitance as load beyond the devices, and the check on three candidates.
-     - The delay table holds six geometries (today's stage, two other width ratios, all widths doubled, narrower and longer starving devices), with the capacitance added on every ring node beyond the stage devices, and the prediction passes wiring only. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` runs the sized design and the search's candidates of width ratios 1.5 and 3 on the schematic (``make check CANDIDATES=2``, ``doc/check_runs.md``), within -5.4 to +6.1 % in frequency. CI runs the sized design only (case 51).
+     - The delay table holds five geometries (today's stage, two other width ratios, narrower and longer starving devices; all widths doubled was tabled until the prediction check), with the capacitance added on every ring node beyond the stage devices, and the prediction passes wiring only. ``abode lut`` compares it at one point between grid points with a transient of the same chain outside the table run, at all five corners (Lookup tables, section Checks). ``abode check`` runs the sized design and the search's candidates of width ratios 1.5 and 3 on the schematic (``make check CANDIDATES=2``, ``doc/check_runs.md``), within -5.4 to +6.1 % in frequency. CI runs the sized design only (case 51).
    * - 4
      - Only ring node 0 drives the output buffer, so its stage is slow in every sample, and starving devices at 0.13 um give a stage delay sigma of 2 to 2.5 %.
      - medium
@@ -240,12 +240,12 @@ Before any design work, readers who had only the requirements and the architectu
    * - 46
      - With wide2 in the search, the sizing chose wide2 at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, with a predicted f_low of 0.833 GHz at ff_hot. After extraction (our own ``make signoff`` run of that design) f_low was 1.002 (tt), 1.037 (ff_cold) and 1.083 GHz (ff_hot), so tuning_low failed, while f_high reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold. The ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot (0 net turns, 18 to 26 dB from -1), although the start benches started within 14 ns. On the schematic the same design ran at 0.939 GHz at ff_hot and VC_LO, so the prediction was 11 % low there and extraction added 15 %, against 5 % and 7 % on the ringvco stage.
      - high
-     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. It measures ringvco, ratio15 and ratio3 today. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
+     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. It measures ringvco, ratio15 and ratio3 today, and wide2 is no longer tabled, to keep ``make test`` within its budget. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
      - Rows tuning_low and start_gain_margin after extraction, and the row abode:size:geometries of ``signoff/pending``.
    * - 47
      - The prediction after extraction read each ring node's extracted capacitance (4.86 to 5.03 fF, coupling counted once) with the table of the kit's schematic devices, and missed every point of every corner, by -11.4 to -21.5 % (our first full ``abode check``). The kit's models take ``pre_layout=1`` by default and then hold an estimate of the overlap and fringe capacitance that Magic writes into the extracted netlist as capacitors, so that capacitance was counted twice. With ``pre_layout=0`` the emitted netlist plus the extracted capacitance ran +8.2 to +13.5 % faster than the extracted block, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (our own runs at points 00, 05 and 10 of every corner).
      - high
-     - ``abode lut`` measures the geometries listed under ``layout`` a second time with their stage devices written as Magic writes them (one ``ng=1`` instance per finger, diffusion given, ``pre_layout=0``) into ``delay_layout.npz``, and ``abode predict --extracted`` reads that table with each node's extracted capacitance, every capacitor counted once. The first version of this fix kept one instance per device and counted the coupling to the ring twice (case 53). The capacitance axis is now 0, 2.5 and 8 fF.
+     - ``abode lut`` measures the geometries listed under ``layout`` a second time with their stage devices written as Magic writes them (one ``ng=1`` instance per finger, diffusion given, ``pre_layout=0``) into ``delay_layout.npz``, and ``abode predict --extracted`` reads that table with each node's extracted capacitance, every capacitor counted once. The first version of this fix kept one instance per device and counted the coupling to the ring twice (case 53). The capacitance axis is now 2.5 and 8 fF.
      - ``abode check`` in CI, extracted view: -4.6 to +3.9 % in frequency (``doc/check_runs.md``). ``tests/test_characterise.py`` holds the post-layout rings, their fingers and their table, ``tests/test_curves.py`` the extracted capacitance against a hand sum.
    * - 48
      - The sizing predicts with 2.5 fF per ring node, the block carries about 5 fF, and the schematic view of the check adds the same 2.5 fF in ngspice. Nothing holds the prediction that the sizing acts on against the block. In the reader's ring of schematic devices, 2.5 fF ran 13.7 to 15.8 % faster than 5 fF at every point, so a design with less margin than that would miss after layout unnoticed.
@@ -290,7 +290,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 56
      - CI holds the prediction only on the design that the post-layout path was built on, and the skipped candidates stood on no pending row. The table build's cost after the change was not measured.
      - medium
-     - The skip stands as abode:ci:candidates with its reason. In four runs of ``.ci/run`` of this change on clean clones the tables took 235 to 355 s per corner (235 to 254 s in the CI run of commit 3e3f552) and ``make test`` 62.5 to 102 CPU-minutes, as the machine's speed and other jobs varied.
+     - The skip stands as abode:ci:candidates with its reason. In five runs of ``.ci/run`` of this change on clean clones the tables took 235 to 362 s per corner (235 to 254 s in the CI run of commit 3e3f552) and ``make test`` 62.5 to 105.4 CPU-minutes, as the machine's speed and other jobs varied. The tables then lost their 0 fF points and the wide2 geometry, which took them to 200 to 214 s per corner in our own run.
      - ``signoff/pending`` and the CPU time that ``.ci/run`` prints.
    * - 57
      - The check of signoff's run folder compared the deck's steps but not its corner, so a wave filed under another corner would pass.

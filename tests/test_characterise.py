@@ -189,7 +189,7 @@ def test_ring_delays_from_file(tmp_path):
 
 
 def test_post_layout_rings_go_to_their_own_table(tmp_path):
-    path = spec_variant(tmp_path, "current_ua = [20, 30, 50, 70, 100, 150, 200, 300, 500, 700, 1000]\ncap_ff = [0, 2.5, 8]",
+    path = spec_variant(tmp_path, "current_ua = [20, 30, 50, 70, 100, 150, 200, 300, 500, 700, 1000]\ncap_ff = [2.5, 8]",
                         "current_ua = [100]\ncap_ff = [0]")
     small = characterise.read_spec(path, ROOT / "signoff" / "ringvco.limits.toml")
     names = [name for name, _, _ in small.rings()]
@@ -283,9 +283,9 @@ def spec_variant(tmp_path, old, new):
 
 def test_committed_spec(spec):
     assert [entry.name for entry in spec.corners] == ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-    assert list(spec.geometries) == ["ringvco", "ratio15", "ratio3", "wide2", "narrow", "long"]
+    assert list(spec.geometries) == ["ringvco", "ratio15", "ratio3", "narrow", "long"]
     assert len(spec.vgs.values()) == 133 and len(spec.vds.values()) == 23
-    assert spec.currents[0] == near(20e-6) and spec.caps[-1] == near(8e-15) and len(spec.caps) == 3
+    assert spec.currents[0] == near(20e-6) and spec.caps[-1] == near(8e-15) and len(spec.caps) == 2
     assert spec.geometries["ratio3"]["mp"].w == 6.0
     assert spec.band == characterise.Band(1e3, 2e11, 20)
 
@@ -329,7 +329,7 @@ def test_spec_reads_no_design_file(tmp_path):
      r"unknown keys \['seed'\]"),
     ("[mos]", "[mos", "not valid TOML"),
     ('limits = "signoff/ringvco.limits.toml"', "limits = 5", "limits must be a path"),
-    ("cap_ff = [0, 2.5, 8]", 'cap_ff = [0, 2.5, 8]\ndesign = "designs/ringvco.toml"',
+    ("cap_ff = [2.5, 8]", 'cap_ff = [2.5, 8]\ndesign = "designs/ringvco.toml"',
      r"\[delay\]: unknown keys \['design'\]"),
     ("width_um = 2.0", "width_um = 2.0\nstep = 1", r"\[mos\]: unknown keys \['step'\]"),
     ('geometry = "ringvco"', 'geometry = "ringvco"\nseed = 1', r"\[check\]: unknown keys \['seed'\]"),

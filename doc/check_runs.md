@@ -81,4 +81,4 @@ The rows of the tune bench, predicted / simulated. They are not gated here, and 
 
 ## Speed
 
-The prediction of ringvco (11 points, 5 corners) took 28.0 ms. Its 55 schematic runs took 422 s of ngspice added up, 1.51e+04 times as long, and all 165 runs of the check took 145 s of wall time on 8 cores.
+The prediction of ringvco (11 points, 5 corners) took 18.7 ms. Its 55 schematic runs took 432 s of ngspice added up, 2.31e+04 times as long, and all 165 runs of the check took 162 s of wall time on 8 cores.

@@ -16,7 +16,7 @@ The table format is 3. A table of another format is refused with a request to bu
 
 The MOS tables come from one finger of 2 um at nine lengths (0.13, 0.18, 0.22, 0.25, 0.3, 0.35, 0.5, 0.75 and 1.0 um). VGS runs from 0 to 1.32 V in 10 mV steps and VDS from 0 to 1.32 V in 60 mV steps, as nested `dc` sweeps, once for each VSB of 0, 0.2 and 0.4 V. The PMOS is driven with the same magnitudes through sources of opposite sign, so both tables are looked up with positive voltages. The quantities are the operating-point outputs of the PSP model. Its cdd holds no junction capacitance, so the drain junction is kept apart as cjd. A lookup must name a length of the grid, and interpolates linearly in the three voltages.
 
-The delay table is measured on a running ring of three starved stages, each with its tap inverter, started from a logic state (`.ic` on two nodes). Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance (0, 2.5 or 8 fF) is added on every ring node, so it is load beyond the stage devices and a caller passes wiring only. The second stage has its own supply. Its rise and fall delays (input edge through VDD/2 to output edge through VDD/2) and the supply charge of each half period are averaged over every whole period after two rough ring periods, and at least two periods must follow within the run of six rough periods. The periods must agree within 0.5 %, so a ring that has not settled fails the build. A rough period is six rough stage delays, (C + 60 fF) VDD / 2 I each, and at least 0.5 ns. The PMOS source node is read where the output rises through VDD/2, and the NMOS source node where it falls, because a starving device carries the edge current only then and rests near its rail otherwise. Delays are interpolated linearly in the capacitance and then as logarithms against the logarithm of the current, and every other quantity linearly. The table and check decks integrate with Gear's method, because trapezoidal steps stopped the wide2 stage at tt, 300 uA and 2 fF with a time step too small.
+The delay table is measured on a running ring of three starved stages, each with its tap inverter, started from a logic state (`.ic` on two nodes). Ideal current sources into diodes of the starving devices' own sizes set the starving current, which runs from 20 uA to 1 mA in 11 steps. The same capacitance (2.5 or 8 fF) is added on every ring node, so it is load beyond the stage devices and a caller passes wiring only. The second stage has its own supply. Its rise and fall delays (input edge through VDD/2 to output edge through VDD/2) and the supply charge of each half period are averaged over every whole period after two rough ring periods, and at least two periods must follow within the run of six rough periods. The periods must agree within 0.5 %, so a ring that has not settled fails the build. A rough period is six rough stage delays, (C + 60 fF) VDD / 2 I each, and at least 0.5 ns. The PMOS source node is read where the output rises through VDD/2, and the NMOS source node where it falls, because a starving device carries the edge current only then and rests near its rail otherwise. Delays are interpolated linearly in the capacitance and then as logarithms against the logarithm of the current, and every other quantity linearly. The table and check decks integrate with Gear's method, because trapezoidal steps stopped the wide2 stage at tt, 300 uA and 2 fF with a time step too small.
 
 The table was first measured on a chain of three stages driven by a pulse, with every output settled at its rail before the next input edge. A running ring does not settle, and its stage edges are shorter at the same currents. At tt and 54 uA the chain gave 231 and 270 ps, a ring 209 and 245 ps (design review case 40). A ring biased by the diodes at the currents that the block's own VBP and VBN give matched the block's frequency within 1 % at tt, ss_hot and ff_hot.
 
@@ -26,14 +26,13 @@ At tt and VC_LO (our own runs of point 00 of the tune bench, no wiring), the emi
 
 The delay grows close to linearly with the added capacitance. In a trial build with 0, 2.5, 5 and 8 fF at tt, a linear interpolation between 2.5 and 8 fF read the table at 5 fF within 0.1 %, and an interpolation of the delay's logarithm 0.8 to 1.3 % short, so the capacitance axis is interpolated linearly.
 
-Six geometries are tabled. `ringvco` is the stage of the design before the sizing step. ratio15 and ratio3 change the P to N width ratio, wide2 scales every width by 2, and narrow and long change the starving devices only.
+Five geometries are tabled. `ringvco` is the stage of the design before the sizing step. ratio15 and ratio3 change the P to N width ratio, and narrow and long change the starving devices only. wide2 (every width doubled) was tabled until this change, and is left out now, because the search does not use it (design review case 46) and `make test` needs the time.
 
 | Geometry | MPS | MP | MN | MNS | Tap P / N |
 |---|---|---|---|---|---|
 | ringvco | 8 / 0.13 | 4 / 0.13 | 2 / 0.13 | 4 / 0.13 | 0.8 / 0.4 |
 | ratio15 | 6 / 0.13 | 3 / 0.13 | 2 / 0.13 | 4 / 0.13 | 0.6 / 0.4 |
 | ratio3 | 12 / 0.13 | 6 / 0.13 | 2 / 0.13 | 4 / 0.13 | 1.2 / 0.4 |
-| wide2 | 16 / 0.13 | 8 / 0.13 | 4 / 0.13 | 8 / 0.13 | 1.6 / 0.8 |
 | narrow | 6 / 0.13 | 4 / 0.13 | 2 / 0.13 | 3 / 0.13 | 0.8 / 0.4 |
 | long | 8 / 0.18 | 4 / 0.13 | 2 / 0.13 | 4 / 0.18 | 0.8 / 0.4 |
 
@@ -62,7 +61,7 @@ The start stages are a second circuit in the same ngspice process, loaded with `
 
 We first measured H on a chain of three stages, each held at its DC point by a large inductor from its output to its input and driven through a large capacitor. That gives the right DC point but the wrong load. The last stage drives nothing, so its gain and the Miller capacitance at its input are larger than in a ring, and they load the middle stage. In a trial deck of this change at tt and 120 uA (not kept), -H^3 from that chain had a gain margin of 7.4 dB against 16.85 dB from Tian's probe on the ring. A chain of four gave 23.9 dB and one of twelve 16.4 dB. In the same trial, -H^N of the endless-chain gain missed Tian's probe by up to 1.3 dB (wide2, tt, 20 uA), while the two-port ring matched it to the printed digits at every point tried.
 
-The table's verdict for rings of three stages, from the make lut run of this change, is in the next table. Every entry has one net turn around -1, so none of these rings can rest, and the figure is the gain margin in dB.
+The table's verdict for rings of three stages, from the make lut run of commit 3e3f552 (wide2 was tabled then), is in the next table. Every entry has one net turn around -1, so none of these rings can rest, and the figure is the gain margin in dB.
 
 | Geometry | tt, 30 uA | tt, 100 uA | tt, 300 uA | ff_hot, 30 uA | ff_hot, 100 uA | ff_hot, 300 uA |
 |---|---|---|---|---|---|---|

@@ -117,11 +117,11 @@ The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after 
 
 `abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -4.6 to +3.9 % of the extracted block at every point, and its core current within -4.8 to +5.0 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
 
-In that run of `abode check`, the prediction of the 11 points at five corners took 28.0 ms, and the 55 schematic runs of the same points took 422 s of ngspice added up, about 15 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 145 s of wall time on 8 cores. The prediction's time varied from 11 to 29 ms between our runs of the check, and the CI run of `make check` on the same machine took 25.5 ms against 423 s.
+In that run of `abode check`, the prediction of the 11 points at five corners took 18.7 ms, and the 55 schematic runs of the same points took 432 s of ngspice added up, about 23 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 162 s of wall time on 8 cores. Across our runs of the check the prediction took 11 to 29 ms and the 55 runs 214 to 451 s, as the machine's speed varied.
 
 ## Simulation cost
 
-The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit fb4ea79 on a clean clone, with the prediction check and the table of the devices as extracted, `make test` took 667 s of wall time and 62.5 CPU-minutes on 8 cores: the tables 235 to 256 s per corner, the sizing 33.6 s and `abode check` 28 s for its 55 schematic runs. Our four runs of this change measured 62.5 to 102 CPU-minutes, because the machine's speed varied (the same sizing took up to 63.7 s) and other jobs ran beside one of them. In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
+The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit fb4ea79 on a clean clone, with the prediction check and the table of the devices as extracted, `make test` took 667 s of wall time and 62.5 CPU-minutes on 8 cores: the tables 235 to 256 s per corner, the sizing 33.6 s and `abode check` 28 s for its 55 schematic runs. Our five runs of this change with that table grid measured 62.5 to 105.4 CPU-minutes, because the machine's speed varied (the same sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. We then dropped the table's 0 fF points and the wide2 geometry, which cut the tables from 276 to 299 s to 200 to 214 s per corner at about the same speed of the machine (sizing 50.7 s against 53.6 s). In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
 
 In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
 

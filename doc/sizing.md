@@ -21,7 +21,7 @@ The OTA's offset is left out. It is the largest error of the prediction at VC_LO
 
 | Variable | Values |
 |---|---|
-| stage geometry | five of the six of the delay table: ringvco, ratio15, ratio3, narrow, long |
+| stage geometry | the five of the delay table: ringvco, ratio15, ratio3, narrow, long |
 | mirror ratio, starving width over mirror width | 0.8, 1, 1.25, 1.5, 2 |
 | RDEG | 1 um wide, 4 to 8 um long in 0.25 um steps |
 | VC_LO, VC_HI | 0.10, 0.12 or 0.14 V and 0.40, 0.42 or 0.45 V, where the pair keeps the bounds of the control range |
@@ -73,7 +73,7 @@ With no feasible candidate the search tries again at the limits, without margins
 | ff_cold | 0.746 | 2.579 | 3.43 | 0.511 |
 | ff_hot | 0.790 | 2.669 | 3.54 | 0.523 |
 
-These figures come from the tables of the capacitance grid 0, 2.5 and 8 fF. The grid of 0, 2 and 5 fF gave figures within 0.2 % of them and chose the same candidate. The closest candidate misses tuning_high at ss_hot (13.2 % short of the target) and ss_cold (21.1 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (their drain voltage lies 0.12 to 0.19 V below their saturation voltage, against the 50 mV above it that the test asks for). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
+These figures come from the tables of the capacitance grid 2.5 and 8 fF. The grid of 0, 2 and 5 fF gave figures within 0.2 % of them and chose the same candidate. The closest candidate misses tuning_high at ss_hot (13.2 % short of the target) and ss_cold (21.1 %), the window test at VC_HI, and the saturation margin of MPS and MNS at both ss corners (their drain voltage lies 0.12 to 0.19 V below their saturation voltage, against the 50 mV above it that the test asks for). Linearity binds the search at ss_hot: a shorter RDEG would raise f_high but take the predicted linearity past the 4.5 % target. No candidate of the six geometries meets the saturation margin of MPS and MNS (design review cases 31 and 42).
 
 ## The wide2 run
 
@@ -124,7 +124,7 @@ The prediction after layout took four attempts, each measured against the extrac
 
 Attempt 1 counted the layout's overlap and fringe capacitance twice, once in the kit's schematic models and once in the extracted capacitors (design review case 47). Attempt 3 matched only by cancelling a device error with a weight that a reader's runs on the extracted netlist put near 1.2, not 2 (case 53). The devices themselves made that error. The kit's model gives separate one-finger instances more fringe capacitance than one instance of two fingers, and Magic writes the fingers separately. With the devices written as Magic writes them, the plain sum of the extracted capacitors needs no weight (Lookup tables, section Tables).
 
-In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, 7 to 15 CPU-minutes). Without them `make test` measured 62.5 to 102 CPU-minutes in our four `.ci/run`s of this change, against its budget of 100, because the machine's speed varied by a factor near 2 (the single-threaded sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
+In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, 7 to 15 CPU-minutes). Without them `make test` measured 62.5 to 105.4 CPU-minutes in our five `.ci/run`s of this change before the tables were cut to two capacitances and five geometries, against its budget of 100, because the machine's speed varied by a factor near 2 (the single-threaded sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
 
 ## Not covered
 

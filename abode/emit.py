@@ -192,15 +192,20 @@ def tune_bench(design, source):
 
 
 def tune_point(design, index, wiring_ff=0.0):
-    """Point INDEX of the tune bench as a deck of its own, for runs in parallel.
+    """Point INDEX of the tune bench as a deck of its own, for runs in parallel."""
+    return point_deck(design.name, design.stages, index, design.control_points()[index], stop_times(design)[index],
+                      design.tune.step_ps, wiring_ff)
+
+
+def point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff=0.0):
+    """One tune point of any control voltage and stop time, for the studies as well.
 
     The caller puts the title, the corner's models and the netlist first. Where wiring_ff
     is given, each ring node carries that capacitance to ground.
     """
-    vc, stop = design.control_points()[index], stop_times(design)[index]
-    wires = "".join(f"CW{k} xdut.n{k} 0 {number(wiring_ff)}f\n" for k in range(design.stages)) if wiring_ff else ""
-    return (TUNE_BODY.format(name=design.name, vc=number(vc), wires=wires)
-            + TUNE_RUN.format(index=index, step=number(design.tune.step_ps), stop=number(stop)) + ".endc\n.end\n")
+    wires = "".join(f"CW{k} xdut.n{k} 0 {number(wiring_ff)}f\n" for k in range(stages)) if wiring_ff else ""
+    return (TUNE_BODY.format(name=cell, vc=number(vc), wires=wires)
+            + TUNE_RUN.format(index=index, step=number(step_ps), stop=number(stop_ns)) + ".endc\n.end\n")
 
 
 def start_bench(design, source, indices):

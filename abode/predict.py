@@ -52,7 +52,6 @@ class Model:
         self.name = tables.name
         self.vdd = vdd
         self.wiring_f = wiring_f
-        self.post_layout = post_layout
         self.delay = tables.delay
         if post_layout:
             self.delay = getattr(tables, "delay_layout", None)

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import kit, runs  # noqa: E402
+from abode import emit, kit, runs  # noqa: E402
 from abode.measure import InputError, tune_figures  # noqa: E402
 from abode.runs import run_deck  # noqa: E402
 
@@ -56,24 +56,7 @@ def header(name, cells, title="window study"):
 
 
 def point_deck(corner, cells, vc, index, stop_ns, wiring_ff, stages, cell="ringvco", step_ps=5.0, title="window study"):
-    wires = "".join(f"CW{k} xdut.n{k} 0 {wiring_ff}f\n" for k in range(stages)) if wiring_ff else ""
-    save = "v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)"
-    return header(corner, cells, title) + f"""VDD vdd 0 {{vdd}}
-VDDO vddo 0 {{vdd}}
-VC vc 0 {vc:.4f}
-XDUT vc out vdd vddo 0 {cell}
-CL out 0 20f
-{wires}.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {save}
-tran {step_ps:g}p {stop_ns:.1f}n
-wrdata tune_{index:02d}.dat {save}
-.endc
-.end
-"""
+    return header(corner, cells, title) + emit.point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff)
 
 
 def resistances(design, corners):

@@ -152,7 +152,7 @@ def test_stop_time_is_the_tune_bench_s(kit_root, tmp_path):
     assert emit.stop_times(loaded)[10] == pytest.approx(15 + 22 / 0.6, abs=0.05)
     assert "tran 5p 88.3n\n" in jobs[str(tmp_path / "tt" / "p00")]
     assert "tran 5p 51.7n\n" in jobs[str(tmp_path / "tt" / "p10")]
-    assert "VC vc 0 0.4200\n" in jobs[str(tmp_path / "tt" / "p10")]
+    assert "VC vc 0 0.42\n" in jobs[str(tmp_path / "tt" / "p10")]
 
 
 def test_error_has_the_sense_of_predicted_over_simulated():

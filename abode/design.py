@@ -10,6 +10,26 @@ DEVICES = {
     "mpv": "pmos", "mpm": "pmos", "mnd": "nmos", "rdeg": "rppd",
     "mpb": "pmos", "rb": "rppd", "mpt": "pmos", "mi": "pmos", "ml": "nmos", "mon": "nmos", "mop": "pmos",
 }
+# The shared-rail ring: the PMOS sources of every stage on one rail VRING, fed from VBP
+RAIL_BASE = {
+    "mpr": "pmos", "mp": "pmos", "mn": "nmos", "mtp": "pmos", "mtn": "nmos", "mbp": "pmos", "mbn": "nmos",
+    "mpv": "pmos", "rdeg": "rppd",
+    "mpb": "pmos", "rb": "rppd", "mpt": "pmos", "mi": "pmos", "ml": "nmos", "mon": "nmos", "mop": "pmos",
+}
+RAIL_GROUPS = {
+    ("switch", "gate"): {"mprb": "pmos", "msp": "pmos", "msn": "nmos", "mgp": "pmos", "mgn": "nmos", "mgu": "pmos"},
+    ("switch", "source"): {"mprb": "pmos", "msw": "pmos", "msp": "pmos", "msn": "nmos"},
+    ("nmos", "rail"): {"mnr": "nmos", "mpm": "pmos", "mnd": "nmos"},
+    ("output", "latch"): {"mxp": "pmos", "mxn": "nmos", "mlp": "pmos", "mln": "nmos"},
+    ("output", "ac"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos"},
+    ("output", "ac_taps"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos", "mdp": "pmos",
+                            "mdn": "nmos"},
+    ("output", "receiver"): {"mrp": "pmos", "mrn": "nmos", "mrt": "pmos", "mrs": "nmos"},
+}
+RAIL_OPTIONS = {"nmos": ("vss", "rail"), "well": ("vdd", "rail"), "taps": ("vddo", "rail"),
+                "output": ("buffer", "latch", "ac", "ac_taps", "receiver"), "bands": (1, 2),
+                "switch": ("none", "gate", "source")}
+RAIL_DEFAULTS = {"nmos": "vss", "well": "vdd", "taps": "vddo", "output": "buffer", "bands": 1, "switch": "none"}
 TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
 START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "step_ps": 10.0, "periods": 10,
                   "noise_ua": 0.1, "noise_step_ps": 50.0}
@@ -85,6 +105,11 @@ class Design:
     start: Start
     step: Step
     devices: dict = field(default_factory=dict)
+    rail: dict = None
+
+    @property
+    def bands(self):
+        return self.rail["bands"] if self.rail else 1
 
     def control_points(self):
         count = self.tune.points
@@ -104,20 +129,47 @@ def number(table, key, where, kind=float, positive=True):
     return kind(value)
 
 
-def device_from(name, table, where):
-    if name not in DEVICES:
+def rail_devices(options):
+    """The devices a shared-rail ring needs with these options."""
+    devices = dict(RAIL_BASE)
+    for (key, value), group in RAIL_GROUPS.items():
+        if options[key] == value:
+            devices.update(group)
+    return devices
+
+
+def rail_options(data, where):
+    table = data.get("rail")
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: topology 'rail' needs a [rail] table")
+    unknown = sorted(set(table) - set(RAIL_OPTIONS))
+    if unknown:
+        raise DesignError(f"{where} [rail]: unknown keys {unknown}")
+    options = {**RAIL_DEFAULTS, **table}
+    for key, allowed in RAIL_OPTIONS.items():
+        if options[key] not in allowed or type(options[key]) is not type(allowed[0]):
+            raise DesignError(f"{where} [rail]: {key} must be one of {', '.join(map(repr, allowed))}, not {options[key]!r}")
+    if (options["bands"] == 2) != (options["switch"] != "none"):
+        raise DesignError(f"{where} [rail]: two bands need a band switch (gate or source), one band none")
+    return options
+
+
+def device_from(name, table, where, kinds=DEVICES):
+    if name not in kinds:
         raise DesignError(f"{where}: no device named {name!r}")
     if not isinstance(table, dict):
         raise DesignError(f"{where}: [device.{name}] is not a table")
     kind = table.get("kind")
-    if kind != DEVICES[name]:
-        raise DesignError(f"{where}: device {name} must be {DEVICES[name]}, not {kind!r}")
+    if kind != kinds[name]:
+        raise DesignError(f"{where}: device {name} must be {kinds[name]}, not {kind!r}")
     w = number(table, "w", f"{where} device {name}")
     l = number(table, "l", f"{where} device {name}")
     if kind in MOS_KINDS:
         if l < 0.13:
             raise DesignError(f"{where}: device {name} has l {l} um, below the 0.13 um of sg13_lv_{kind}")
         return Device(name, kind, w, l, ng=number(table, "ng", f"{where} device {name}", int))
+    if kind == "cmim":
+        return Device(name, kind, w, l)
     bends = table.get("b", 0)
     if not isinstance(bends, int) or isinstance(bends, bool) or bends < 0:
         raise DesignError(f"{where}: device {name} b must be a whole number of bends, not {bends!r}")
@@ -136,8 +188,12 @@ def load(path):
     if not isinstance(name, str) or not name.isidentifier():
         raise DesignError(f"{where}: name must be a plain identifier, not {name!r}")
     topology = data.get("topology")
-    if topology != "starved":
-        raise DesignError(f"{where}: topology {topology!r} is not built; only 'starved' is")
+    if topology not in ("starved", "rail"):
+        raise DesignError(f"{where}: topology {topology!r} is not built; only 'starved' and 'rail' are")
+    rail = rail_options(data, where) if topology == "rail" else None
+    if rail is None and "rail" in data:
+        raise DesignError(f"{where}: a [rail] table belongs to topology 'rail' only")
+    kinds = rail_devices(rail) if rail else DEVICES
     stages = number(data, "stages", where, int)
     if stages < 3 or stages % 2 == 0:
         raise DesignError(f"{where}: stages must be odd and at least 3, not {stages}")
@@ -180,13 +236,13 @@ def load(path):
     entries = data.get("device")
     if not isinstance(entries, dict):
         raise DesignError(f"{where}: no [device.NAME] tables")
-    unknown = sorted(set(entries) - set(DEVICES))
-    missing = sorted(set(DEVICES) - set(entries))
+    unknown = sorted(set(entries) - set(kinds))
+    missing = sorted(set(kinds) - set(entries))
     if unknown or missing:
         raise DesignError(f"{where}: devices unknown {unknown}, missing {missing}")
-    devices = {name: device_from(name, entries[name], where) for name in DEVICES}
+    devices = {name: device_from(name, entries[name], where, kinds) for name in kinds}
 
-    return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, start, step, devices)
+    return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, start, step, devices, rail)
 
 
 def _section(data, name, defaults, where):

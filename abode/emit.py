@@ -50,6 +50,13 @@ XDUT vc out vdd vddo 0 {name}
 CL out 0 20f
 """
 
+# The rail's band input: 0 holds band 0, {vdd} band 1.
+RAIL_DUT = """\
+XDUT vc band out vdd vddo 0 {name}
+VBAND band 0 {level}
+CL out 0 20f
+"""
+
 CONTROL = """\
 .control
 set num_threads=1
@@ -61,15 +68,15 @@ TUNE_BODY = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 {vc}
-""" + DUT + """{wires}.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
+{dut}{wires}.ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 
-""" + CONTROL + """save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+""" + CONTROL + """save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp){extra}
 """
 
 TUNE_HEAD = "* {name} tune testbench, written by abode emit from {source}\n" + TUNE_BODY
 
 TUNE_RUN = """tran {step}p {stop}n
-wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp){extra}
 """
 
 TUNE_POINT = """
@@ -86,15 +93,15 @@ START_HEAD = """\
 VDD vdd 0 pwl(0 0 {ramp}n {{vdd}})
 VDDO vddo 0 pwl(0 0 {ramp}n {{vdd}})
 VC vc 0 {vc}
-""" + DUT + """{noise}
-""" + CONTROL + """save v(out) v(vdd) {ring}
+{dut}{noise}
+""" + CONTROL + """save v(out) v(vdd) {ring}{extra}
 """
 
 START_POINT = """
 * POINT {index:02d}
 alter vc dc={vc}
 tran {step}p {stop}n
-wrdata start_{index:02d}.dat v(out) v(vdd) {ring}
+wrdata start_{index:02d}.dat v(out) v(vdd) {ring}{extra}
 destroy all
 """
 
@@ -106,7 +113,7 @@ PROBE_HEAD = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 {vc_lo}
-""" + DUT + """.param run1=1 run2=0
+{dut}.param run1=1 run2=0
 
 """ + CONTROL
 
@@ -137,7 +144,7 @@ STEP_HEAD = """\
 VDD vdd 0 {{vdd}}
 VDDO vddo 0 {{vdd}}
 VC vc 0 dc {vc} pwl(0 {v0} {settle}n {v0} {edge}n {v1})
-""" + DUT + """.param run1=1 run2=0
+{dut}.param run1=1 run2=0
 .ic v(xdut.n0)=0 v(xdut.n1)={{vdd}}
 
 """ + CONTROL
@@ -159,13 +166,188 @@ def number(value):
     return f"{value:.6g}"
 
 
+def dut(design, band=None):
+    """The cell under test and its load; a ring with bands takes its band input from VBAND."""
+    return dut_lines(design.name, design.bands, band)
+
+
+def dut_lines(name, bands=1, band=None):
+    if bands == 1:
+        if band not in (None, 0):
+            raise ValueError(f"a ring of one band has no band {band!r}")
+        return DUT.format(name=name)
+    if band not in (0, 1) or isinstance(band, bool):
+        raise ValueError(f"a ring of two bands needs band 0 or 1, not {band!r}")
+    return RAIL_DUT.format(name=name, level="{vdd}" if band else "0")
+
+
+def tune_columns(design):
+    """Columns the tune bench writes beyond the measurement's own: the rail's voltage where there is one."""
+    return " v(xdut.vring)" if design.topology == "rail" else ""
+
+
 def instance(device):
+    if device.kind == "cmim":
+        return f"cap_cmim w={number(device.w)}u l={number(device.l)}u"
     if device.kind == "rppd":
         return f"rppd w={number(device.w)}u l={number(device.l)}u b={device.b}"
     return f"sg13_lv_{device.kind} w={number(device.w)}u l={number(device.l)}u ng={device.ng}"
 
 
+RAIL_BIAS = """\
+* V-TO-I
+XMPV vr vbp VDD VDD {mpv}
+XRDEG vr VSS VSS {rdeg}
+"""
+
+RAIL_NBIAS = """\
+XMPM vbn vbp VDD VDD {mpm}
+XMND vbn vbn VSS VSS {mnd}
+"""
+
+RAIL_BAND_SOURCE = """\
+* BAND SELECT: BAND high turns on the switch in each band finger's source
+XMSP bandb BAND VDD VDD {msp}
+XMSN bandb BAND VSS VSS {msn}
+"""
+
+RAIL_BAND = """\
+* BAND SELECT: BAND high joins the band fingers' gates vbb to VBP, low holds them at VDD
+XMSP bandb BAND VDD VDD {msp}
+XMSN bandb BAND VSS VSS {msn}
+XMGN vbb BAND vbp VSS {mgn}
+XMGP vbb bandb vbp VDD {mgp}
+XMGU vbb BAND VDD VDD {mgu}
+"""
+
+RAIL_OUTPUT = {
+    "buffer": """\
+* OUTPUT BUFFER
+XMBP OUT tap0 VDDO VDD {mbp}
+XMBN OUT tap0 VSS VSS {mbn}
+""",
+    "latch": """\
+* OUTPUT PATH: tap0 and its complement set a cross-coupled latch on VDDO
+XMXP tapb tap0 VRING {well} {mxp}
+XMXN tapb tap0 VSS VSS {mxn}
+XMLN1 la tap0 VSS VSS {mln}
+XMLN2 lb tapb VSS VSS {mln}
+XMLP1 la lb VDDO VDD {mlp}
+XMLP2 lb la VDDO VDD {mlp}
+XMBP OUT la VDDO VDD {mbp}
+XMBN OUT la VSS VSS {mbn}
+XMBPD lbo lb VDDO VDD {mbp}
+XMBND lbo lb VSS VSS {mbn}
+""",
+    "receiver": """\
+* OUTPUT PATH: a self-biased complementary differential receiver on VDDO compares tap0 with tap1,
+* whose difference changes sign every half period; tap2 drives a dummy of the same gates
+XMRP1 rx tap0 rsp VDD {mrp}
+XMRN1 rx tap0 rsn VSS {mrn}
+XMRP2 ro tap1 rsp VDD {mrp}
+XMRN2 ro tap1 rsn VSS {mrn}
+XMRT rsp rx VDDO VDD {mrt}
+XMRS rsn rx VSS VSS {mrs}
+XMRPD rd tap2 VDDO VDD {mrp}
+XMRND rd tap2 VSS VSS {mrn}
+XMBP OUT ro VDDO VDD {mbp}
+XMBN OUT ro VSS VSS {mbn}
+""",
+    "ac": """\
+* OUTPUT PATH: tap0 through CC into an inverter on VDDO held at its switching point by the TG MFP, MFN
+XCC ai tap0 {cc}
+XMIP ao ai VDDO VDD {mip}
+XMIN ao ai VSS VSS {min}
+XMFP ai VSS ao VDD {mfp}
+XMFN ai VDDO ao VSS {mfn}
+XMBP OUT ao VDDO VDD {mbp}
+XMBN OUT ao VSS VSS {mbn}
+""",
+    "ac_taps": """\
+* OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
+XMDP bo tap0 VDDO VDD {mdp}
+XMDN bo tap0 VSS VSS {mdn}
+XMBP OUT bo VDDO VDD {mbp}
+XMBN OUT bo VSS VSS {mbn}
+""",
+}
+
+# Each stage restores its own tap to VDDO: the rail-domain tap drives CC into an inverter on
+# VDDO that the TG MFP, MFN holds at its switching point, so every tap carries the same load.
+AC_TAP = """\
+XMTP tr OUT VRING {tap_well} {mtp}
+XMTN tr OUT VSS VSS {mtn}
+XCC ai tr {cc}
+XMIP TAP ai VDDO VDD {mip}
+XMIN TAP ai VSS VSS {min}
+XMFP ai VSS TAP VDD {mfp}
+XMFN ai VDDO TAP VSS {mfn}"""
+
+
+def rail_stage_ports(design):
+    rail = design.rail
+    ports = ["IN", "OUT", "TAP", "VRING", "VBP"]
+    if rail["switch"] == "gate":
+        ports.append("VBB")
+    if rail["switch"] == "source":
+        ports.append("BANDB")
+    if rail["nmos"] == "rail":
+        ports += ["VRN", "VBN"]
+    return ports + ["VDD", "VDDO", "VSS"]
+
+
+def rail_netlist(design, source):
+    """The shared-rail ring: every stage carries its share of the rail's feed and band fingers."""
+    rail = design.rail
+    sizes = {name: instance(device) for name, device in design.devices.items()}
+    well = "VRING" if rail["well"] == "rail" else "VDD"
+    nsource = "VRN" if rail["nmos"] == "rail" else "VSS"
+    tap_supply = "VRING" if rail["taps"] == "rail" else "VDDO"
+    tap_well = well if rail["taps"] == "rail" else "VDD"
+    ports = rail_stage_ports(design)
+    lines = [f".subckt {design.name}_stage {' '.join(ports)}",
+             f"XMPR VRING VBP VDD VDD {sizes['mpr']}"]
+    if rail["switch"] == "gate":
+        lines.append(f"XMPRB VRING VBB VDD VDD {sizes['mprb']}")
+    if rail["switch"] == "source":
+        lines += [f"XMPRB VRING VBP fs VDD {sizes['mprb']}", f"XMSW fs BANDB VDD VDD {sizes['msw']}"]
+    lines += [f"XMP OUT IN VRING {well} {sizes['mp']}",
+              f"XMN OUT IN {nsource} VSS {sizes['mn']}"]
+    if rail["nmos"] == "rail":
+        lines.append(f"XMNR VRN VBN VSS VSS {sizes['mnr']}")
+    if rail["output"] == "ac_taps":
+        if rail["taps"] != "rail":
+            raise ValueError(f"{design.name}: the AC-coupled taps need the taps on the rail")
+        lines += AC_TAP.format(tap_well=tap_well, **sizes).splitlines()
+    else:
+        lines += [f"XMTP TAP OUT {tap_supply} {tap_well} {sizes['mtp']}",
+                  f"XMTN TAP OUT VSS VSS {sizes['mtn']}"]
+    lines += [f".ends {design.name}_stage", ""]
+    nets = {"IN": None, "OUT": None, "TAP": None, "VRING": "VRING", "VBP": "vbp", "VBB": "vbb", "VRN": "vrn",
+            "VBN": "vbn", "BANDB": "bandb", "VDD": "VDD", "VDDO": "VDDO", "VSS": "VSS"}
+    count = design.stages
+    top = [f".subckt {design.name} VCTRL BAND OUT VDD VDDO VSS" if rail["bands"] == 2
+           else f".subckt {design.name} VCTRL OUT VDD VDDO VSS", "* RING"]
+    for k in range(count):
+        own = {"IN": f"n{(k - 1) % count}", "OUT": f"n{k}", "TAP": f"tap{k}"}
+        top.append(f"XS{k} " + " ".join(own.get(port) or nets[port] for port in ports) + f" {design.name}_stage")
+    text = "\n".join(lines) + "\n" + "\n".join(top) + "\n\n"
+    text += RAIL_OUTPUT[rail["output"]].format(well=well, **sizes) + "\n"
+    if rail["switch"] == "gate":
+        text += RAIL_BAND.format(**sizes) + "\n"
+    if rail["switch"] == "source":
+        text += RAIL_BAND_SOURCE.format(**sizes) + "\n"
+    text += RAIL_BIAS.format(**sizes)
+    if rail["nmos"] == "rail":
+        text += RAIL_NBIAS.format(**sizes)
+    ota = TOP[TOP.index("* OTA"):]
+    return text + "\n" + ota.format(name=design.name, **sizes)
+
+
 def netlist(design, source):
+    if design.topology == "rail":
+        header = f"* {design.name} netlist, written by abode emit from {source}\n\n"
+        return header + rail_netlist(design, source)
     sizes = {name: instance(device) for name, device in design.devices.items()}
     count = design.stages
     ring = "\n".join(f"XS{k} n{(k - 1) % count} n{k} tap{k} vbp vbn VDD VDDO VSS {design.name}_stage"
@@ -184,42 +366,47 @@ def stop_times(design):
     return stops
 
 
-def tune_bench(design, source):
-    text = TUNE_HEAD.format(name=design.name, source=source, vc=number(design.vc_lo), wires="")
+def tune_bench(design, source, band=None):
+    extra = tune_columns(design)
+    text = TUNE_HEAD.format(name=design.name, source=source, vc=number(design.vc_lo), wires="", dut=dut(design, band),
+                            extra=extra)
     for index, (vc, stop) in enumerate(zip(design.control_points(), stop_times(design))):
-        text += TUNE_POINT.format(index=index, vc=number(vc), step=number(design.tune.step_ps), stop=number(stop))
+        text += TUNE_POINT.format(index=index, vc=number(vc), step=number(design.tune.step_ps), stop=number(stop),
+                                  extra=extra)
     return text + ".endc\n.end\n"
 
 
-def tune_point(design, index, wiring_ff=0.0):
+def tune_point(design, index, wiring_ff=0.0, band=None):
     """Point INDEX of the tune bench as a deck of its own, for runs in parallel."""
     return point_deck(design.name, design.stages, index, design.control_points()[index], stop_times(design)[index],
-                      design.tune.step_ps, wiring_ff)
+                      design.tune.step_ps, wiring_ff, bands=design.bands, band=band, extra=tune_columns(design))
 
 
-def point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff=0.0):
+def point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff=0.0, bands=1, band=None, extra=""):
     """One tune point of any control voltage and stop time, for the studies as well.
 
     The caller puts the title, the corner's models and the netlist first. Where wiring_ff
     is given, each ring node carries that capacitance to ground.
     """
     wires = "".join(f"CW{k} xdut.n{k} 0 {number(wiring_ff)}f\n" for k in range(stages)) if wiring_ff else ""
-    return (TUNE_BODY.format(name=cell, vc=number(vc), wires=wires)
-            + TUNE_RUN.format(index=index, step=number(step_ps), stop=number(stop_ns)) + ".endc\n.end\n")
+    return (TUNE_BODY.format(name=cell, vc=number(vc), wires=wires, dut=dut_lines(cell, bands, band), extra=extra)
+            + TUNE_RUN.format(index=index, step=number(step_ps), stop=number(stop_ns), extra=extra) + ".endc\n.end\n")
 
 
-def start_bench(design, source, indices):
+def start_bench(design, source, indices, band=None):
     """VC_LO (index 0) runs long enough to judge the locked 500 ns row; mid-range and VC_HI run shorter."""
     start = design.start
     noise = "\n".join(f"INOISE{k} 0 xdut.n{k} dc 0 trrandom(2 {number(start.noise_step_ps)}p 0 {number(start.noise_ua)}u 0)"
                       for k in range(design.stages))
     ring = " ".join(f"v(xdut.n{k})" for k in range(design.stages))
+    extra = tune_columns(design)
     text = START_HEAD.format(name=design.name, source=source, ramp=number(start.ramp_ns),
-                             vc=number(design.probe_points()[indices[0]]), noise=noise, ring=ring)
+                             vc=number(design.probe_points()[indices[0]]), noise=noise, ring=ring, dut=dut(design, band),
+                             extra=extra)
     for index in indices:
         window = start.window_lo_ns if index == 0 else start.window_ns
         text += START_POINT.format(index=index, vc=number(design.probe_points()[index]), step=number(start.step_ps),
-                                   stop=number(start.ramp_ns + window), ring=ring)
+                                   stop=number(start.ramp_ns + window), ring=ring, extra=extra)
     return text + ".endc\n.end\n"
 
 
@@ -228,22 +415,30 @@ def injections(bench, index, alter=""):
                    for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")))
 
 
-def probe_bench(design, source, bench):
-    probe, about = PROBES[bench]
+# The shared rail closes a loop through every stage's source that does not pass a single break,
+# so the rail's ring bench breaks every stage in turn, each with the breaks before it held open.
+def rail_ring_probe(stages):
+    breaks = [f"{{inverter}} um of gates on n{(k - 1) % stages}, drains or sources on n{k}" for k in range(stages)]
+    return ("\n* probe: ".join(breaks), "The ring, broken at the gates of each stage in turn (each with the breaks "
+            "before it held open), at its DC operating point.")
+
+
+def probe_bench(design, source, bench, band=None):
+    probe, about = rail_ring_probe(design.stages) if bench == "ring" and design.topology == "rail" else PROBES[bench]
     devices = design.devices
     probe = probe.format(mi=number(devices["mi"].w), inverter=number(devices["mp"].w + devices["mn"].w))
     text = PROBE_HEAD.format(name=design.name, bench=bench, source=source, probe=probe, about=about,
-                             vc_lo=number(design.vc_lo))
+                             vc_lo=number(design.vc_lo), dut=dut(design, band))
     for index, vc in enumerate(design.probe_points()):
         text += injections(bench, index, f"alter vc dc={number(vc)}\n")
     return text + ".endc\n.end\n"
 
 
-def step_bench(design, source):
+def step_bench(design, source, band=None):
     step = design.step
     half = step.step_mv / 2000
     text = STEP_HEAD.format(name=design.name, source=source, step_mv=number(step.step_mv), vc=number(step.vc),
-                            mi=number(design.devices["mi"].w),
+                            mi=number(design.devices["mi"].w), dut=dut(design, band),
                             settle=number(step.settle_ns), v0=number(step.vc - half), v1=number(step.vc + half),
                             edge=number(step.settle_ns + 0.05))
     return text + injections("step", 0) + STEP_TRAN.format(step_ps=number(step.step_ps), stop=number(step.settle_ns + step.window_ns))
@@ -273,16 +468,21 @@ def layout(design, build="build"):
     return gds
 
 
-def emit(design, out=".", build="build", with_layout=True):
+def emit(design, out=".", build="build", with_layout=True, band=None):
+    """The netlist and benches; a ring with bands gets the benches of one band."""
     out = Path(out)
     source = design.path.as_posix()
+    if design.bands > 1 and band is None:
+        raise ValueError(f"{design.name} has {design.bands} bands: name the band of its benches")
+    if design.topology == "rail" and with_layout:
+        raise ValueError(f"{design.name}: the shared-rail ring has no layout yet")
     written = [write(out / "cells" / f"{design.name}.spice", netlist(design, source)),
-               write(out / "benches" / "tune.sp", tune_bench(design, source)),
-               write(out / "benches" / "start.sp", start_bench(design, source, [0])),
-               write(out / "benches" / "start_range.sp", start_bench(design, source, [1, 2])),
-               write(out / "benches" / "loop.sp", probe_bench(design, source, "loop")),
-               write(out / "benches" / "ring.sp", probe_bench(design, source, "ring")),
-               write(out / "benches" / "step.sp", step_bench(design, source))]
+               write(out / "benches" / "tune.sp", tune_bench(design, source, band)),
+               write(out / "benches" / "start.sp", start_bench(design, source, [0], band)),
+               write(out / "benches" / "start_range.sp", start_bench(design, source, [1, 2], band)),
+               write(out / "benches" / "loop.sp", probe_bench(design, source, "loop", band)),
+               write(out / "benches" / "ring.sp", probe_bench(design, source, "ring", band)),
+               write(out / "benches" / "step.sp", step_bench(design, source, band))]
     if with_layout:
         written.append(layout(design, build))
     return written

@@ -159,6 +159,62 @@ def window_spread(first, second):
     return max(first, second) / min(first, second) - 1
 
 
+def duty_cycle_pct(time, out, vdd, start, stop):
+    """Time OUT spends above VDD/2 over the whole periods between start and stop, in % of the period.
+
+    Each period runs from one rising crossing to the next and must hold one falling crossing.
+    """
+    level = 0.5 * vdd
+    rising = rising_crossings(time, out, level, HYSTERESIS * vdd)
+    falling = falling_crossings(time, out, level, HYSTERESIS * vdd)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 2:
+        raise NoFigure(f"{len(rising)} rising crossings between {start * 1e9:g} and {stop * 1e9:g} ns, 2 needed")
+    high = 0.0
+    for first, second in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > first) & (falling < second)]
+        if len(inside) != 1:
+            raise NoFigure(f"the period from {first * 1e9:.4g} ns holds {len(inside)} falling crossings, not one")
+        high += inside[0] - first
+    return 100 * high / float(rising[-1] - rising[0])
+
+
+def falling_crossings(time, value, level, hysteresis):
+    return rising_crossings(time, -np.asarray(value), -level, hysteresis)
+
+
+def stage_delays(time, nodes, level, hysteresis, start, periods):
+    """Mean delay of each stage's output edge after its input edge, rising and falling apart, in s.
+
+    Stage k drives nodes[k] from nodes[k - 1]. Each of the first `periods` input edges after
+    start is paired with the next opposite edge of the output.
+    """
+    delays = []
+    for k, out in enumerate(nodes):
+        source = nodes[k - 1]
+        pairs = {"fall": (rising_crossings(time, source, level, hysteresis), falling_crossings(time, out, level, hysteresis)),
+                 "rise": (falling_crossings(time, source, level, hysteresis), rising_crossings(time, out, level, hysteresis))}
+        found = {}
+        for edge, (inputs, outputs) in pairs.items():
+            inputs = inputs[inputs >= start][:periods]
+            if len(inputs) < periods:
+                raise NoFigure(f"stage {k}: {len(inputs)} input edges after {start * 1e9:g} ns, {periods} needed")
+            after = np.searchsorted(outputs, inputs)
+            if after[-1] >= len(outputs):
+                raise NoFigure(f"stage {k}: the last input edge has no {edge}ing output edge after it")
+            found[edge] = float(np.mean(outputs[after] - inputs))
+        delays.append((found["rise"], found["fall"]))
+    return delays
+
+
+def delay_spread_pct(delays):
+    """Largest minus smallest stage delay, the mean of rise and fall, over the mean of all stages, in %."""
+    means = [0.5 * (rise + fall) for rise, fall in delays]
+    if len(means) < 2:
+        raise NoFigure("a spread needs at least two stages")
+    return 100 * (max(means) - min(means)) / float(np.mean(means))
+
+
 def settled_window(time, out, vdd, t_settle=3e-9, periods=10, tolerance=0.002):
     """Two successive windows of whole periods after t_settle, which must agree."""
     first, second, crossings = window_pair(time, out, vdd, t_settle, periods)
@@ -462,18 +518,25 @@ def startup_time(time, out, vdd, periods=10, level=0.9, swing=0.1):
                    f"({t_level * 1e9:.4g} ns), {periods} needed, by {time[-1] * 1e9:.4g} ns")
 
 
+RAIL = "v(xdut.vring)"  # the shared rail, where the ring has one: its nodes swing from 0 to the rail
+
+
 def ring_nodes_in_range(wave, path, low=0.2, high=0.8, tail=10e-9):
-    """A noise source on a node that does not exist floats; a ring node averages mid-range."""
+    """A noise source on a node that does not exist floats; a ring node averages mid-range of its supply."""
     time, vdd = wave["time"], wave["v(vdd)"]
     nodes = sorted(name for name in wave if name.startswith("v(xdut.n"))
     if not nodes:
         raise InputError(f"{path}: no ring node columns v(xdut.nK)")
-    final = float(vdd[-1])
+    supply = RAIL if RAIL in wave else "v(vdd)"
+    final = window_mean(time, wave[supply], time[-1] - tail, time[-1]) if supply == RAIL else float(vdd[-1])
+    if supply == RAIL and final < low * float(vdd[-1]):
+        raise InputError(f"{path}: the rail averages {final:.4g} V over the last {tail * 1e9:g} ns, below {low:g} of "
+                         f"{float(vdd[-1]):.4g} V, so the ring has no supply")
     for name in nodes:
         mean = window_mean(time, wave[name], time[-1] - tail, time[-1])
         if not low * final <= mean <= high * final:
             raise InputError(f"{path}: {name} averages {mean:.4g} V over the last {tail * 1e9:g} ns, "
-                             f"outside {low:g} to {high:g} of {final:.4g} V, so it is not a ring node")
+                             f"outside {low:g} to {high:g} of {final:.4g} V ({supply}), so it is not a ring node")
 
 
 def start_figures(folder, periods=10, indices=(0, 1, 2)):

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 from abode.loop import (LoopError, damping_from_margin, damping_from_overshoot, margin_from_damping, phase_margin,
                         step_overshoot)
 from abode.measure import HYSTERESIS, InputError, read_wrdata, rising_crossings, window_mean
-from abode.start import StartError, tian_return, verdict
+from abode.start import StartError, modes, tian_return, verdict
 
 PROBE_LINE = re.compile(r"^\*\s*probe:\s*(\S+) um of gates on (\S+?)(?:,\s*drains or sources on (\S+))?\s*$", re.I)
 WIDTH = re.compile(r"^w=([-+]?[\d.]+(?:e[-+]?\d+)?)(u|n|m)?$", re.I)
@@ -37,19 +38,32 @@ class Cell:
     elements: tuple
 
 
-def probe_of(deck_text):
-    """(gate width in um, gate net, second net or None) from the deck's probe line.
+def probes_of(deck_text):
+    """Every (gate width in um, gate net, second net or None) of the deck's probe lines, in order.
 
-    The line reads '* probe: W um of gates on NET[, drains or sources on NET]'.
+    A line reads '* probe: W um of gates on NET[, drains or sources on NET]'. Where there are
+    several, break K is measured with breaks 0 to K-1 held open (sequential Nyquist).
     """
-    found = [PROBE_LINE.match(line.strip()) for line in deck_text.splitlines() if line.strip().lower().startswith("* probe:")]
-    if len(found) != 1 or found[0] is None:
+    lines = [line.strip() for line in deck_text.splitlines() if line.strip().lower().startswith("* probe:")]
+    found = [PROBE_LINE.match(line) for line in lines]
+    if not found or None in found:
+        raise ProbeError("the deck needs lines '* probe: W um of gates on NET[, drains or sources on NET]'")
+    probes = []
+    for match in found:
+        try:
+            width = float(match.group(1))
+        except ValueError:
+            raise ProbeError(f"the probe line's gate width {match.group(1)!r} is not a number") from None
+        probes.append((width, match.group(2), match.group(3)))
+    return probes
+
+
+def probe_of(deck_text):
+    """(gate width in um, gate net, second net or None) from the deck's one probe line."""
+    probes = probes_of(deck_text)
+    if len(probes) != 1:
         raise ProbeError("the deck needs exactly one line '* probe: W um of gates on NET[, drains or sources on NET]'")
-    try:
-        width = float(found[0].group(1))
-    except ValueError:
-        raise ProbeError(f"the probe line's gate width {found[0].group(1)!r} is not a number") from None
-    return width, found[0].group(2), found[0].group(3)
+    return probes[0]
 
 
 def width_um(element):
@@ -160,7 +174,14 @@ def is_mos(element):
     return element.name[0].upper() == "M" or (element.name[0].upper() == "X" and MOS_MODEL.match(element.model))
 
 
-def insert(text, top, gate_net, side_net=None, width=None):
+def _moves(element, gate_net, side_net):
+    if not (is_mos(element) and len(element.nodes) == 4 and net_of(element.nodes[1]) == gate_net.lower()):
+        return False
+    d, _, s, _ = element.nodes
+    return side_net is None or side_net.lower() in (net_of(d), net_of(s))
+
+
+def insert(text, top, gate_net, side_net=None, width=None, holds=()):
     """A flat copy of cell top with Tian's probe in place, and the number of gates moved.
 
     Every MOS gate on gate_net (with a drain or source on side_net, where given) moves to node
@@ -169,19 +190,33 @@ def insert(text, top, gate_net, side_net=None, width=None):
     as their net. An extracted coupling capacitor between the gate net and a net on which a
     moved device has its drain or source moves too: it acts as that device's own gate overlap,
     and left on the return side it would close a second loop around the break.
+    Each of holds (width, gate net, side net) is a break held open: its gates move to a node
+    that an inductor ties to the old net at DC and a capacitor holds at AC ground.
     """
     cells = read_netlist(text)
     cell, elements = flatten(cells, top)
-    if any(net_of(node) == PROBE_NODE for e in elements for node in e.nodes):
-        raise ProbeError(f"the netlist already has a net {PROBE_NODE}")
+    if any(net_of(node) == PROBE_NODE or net_of(node).startswith("hold_") for e in elements for node in e.nodes):
+        raise ProbeError(f"the netlist already has a net {PROBE_NODE} or hold_*")
+    held = []
+    for index, (_, hold_gate, hold_side) in enumerate(holds):
+        node = f"hold_{index}"
+        count = 0
+        for k, element in enumerate(elements):
+            if _moves(element, hold_gate, hold_side):
+                d, g, s, b = element.nodes
+                elements[k] = Element(element.name, (d, node, s, b), element.model, element.params)
+                count += 1
+                source = g
+        if not count:
+            raise ProbeError(f"no MOS gate on net {hold_gate} with a drain or source on {hold_side} to hold open in {top}")
+        held += [f"LHOLD{index} {source} {node} 1e6", f"CHOLD{index} {node} 0 1"]
     moved = []
     out = []
     for element in elements:
-        if is_mos(element) and len(element.nodes) == 4 and net_of(element.nodes[1]) == gate_net.lower():
+        if _moves(element, gate_net, side_net):
             d, g, s, b = element.nodes
-            if side_net is None or side_net.lower() in (net_of(d), net_of(s)):
-                moved.append(g)
-                element = Element(element.name, (d, PROBE_NODE, s, b), element.model, element.params)
+            moved.append(g)
+            element = Element(element.name, (d, PROBE_NODE, s, b), element.model, element.params)
         out.append(element)
     if not moved:
         where = f" with a drain or source on {side_net}" if side_net else ""
@@ -202,6 +237,8 @@ def insert(text, top, gate_net, side_net=None, width=None):
     lines = [f"* {top} with Tian's probe on the gates of net {gate_net}, written by abode probe",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     lines += [e.line() for e in out]
+    if held:
+        lines += ["* breaks held open: DC through the inductor, AC ground on the gate side"] + held
     lines += [f"VPROBE {PROBE_NODE} {moved[0]} dc 0 ac {{run1}}",
               f"IPROBE 0 {PROBE_NODE} dc 0 ac {{run2}}",
               f".ends {cell.name}", ""]
@@ -275,6 +312,39 @@ def ring_figures(gains):
                     ("phase_deg", min(v.phase_deg for v in found))]
     else:
         reasons.append("gain_margin_db, phase_deg: a point can rest at DC or has no verdict")
+    return figures, reasons
+
+
+def ring_figures_sequential(gains_by_break):
+    """Start condition of a ring with loops that do not pass one break, such as a shared rail.
+
+    gains_by_break[K] holds T at each point of break K, measured with breaks 0 to K-1 held open.
+    The closed ring's growing modes at a point are the sum over the breaks of each T's
+    encirclements of -1, counted over the whole frequency axis (a DC start beyond -1 is one real
+    mode), because the last break leaves a circuit without loops of its own. The gain margin is
+    that of break 0, the ring's own loop, as for a single break; the margin of the other breaks,
+    whose counts give the modes that break 0 starts from, is printed apart.
+    """
+    figures, reasons, found = [], [], []
+    for index, point in enumerate(POINTS):
+        try:
+            counts = [modes(*gains[index]) for gains in gains_by_break]
+        except (StartError, IndexError) as error:
+            reasons.append(f"ring at {point}: {error}")
+            continue
+        total = sum(count.modes for count in counts)
+        margin = counts[0].margin_db
+        figures += [(f"modes_{point}", total), (f"gain_margin_{point}_db", margin),
+                    (f"rail_margin_{point}_db", min((count.margin_db for count in counts[1:]), default=math.inf))]
+        figures += [(f"modes_{point}_break{k}", count.modes) for k, count in enumerate(counts)]
+        if total <= 0:
+            reasons.append(f"ring at {point}: can rest at DC, {total} growing modes "
+                           f"({', '.join(str(c.modes) for c in counts)} over the breaks)")
+        found.append((total, margin))
+    if len(found) == len(POINTS) and all(total > 0 for total, _ in found):
+        figures.append(("gain_margin_db", min(margin for _, margin in found)))
+    else:
+        reasons.append("gain_margin_db: a point can rest at DC or has no verdict")
     return figures, reasons
 
 

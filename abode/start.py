@@ -126,6 +126,43 @@ def verdict(frequency, response):
     return Verdict(turns == 0, turns, tuple(found), margin, unity, phase)
 
 
+@dataclass(frozen=True)
+class Modes:
+    modes: int
+    margin_db: float
+    crossings: tuple
+    dc_gain: float
+
+
+def modes(frequency, response):
+    """Growing modes that T adds to the loop it closes, counted over negative and positive frequencies.
+
+    Each crossing of the negative real axis beyond -1 at a positive frequency counts twice with
+    its sense (it has a mirror at the negative frequency). T at the lowest frequency must lie near
+    the real axis; where it lies beyond -1 there, the contour crosses once more at DC, a real mode
+    whose sense follows the sign of Im T just above DC. The margin is the smallest gain change, in
+    dB, that would move any of these crossings across -1. The sweep must end where |T| is below 1.
+    """
+    f = np.asarray(frequency, dtype=float)
+    t = np.asarray(response, dtype=complex)
+    found = crossings(f, t)
+    if abs(t[0].imag) >= 0.2 * abs(t[0].real):
+        raise StartError(f"T at {f[0]:.3g} Hz is {t[0]:.3g}, not near the real axis; start the sweep lower")
+    if abs(t[-1]) >= 1:
+        raise StartError(f"|T| at {f[-1]:.3g} Hz is {abs(t[-1]):.3g}, not below 1; end the sweep higher")
+    count = 2 * sum(c.sense for c in found if c.gain > 1)
+    gains = [c.gain for c in found]
+    if t[0].real < 0:
+        gains.append(-t[0].real)
+        if -t[0].real > 1:
+            step = next((value.imag for value in t[1:] if value.imag != 0), 0.0)
+            if step == 0:
+                raise StartError("T stays on the real axis, so the sense of its DC crossing is undecided")
+            count += 1 if step > 0 else -1
+    margin = min((abs(20 * math.log10(g)) for g in gains), default=math.inf)
+    return Modes(count, margin, tuple(found), float(t[0].real))
+
+
 # SMALL-SIGNAL MODEL OF THE RING
 
 def _figures(name, figures):

@@ -24,27 +24,39 @@ def main():
     folder = Path(environment["SIGNOFF_DIR"])
     try:
         text = deck.read_text()
-        width, gate, side = probe.probe_of(text)
-        probed, moved = probe.insert(Path(environment["SIGNOFF_NETLIST"]).read_text(), args.cell, gate, side, width)
+        probes = probe.probes_of(text)
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        if len(probes) > 1 and bench != "ring":
+            raise probe.ProbeError(f"only the ring bench takes more than one break, not {bench}")
+        probed = []
+        for index, (width, gate, side) in enumerate(probes):
+            probed.append(probe.insert(netlist, args.cell, gate, side, width, holds=probes[:index]))
+            print(f"probe: break {index}, {probed[-1][1]} gates, {width:g} um in all, moved to the probe"
+                  + (f", {index} breaks before it held open" if index else ""), file=sys.stderr)
     except (OSError, probe.ProbeError) as error:
         print(f"probe: {error}", file=sys.stderr)
         return 2
-    print(f"probe: {moved} gates, {width:g} um in all, moved to the probe", file=sys.stderr)
-    (folder / "probed.spice").write_text(probed)
     body = text.split("\n", 1)[1]
-    deck = (f"* {bench} probe run\n.include {environment['SIGNOFF_HEADER']}\n"
-            f".include {(folder / 'probed.spice').resolve()}\n{body}")
-    run = folder / "probe"
-    try:
-        characterise.run_ngspice(run, "probe.sp", deck, bench)
-    except characterise.CharacteriseError as error:
-        print(f"probe: {error}", file=sys.stderr)
-        return 1
+    runs = []
+    for index, (netlist_text, _) in enumerate(probed):
+        name = "probed.spice" if index == 0 else f"probed_{index}.spice"
+        (folder / name).write_text(netlist_text)
+        deck_text = (f"* {bench} probe run\n.include {environment['SIGNOFF_HEADER']}\n"
+                     f".include {(folder / name).resolve()}\n{body}")
+        run = folder / ("probe" if index == 0 else f"probe_{index}")
+        try:
+            characterise.run_ngspice(run, "probe.sp", deck_text, bench)
+        except characterise.CharacteriseError as error:
+            print(f"probe: {error}", file=sys.stderr)
+            return 1
+        runs.append(run)
     try:
         if bench == "step":
-            figures, reasons = probe.step_figures(run, probe.loop_gains(run, bench, 1))
+            figures, reasons = probe.step_figures(runs[0], probe.loop_gains(runs[0], bench, 1))
+        elif len(runs) > 1:
+            figures, reasons = probe.ring_figures_sequential([probe.loop_gains(run, bench) for run in runs])
         else:
-            gains = probe.loop_gains(run, bench)
+            gains = probe.loop_gains(runs[0], bench)
             figures, reasons = (probe.loop_figures if bench == "loop" else probe.ring_figures)(gains)
     except probe.ProbeError as error:
         print(f"probe: {error}", file=sys.stderr)

@@ -1,0 +1,391 @@
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from abode import design as design_file
+from abode import emit, measure
+from abode.design import RAIL_DEFAULTS, RAIL_GROUPS, DesignError
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "study"))
+
+import rail  # noqa: E402
+from window import StudyError  # noqa: E402
+
+BASE = ROOT / "study" / "rail.toml"
+STARVED = ROOT / "designs" / "ringvco.toml"
+VDD = 1.2
+BAND_DEVICES = RAIL_GROUPS[("switch", "gate")]
+
+
+# DESIGN FILES
+
+def device_tables(group, sizes=None):
+    sizes = sizes or {}
+    text = ""
+    for name, kind in group.items():
+        w, l = sizes.get(name, (4.0, 4.0) if kind == "cmim" else (1.0, 0.13))
+        text += f'\n[device.{name}]\nkind = "{kind}"\nw = {w}\nl = {l}\n' + ("" if kind == "cmim" else "ng = 1\n")
+    return text
+
+
+def rail_design(tmp_path, options=None, groups=(), sizes=None, table=True, extra=""):
+    """The base rail design with its [rail] table rewritten and the device tables of GROUPS added."""
+    text = BASE.read_text()
+    begin, end = text.index("[rail]\n"), text.index("[control]\n")
+    block = ""
+    if table:
+        values = {**RAIL_DEFAULTS, **(options or {})}
+        if values["bands"] == 2 and "switch" not in (options or {}):
+            values["switch"] = "gate"
+        block = "[rail]\n" + "".join(f"{key} = {json.dumps(value)}\n" for key, value in values.items()) + "\n"
+    text = text[:begin] + block + text[end:] + extra
+    for group in groups:
+        text += device_tables(RAIL_GROUPS[group], sizes)
+    path = tmp_path / "rail.toml"
+    path.write_text(text)
+    return path
+
+
+def test_base_rail_design_loads_with_one_band():
+    loaded = design_file.load(BASE)
+    assert loaded.topology == "rail" and loaded.bands == 1
+    assert loaded.rail == RAIL_DEFAULTS
+    assert set(loaded.devices) == set(design_file.RAIL_BASE)
+
+
+def test_two_band_design_loads(tmp_path):
+    loaded = design_file.load(rail_design(tmp_path, {"bands": 2}, [("switch", "gate")]))
+    assert loaded.bands == 2
+    assert set(BAND_DEVICES) <= set(loaded.devices)
+    assert loaded.devices["mprb"].kind == "pmos"
+
+
+def test_cmim_keeps_its_size(tmp_path):
+    path = rail_design(tmp_path, {"output": "ac"}, [("output", "ac")], sizes={"cc": (5.0, 3.0)})
+    cc = design_file.load(path).devices["cc"]
+    assert (cc.kind, cc.w, cc.l) == ("cmim", 5.0, 3.0)
+
+
+BAD_DESIGNS = {
+    "no rail table": (dict(table=False), r"needs a \[rail\] table"),
+    "unknown rail key": (dict(options={"speed": 2}), r"unknown keys \['speed'\]"),
+    "unknown output": (dict(options={"output": "nokit"}), r"output must be one of"),
+    "three bands": (dict(options={"bands": 3}), r"bands must be one of"),
+    "bands true": (dict(options={"bands": True}), r"bands must be one of"),
+    "band devices missing": (dict(options={"bands": 2}), r"missing \['mgn', 'mgp', 'mgu', 'mprb', 'msn', 'msp'\]"),
+    "band devices unused": (dict(groups=[("switch", "gate")]), r"unknown \['mgn', 'mgp', 'mgu', 'mprb', 'msn', 'msp'\]"),
+    "starved device present": (dict(extra='\n[device.mps]\nkind = "pmos"\nw = 1.0\nl = 0.13\nng = 1\n'),
+                               r"unknown \['mps'\]"),
+    "cmim negative width": (dict(options={"output": "ac"}, groups=[("output", "ac")], sizes={"cc": (-4.0, 4.0)}),
+                            r"device cc: w must be positive"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_DESIGNS)
+def test_bad_rail_design_fails(tmp_path, case):
+    arguments, message = BAD_DESIGNS[case]
+    with pytest.raises(DesignError, match=message):
+        design_file.load(rail_design(tmp_path, **arguments))
+
+
+def test_rail_table_on_a_starved_design_fails(tmp_path):
+    path = tmp_path / "starved.toml"
+    path.write_text(STARVED.read_text() + "\n[rail]\nbands = 1\n")
+    with pytest.raises(DesignError, match="belongs to topology 'rail' only"):
+        design_file.load(path)
+
+
+def test_bands_as_a_float_fails(tmp_path):
+    with pytest.raises(DesignError, match="bands must be one of"):
+        design_file.load(rail_design(tmp_path, {"bands": 2.0}, [("switch", "gate")]))
+
+
+# NETLIST
+
+def subckt(text, name):
+    match = re.search(rf"^\.subckt {name} ([^\n]*)$(.*?)^\.ends {name}$", text, re.M | re.S)
+    assert match, f"no subckt {name}"
+    return match.group(1).split(), match.group(2)
+
+
+def rail_netlist(tmp_path, options, groups):
+    loaded = design_file.load(rail_design(tmp_path, options, groups))
+    return loaded, emit.netlist(loaded, "rail.toml")
+
+
+def test_two_band_netlist_ports_and_band_select(tmp_path):
+    loaded, text = rail_netlist(tmp_path, {"bands": 2}, [("switch", "gate")])
+    ports, stage = subckt(text, "ringvco_stage")
+    assert ports == "IN OUT TAP VRING VBP VBB VDD VDDO VSS".split()
+    assert ports == emit.rail_stage_ports(loaded)
+    assert stage.count("XMPRB ") == 1 and "XMPRB VRING VBB VDD VDD " in stage
+    top_ports, top = subckt(text, "ringvco")
+    assert top_ports == "VCTRL BAND OUT VDD VDDO VSS".split()
+    instances = re.findall(r"^XS\d+ (.*) ringvco_stage$", top, re.M)
+    assert len(instances) == loaded.stages
+    assert all(len(nodes.split()) == len(ports) and nodes.split()[5] == "vbb" for nodes in instances)
+    for device in BAND_DEVICES:
+        if device != "mprb":
+            assert re.search(rf"^X{device.upper()} ", top, re.M), device
+    assert re.search(r"^XMGN vbb BAND vbp ", top, re.M) and re.search(r"^XMGU vbb BAND VDD ", top, re.M)
+
+
+def test_rail_well_puts_the_pmos_bulk_on_the_rail(tmp_path):
+    _, text = rail_netlist(tmp_path, {"well": "rail"}, [])
+    _, stage = subckt(text, "ringvco_stage")
+    assert re.search(r"^XMP OUT IN VRING VRING ", stage, re.M)
+    _, text = rail_netlist(tmp_path, {}, [])
+    assert re.search(r"^XMP OUT IN VRING VDD ", subckt(text, "ringvco_stage")[1], re.M)
+
+
+def test_rail_nmos_adds_the_lower_rail(tmp_path):
+    _, text = rail_netlist(tmp_path, {"nmos": "rail"}, [("nmos", "rail")])
+    ports, stage = subckt(text, "ringvco_stage")
+    assert ports == "IN OUT TAP VRING VBP VRN VBN VDD VDDO VSS".split()
+    assert re.search(r"^XMN OUT IN VRN VSS ", stage, re.M) and re.search(r"^XMNR VRN VBN VSS VSS ", stage, re.M)
+    _, top = subckt(text, "ringvco")
+    assert re.search(r"^XMPM vbn vbp VDD VDD ", top, re.M) and re.search(r"^XMND vbn vbn VSS VSS ", top, re.M)
+
+
+def test_ac_output_writes_the_cmim(tmp_path):
+    _, text = rail_netlist(tmp_path, {"output": "ac"}, [("output", "ac")])
+    assert re.search(r"^XCC ai tap0 cap_cmim w=4u l=4u$", subckt(text, "ringvco")[1], re.M)
+
+
+# BENCHES
+
+def test_dut_lines_of_each_band():
+    with pytest.raises(ValueError):
+        emit.dut_lines("ringvco", 1, 1)
+    with pytest.raises(ValueError):
+        emit.dut_lines("ringvco", 2)
+    assert "VBAND band 0 {vdd}\n" in emit.dut_lines("ringvco", 2, 1)
+    assert "VBAND band 0 0\n" in emit.dut_lines("ringvco", 2, 0)
+    assert emit.dut_lines("ringvco", 2, 0).startswith("XDUT vc band out vdd vddo 0 ringvco\n")
+    assert "VBAND" not in emit.dut_lines("ringvco", 1)
+
+
+def test_emit_of_two_bands_needs_a_band(tmp_path):
+    loaded = design_file.load(rail_design(tmp_path, {"bands": 2}, [("switch", "gate")]))
+    with pytest.raises(ValueError):
+        emit.emit(loaded, tmp_path / "out", with_layout=False)
+    assert not (tmp_path / "out").exists()
+    emit.emit(loaded, tmp_path / "out", with_layout=False, band=1)
+    assert "VBAND band 0 {vdd}" in (tmp_path / "out" / "benches" / "tune.sp").read_text()
+
+
+def test_rail_tune_bench_writes_the_rail_voltage():
+    loaded = design_file.load(BASE)
+    assert emit.tune_columns(loaded) == " v(xdut.vring)"
+    text = emit.tune_bench(loaded, "study/rail.toml")
+    assert re.search(r"^save .* v\(xdut\.vring\)$", text, re.M)
+    writes = re.findall(r"^wrdata tune_\d\d\.dat .*$", text, re.M)
+    assert len(writes) == loaded.tune.points and all(line.endswith(" v(xdut.vring)") for line in writes)
+
+
+def test_starved_netlist_and_tune_bench_equal_the_committed(tmp_path, monkeypatch):
+    # The other five benches are compared with the committed ones in the emit tests.
+    monkeypatch.chdir(ROOT)
+    loaded = design_file.load("designs/ringvco.toml")
+    assert emit.tune_columns(loaded) == ""
+    emit.emit(loaded, tmp_path, with_layout=False)
+    for name in ("cells/ringvco.spice", "benches/tune.sp"):
+        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), name
+
+
+# DUTY CYCLE
+
+def trapezoid(duty, period=1e-9, edge=10e-12, count=12, step=1e-12):
+    """Rising edges centred on k * period, falling edges on k * period + duty * period."""
+    edge_times, edge_levels = [], []
+    for k in range(count):
+        start, fall = k * period, (k + duty) * period
+        edge_times += [start - edge / 2, start + edge / 2, fall - edge / 2, fall + edge / 2]
+        edge_levels += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0, count * period, step)
+    return time, np.interp(time, edge_times, edge_levels)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_duty_of_a_trapezoid(duty):
+    time, out = trapezoid(duty)
+    assert measure.duty_cycle_pct(time, out, VDD, 1.5e-9, 10.5e-9) == pytest.approx(100 * duty, abs=0.5)
+    supply = np.full_like(time, VDD)
+    assert measure.duty_cycle_pct(time, out, supply, 1.5e-9, 10.5e-9) == pytest.approx(100 * duty, abs=0.5)
+
+
+@pytest.mark.parametrize("window", [(2.1e-9, 2.9e-9), (2.5e-9, 3.5e-9)])
+def test_duty_needs_two_rising_crossings(window):
+    time, out = trapezoid(0.5)
+    with pytest.raises(measure.NoFigure):
+        measure.duty_cycle_pct(time, out, VDD, *window)
+
+
+def test_duty_of_a_flat_output_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(measure.NoFigure):
+        measure.duty_cycle_pct(time, np.full_like(time, VDD), VDD, 1e-9, 9e-9)
+
+
+@pytest.mark.parametrize("glitch", ["two falling", "no falling"])
+def test_duty_of_a_glitching_period_fails(glitch):
+    ns = 1e-9
+    if glitch == "two falling":
+        # a dip to 0.52 V, below VDD/2 but above the 0.48 V that re-arms the rising detector
+        levels = [(0, 0), (1, 0), (1.01, VDD), (1.3, VDD), (1.31, 0.52), (1.4, 0.52), (1.41, VDD), (1.6, VDD),
+                  (1.61, 0), (2, 0), (2.01, VDD), (2.5, VDD), (2.51, 0), (3, 0), (3.01, VDD), (3.5, VDD), (3.51, 0)]
+    else:
+        # a runt to 0.65 V, above VDD/2 but below the 0.72 V that re-arms the falling detector
+        levels = [(0, 0), (1, 0), (1.01, VDD), (1.5, VDD), (1.51, 0), (1.7, 0), (1.71, 0.65), (1.8, 0.65),
+                  (1.81, 0), (2, 0), (2.01, VDD), (2.5, VDD), (2.51, 0), (3, 0), (3.01, VDD), (3.5, VDD), (3.51, 0)]
+    time = np.arange(0, 4 * ns, 1e-12)
+    out = np.interp(time, [t * ns for t, _ in levels], [v for _, v in levels])
+    with pytest.raises(measure.NoFigure, match="falling crossings"):
+        measure.duty_cycle_pct(time, out, VDD, 0.5 * ns, 3.8 * ns)
+
+
+# STUDY COVERAGE
+
+def bands(*pairs):
+    return {band: {"f_low": low, "f_high": high} for band, (low, high) in enumerate(pairs)}
+
+
+def test_coverage_just_inside_and_past_the_margins():
+    inside = rail.coverage(bands((0.85, 1.6), (1.3, 2.25)))
+    assert inside["low_ok"] and inside["high_ok"]
+    assert inside["overlap"] == pytest.approx(100 * (1.6 / 1.3 - 1))
+    low = rail.coverage(bands((0.91, 1.6), (1.3, 2.25)))
+    assert not low["low_ok"] and low["high_ok"]
+    high = rail.coverage(bands((0.85, 1.6), (1.3, 2.19)))
+    assert high["low_ok"] and not high["high_ok"]
+    alone = rail.coverage(bands((0.85, 2.25)))
+    assert alone == {"low_ok": True, "high_ok": True, "overlap": None, "needed": False}
+    assert rail.coverage(bands((None, 2.25)))["low_ok"] is False
+    assert rail.coverage(bands((0.85, 1.6), (1.3, None)))["high_ok"] is False
+
+
+def test_overlap_only_where_both_bands_are_needed():
+    assert rail.coverage(bands((0.85, 2.01), (1.3, 2.25)))["overlap"] is None
+    assert rail.coverage(bands((0.85, 1.6), (0.99, 2.25)))["overlap"] is None
+    assert rail.coverage(bands((0.85, 1.99), (1.3, 2.25)))["overlap"] == pytest.approx(100 * (1.99 / 1.3 - 1))
+    assert rail.coverage(bands((0.85, 1.6), (1.01, 2.25)))["overlap"] == pytest.approx(100 * (1.6 / 1.01 - 1))
+    gap = rail.coverage(bands((0.85, 1.4), (1.5, 2.25)))["overlap"]
+    assert gap == pytest.approx(100 * (1.4 / 1.5 - 1)) and gap < 0
+
+
+# STUDY SUMMARY
+
+FIELDS = ("name", "bands", "f_low", "f_high", "lin", "i_core", "overlap", "headroom", "duty")
+
+
+def corner_figures(f_low=0.85, f_high=2.25, lin=3.0, i_core=1.5, vr_err=2.0):
+    values = {"f_low_ghz": f_low, "f_high_ghz": f_high, "lin_err_pct": lin, "i_core_ma": i_core, "vr_err_mv": vr_err}
+    return {key: value for key, value in values.items() if value is not None}
+
+
+def study_row(corners, count=1, duty=True):
+    """CORNERS maps a corner to the figures of each band."""
+    row = {"name": "x", "about": "", "bands": count, "figures": {}, "points": {},
+           "headroom": {corner: {"mpr": 0.08} for corner in corners if corner in rail.SS}}
+    for corner, per_band in corners.items():
+        for band, figures in enumerate(per_band):
+            key = f"{band}/{corner}"
+            row["figures"][key] = figures
+            row["points"][key] = [{"vring_v": 0.7 + 0.1 * n, **({"duty_pct": 48.0 + 2 * n} if duty else {})}
+                                  for n in range(3)]
+    return row
+
+
+def summary(row):
+    cells = [cell.strip() for cell in rail.summary_line(row).strip().strip("|").split("|")]
+    return dict(zip(FIELDS, cells, strict=True))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_summary_picks_the_worst_corner(order):
+    figures = [corner_figures(0.80, 2.30, 2.0, 1.2), corner_figures(0.86, 2.21, 4.0, 1.7)]
+    if order:
+        figures.reverse()
+    line = summary(study_row({"ss_cold": [figures[0]], "ss_hot": [figures[1]]}))
+    assert (line["f_low"], line["f_high"], line["lin"], line["i_core"]) == ("0.860", "2.210", "4.00", "1.700")
+    assert line["duty"] == "48.0 to 52.0" and line["headroom"] == "80"
+
+
+def test_summary_takes_the_least_overlap():
+    cold = [corner_figures(0.85, 1.6), corner_figures(1.3, 2.25)]
+    hot = [corner_figures(0.85, 1.5), corner_figures(1.4, 2.25)]
+    line = summary(study_row({"ss_cold": cold, "ss_hot": hot}, count=2))
+    assert line["overlap"] == f"{100 * (1.5 / 1.4 - 1):.1f}"
+
+
+
+
+def missing(figure):
+    """A two-corner row whose ss_hot corner lacks FIGURE."""
+    if figure == "overlap":
+        cold = [corner_figures(0.85, 1.6), corner_figures(1.3, 2.25)]
+        hot = [corner_figures(0.85, None), corner_figures(1.3, 2.25)]
+        return study_row({"ss_cold": cold, "ss_hot": hot}, count=2)
+    if figure in ("duty", "headroom"):
+        row = study_row({"ss_cold": [corner_figures()]})
+        other = study_row({"ss_hot": [corner_figures()]}, duty=figure != "duty")
+        row["figures"].update(other["figures"])
+        row["points"].update(other["points"])
+        if figure == "duty":
+            row["headroom"].update(other["headroom"])
+        return row
+    values = {"f_low": {"f_low": None}, "f_high": {"f_high": None}, "lin": {"lin": None}, "i_core": {"i_core": None}}
+    return study_row({"ss_cold": [corner_figures()], "ss_hot": [corner_figures(**values[figure])]})
+
+
+@pytest.mark.parametrize("figure", [
+    "f_low", "f_high", "lin",
+    "i_core",
+    "overlap",
+    "duty",
+    "headroom",
+])
+def test_summary_of_a_missing_figure_is_na(figure):
+    assert summary(missing(figure))[figure] == "n/a"
+
+
+def test_band_windows_span_the_points():
+    row = study_row({"tt": [corner_figures()]})
+    row["points"]["0/tt"].append({})
+    window = rail.band_windows(row)["tt"][0]
+    assert window["vring"] == pytest.approx((0.7, 0.9)) and window["duty"] == (48.0, 52.0)
+    assert (window["f_low"], window["f_high"]) == (0.85, 2.25)
+
+
+# STUDY VARIANTS
+
+def test_every_committed_run_is_a_valid_design(tmp_path):
+    runs = tomllib.loads((ROOT / "study" / "rail_runs.toml").read_text())["run"]
+    for entry in runs:
+        path = tmp_path / f"{entry['name']}.toml"
+        path.write_text(rail.variant_text(BASE.read_text(), entry))
+        loaded = design_file.load(path)
+        assert loaded.rail == {**RAIL_DEFAULTS, **entry.get("rail", {})}, entry["name"]
+
+
+def test_variant_of_a_key_the_base_lacks_fails():
+    base = BASE.read_text()
+    assert "\nbands = 1\n" in base
+    with pytest.raises(StudyError, match="no key bands"):
+        rail.variant_text(base.replace("\nbands = 1\n", "\n"), {"name": "x", "rail": {"bands": 2}})
+
+
+def test_variant_adding_a_device_the_base_has_fails():
+    with pytest.raises(StudyError, match="already has device mpr"):
+        rail.variant_text(BASE.read_text(), {"name": "x", "add": {"mpr": {"kind": "pmos", "w": 2.0, "l": 0.13, "ng": 1}}})
+
+
+def test_variant_rail_key_outside_the_rail_table_fails():
+    with pytest.raises(StudyError):
+        rail.variant_text(BASE.read_text(), {"name": "x", "rail": {"stages": 5}})

@@ -11,7 +11,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all lut size predict emit views signoff check study stages unit test clean
+.PHONY: all lut size predict emit views signoff check study rail rail-mismatch stages unit test clean
 
 all: lut size predict signoff
 
@@ -51,6 +51,15 @@ check: signoff
 # Schematic runs of the window study; about 1.5 hours on 8 cores.
 study:
 	$(PYTHON) study/window.py --table doc/window_runs.md
+
+# Schematic runs of the rail study, every band at every corner; about 4 hours on 8 cores.
+rail:
+	$(PYTHON) study/rail.py --table doc/rail_runs.md
+
+# The rail study's 30-sample mismatch spot check of the chosen design at tt, both bands.
+rail-mismatch:
+	$(PYTHON) study/rail.py --mismatch g8 --samples 30
+	$(PYTHON) study/rail.py --no-run --table doc/rail_runs.md
 
 # The stage-count study: the sizing at 3, 5 and 7 stages, each design run on the schematic.
 stages: lut

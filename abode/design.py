@@ -24,12 +24,15 @@ RAIL_GROUPS = {
     ("output", "ac"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos"},
     ("output", "ac_taps"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos", "mdp": "pmos",
                             "mdn": "nmos"},
+    ("output", "ac_nodes"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos", "mdp": "pmos",
+                             "mdn": "nmos"},
     ("output", "receiver"): {"mrp": "pmos", "mrn": "nmos", "mrt": "pmos", "mrs": "nmos"},
 }
 RAIL_OPTIONS = {"nmos": ("vss", "rail"), "well": ("vdd", "rail"), "taps": ("vddo", "rail"),
-                "output": ("buffer", "latch", "ac", "ac_taps", "receiver"), "bands": (1, 2),
-                "switch": ("none", "gate", "source")}
-RAIL_DEFAULTS = {"nmos": "vss", "well": "vdd", "taps": "vddo", "output": "buffer", "bands": 1, "switch": "none"}
+                "output": ("buffer", "latch", "ac", "ac_taps", "ac_nodes", "receiver"), "bands": (1, 2),
+                "switch": ("none", "gate", "source"), "loads": ("tap0", "every")}
+RAIL_DEFAULTS = {"nmos": "vss", "well": "vdd", "taps": "vddo", "output": "buffer", "bands": 1, "switch": "none",
+                 "loads": "tap0"}
 TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
 START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "step_ps": 10.0, "periods": 10,
                   "noise_ua": 0.1, "noise_step_ps": 50.0}
@@ -135,6 +138,8 @@ def rail_devices(options):
     for (key, value), group in RAIL_GROUPS.items():
         if options[key] == value:
             devices.update(group)
+    if options["output"] == "ac_nodes":
+        del devices["mtp"], devices["mtn"]  # each ring node drives its own CC, with no tap inverter
     return devices
 
 
@@ -149,6 +154,8 @@ def rail_options(data, where):
     for key, allowed in RAIL_OPTIONS.items():
         if options[key] not in allowed or type(options[key]) is not type(allowed[0]):
             raise DesignError(f"{where} [rail]: {key} must be one of {', '.join(map(repr, allowed))}, not {options[key]!r}")
+    if options["loads"] == "every" and options["output"] != "ac_nodes":
+        raise DesignError(f"{where} [rail]: loads = 'every' belongs to output 'ac_nodes'")
     if (options["bands"] == 2) != (options["switch"] != "none"):
         raise DesignError(f"{where} [rail]: two bands need a band switch (gate or source), one band none")
     return options

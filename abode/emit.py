@@ -122,7 +122,7 @@ PROBE_RUN = """
 alterparam run1={run1}
 alterparam run2={run2}
 reset
-{alter}ac dec 20 1k 100G
+{alter}ac dec 20 {sweep_from} 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
@@ -263,6 +263,13 @@ XMFN ai VDDO ao VSS {mfn}
 XMBP OUT ao VDDO VDD {mbp}
 XMBN OUT ao VSS VSS {mbn}
 """,
+    "ac_nodes": """\
+* OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
+XMDP bo tap0 VDDO VDD {mdp}
+XMDN bo tap0 VSS VSS {mdn}
+XMBP OUT bo VDDO VDD {mbp}
+XMBN OUT bo VSS VSS {mbn}
+""",
     "ac_taps": """\
 * OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
 XMDP bo tap0 VDDO VDD {mdp}
@@ -271,6 +278,14 @@ XMBP OUT bo VDDO VDD {mbp}
 XMBN OUT bo VSS VSS {mbn}
 """,
 }
+
+# Each stage restores its own ring node to VDDO through CC, with no inverter on the rail.
+AC_NODE = """\
+XCC ai OUT {cc}
+XMIP TAP ai VDDO VDD {mip}
+XMIN TAP ai VSS VSS {min}
+XMFP ai VSS TAP VDD {mfp}
+XMFN ai VDDO TAP VSS {mfn}"""
 
 # Each stage restores its own tap to VDDO: the rail-domain tap drives CC into an inverter on
 # VDDO that the TG MFP, MFN holds at its switching point, so every tap carries the same load.
@@ -319,6 +334,8 @@ def rail_netlist(design, source):
         if rail["taps"] != "rail":
             raise ValueError(f"{design.name}: the AC-coupled taps need the taps on the rail")
         lines += AC_TAP.format(tap_well=tap_well, **sizes).splitlines()
+    elif rail["output"] == "ac_nodes":
+        lines += AC_NODE.format(**sizes).splitlines()
     else:
         lines += [f"XMTP TAP OUT {tap_supply} {tap_well} {sizes['mtp']}",
                   f"XMTN TAP OUT VSS VSS {sizes['mtn']}"]
@@ -332,7 +349,12 @@ def rail_netlist(design, source):
         own = {"IN": f"n{(k - 1) % count}", "OUT": f"n{k}", "TAP": f"tap{k}"}
         top.append(f"XS{k} " + " ".join(own.get(port) or nets[port] for port in ports) + f" {design.name}_stage")
     text = "\n".join(lines) + "\n" + "\n".join(top) + "\n\n"
-    text += RAIL_OUTPUT[rail["output"]].format(well=well, **sizes) + "\n"
+    text += RAIL_OUTPUT[rail["output"]].format(well=well, **sizes)
+    if rail["loads"] == "every":
+        text += "* the same load on every other restored node\n" + "".join(
+            f"XMDP{k} bd{k} tap{k} VDDO VDD {sizes['mdp']}\nXMDN{k} bd{k} tap{k} VSS VSS {sizes['mdn']}\n"
+            for k in range(1, count))
+    text += "\n"
     if rail["switch"] == "gate":
         text += RAIL_BAND.format(**sizes) + "\n"
     if rail["switch"] == "source":
@@ -410,8 +432,9 @@ def start_bench(design, source, indices, band=None):
     return text + ".endc\n.end\n"
 
 
-def injections(bench, index, alter=""):
-    return "".join(PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=alter, bench=bench, tag=tag)
+def injections(bench, index, alter="", sweep_from="1k"):
+    return "".join(PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=alter, bench=bench, tag=tag,
+                                    sweep_from=sweep_from)
                    for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")))
 
 
@@ -429,8 +452,10 @@ def probe_bench(design, source, bench, band=None):
     probe = probe.format(mi=number(devices["mi"].w), inverter=number(devices["mp"].w + devices["mn"].w))
     text = PROBE_HEAD.format(name=design.name, bench=bench, source=source, probe=probe, about=about,
                              vc_lo=number(design.vc_lo), dut=dut(design, band))
+    # T of the rail's breaks still turns below 1 kHz at some points (run g5, ss_hot), so its sweep starts at 1 Hz
+    sweep_from = "1" if bench == "ring" and design.topology == "rail" else "1k"
     for index, vc in enumerate(design.probe_points()):
-        text += injections(bench, index, f"alter vc dc={number(vc)}\n")
+        text += injections(bench, index, f"alter vc dc={number(vc)}\n", sweep_from)
     return text + ".endc\n.end\n"
 
 

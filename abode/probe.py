@@ -209,7 +209,7 @@ def insert(text, top, gate_net, side_net=None, width=None, holds=()):
                 source = g
         if not count:
             raise ProbeError(f"no MOS gate on net {hold_gate} with a drain or source on {hold_side} to hold open in {top}")
-        held += [f"LHOLD{index} {source} {node} 1e6", f"CHOLD{index} {node} 0 1"]
+        held += [f"LHOLD{index} {source} {node} 1e12", f"CHOLD{index} {node} 0 1e3"]
     moved = []
     out = []
     for element in elements:

@@ -146,7 +146,7 @@ def modes(frequency, response):
     f = np.asarray(frequency, dtype=float)
     t = np.asarray(response, dtype=complex)
     found = crossings(f, t)
-    if abs(t[0].imag) >= 0.2 * abs(t[0].real):
+    if abs(t[0]) >= 1 and abs(t[0].imag) >= 0.2 * abs(t[0].real):
         raise StartError(f"T at {f[0]:.3g} Hz is {t[0]:.3g}, not near the real axis; start the sweep lower")
     if abs(t[-1]) >= 1:
         raise StartError(f"|T| at {f[-1]:.3g} Hz is {abs(t[-1]):.3g}, not below 1; end the sweep higher")

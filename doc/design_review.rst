@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. A third reader with a note of the per-finger devices of the post-layout table added cases 58 and 59, from a ring of their own like the table's and from the extracted netlist with its wiring changed. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. A third reader with a note of the per-finger devices of the post-layout table added cases 58 and 59, from a ring of their own like the table's and from the extracted netlist with its wiring changed. The review of the shared starved rail with two bands, before the rail study, found cases 60 to 62. The rail study added cases 63 to 65 from our own runs, and a reader with the requirements, the architecture and a note of the study's changes added cases 66 to 78, from decks of their own on the chosen candidate of run g7 (schematic, 2.5 fF per ring node, about 28 CPU-minutes, no ring, loop or step bench as emitted, no extraction). The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,99 @@ Before any design work, readers who had only the requirements and the architectu
      - medium
      - Not fixed. The per-finger devices need only the widths, finger counts and the kit's z1 and z2, so every geometry of the search can be tabled that way, with the wiring before layout from the floorplan. That is the work of the row abode:predict:floorplan. The floorplan view measures the sizing's own figure against the block (-11.3 to +1.6 %), and a geometry without a post-layout table is refused after extraction rather than read from the schematic table.
      - The floorplan view of ``abode check`` in CI, and the row abode:predict:floorplan of ``signoff/pending``.
+   * - 60
+     - A shared rail that must reach 2.3 GHz at ss_cold runs out of headroom in its feed, so the top band bends. In the review's band-1 run at 1.0 of MPV the rail sat at 0.948 V at VC_HI, MPR had 0.132 V across it against a VDsat of 0.233 V, and the band's linearity was 5.64 % at ss_cold.
+     - high
+     - Inverters twice as wide and MP's well on the rail bring the rail needed for 2.3 GHz at ss_cold down to about 0.89 V with 2.5 fF per node, and the feed at 0.3 um and five times the signed-off width of MPV lowers its VDsat. The top band's linearity is 4.07 % at ss_cold in the chosen design (run g8), within 5 % and past the 2.5 % aim. The 50 mV headroom is not met at the ss corners (-27 mV at ss_cold, -73 mV at ss_hot in run g8), and stands in ``signoff/pending`` with the best figure.
+     - The rail study's runs (``doc/rail_runs.md``), which print the headroom from an operating point of the feed at every corner, and the tune bench in both bands on the schematic.
+   * - 61
+     - The band margins took the mismatch sigma of today's circuit (3.1 % at tt), but the rail follows one mirror ratio, MPV to MPR and the fingers, whose sigma by Pelgrom scaling is about 4.3 %.
+     - medium
+     - The margins of the study come from the chosen design's own 30-sample spot check at tt (``doc/rail_study.md``, section Mismatch), which gives a frequency sigma of 4.8 % at VC_LO, 2.8 % at mid-range and 1.8 % at VC_HI in band 0, and 5.3, 2.0 and 1.3 % in band 1. At VC_LO it is mostly the OTA's offset. With three of those sigmas f_low at ff_hot reads 0.880 GHz and f_high at ss_cold 2.31 GHz.
+     - ``study/rail.py --mismatch`` through ``signoff sim --samples 30``, outside CI.
+   * - 62
+     - The tool's delay table forces a per-stage current that charges its own stage only while it rises, so it cannot describe a shared rail. Its period reads about 4.5 C VRING / I_R where the rail gives about 3 C VRING / I_R, and a prediction would read about 0.98 GHz for a 1.47 GHz point.
+     - high
+     - Not fixed here. The tables, prediction, check and sizing of the rail topology are the tool issue for the rail, which follows the rail's layout.
+     - The row abode:rail:tool of ``signoff/pending``.
+   * - 63
+     - The ring bench breaks the ring at stage 0's gates and counts the turns of T around -1, which holds only where the broken circuit has no growing modes of its own. With a shared rail every stage's source is on the rail, so loops through the rail pass no single break. In run g2 the bench read 0 turns (the ring can rest) at every corner while the start bench saw the ring start within 23 ns.
+     - high
+     - For the rail the ring bench breaks every stage in turn, each with the breaks before it held open by an inductor to the old net and a capacitor to ground, and adds the growing modes of each break, a DC start beyond -1 counting as one real mode. The gain margin is that of the ring's own break. Held breaks are an approximation: the return side of a held break carries no gate load. The ring bench now decides at every corner, band and control point of the chosen design, and says 2 or 4 modes where the start bench starts.
+     - ``tests/test_probe_rail.py`` (mode counts of known responses, the sum over breaks, the held gates), and the ring bench and the start bench in both bands of the chosen design.
+   * - 64
+     - Band fingers switched at their gates through a transmission gate leave the fingers behind VBP at ss_cold, where VBP sits near 0.56 V and both devices of the gate are barely on. Band 1 of runs d1, g1 and g2 drifted by 2 to 3 % between the two windows at VC_LO.
+     - medium
+     - The fingers' gates stay on VBP and a PMOS switch in each finger's source selects the band. The switch takes a few mV of the feed's headroom.
+     - The tune bench's rows bias_settled and bias_settle_time in both bands.
+   * - 65
+     - Tap inverters on the rail swing only to VRING and drive their restorer's CC slowly. Above about 2 GHz at ss_cold the restorer no longer turns over and OUT stops (run g5, band 1 from VCTRL 0.27 V up).
+     - high
+     - Each ring node drives its own CC and restorer, so every node carries the same load and the rail feeds no tap.
+     - The tune and start benches in band 1 at ss_cold.
+   * - 66
+     - Neither band meets both tuning rows alone. Band 0 misses tuning_high at four corners (1.381 GHz at ss_cold) and band 1 misses tuning_low at four corners (1.509 GHz at ff_hot), so the rows pass only if f_low is read from band 0 and f_high from band 1.
+     - high
+     - That is how the rows are read over bands (the datasheet of the rail block will say so, with the coverage of 1.0 to 2.0 GHz and the overlap as figures of their own). The study's window table reads them so, and ``signoff sim`` per band prints each band's own rows, which the study lists as they are.
+     - ``doc/rail_study.md`` (window and rows per band). The combined post of the tune bench is not built yet and stands under rail:block in ``signoff/pending``.
+   * - 67
+     - No band holds 1.47 GHz at every corner, and the change gives no rule for BAND. A fixed preference loses lock as the temperature moves: band 0 at ss ends at 1.534 GHz hot and 1.381 GHz cold, and band 1 at ff starts at 1.163 GHz cold and 1.509 GHz hot.
+     - high
+     - The band is chosen per die so that the lock's VCTRL lies nearest mid-range: band 1 at the ss corners and at tt, band 0 at the ff corners. The chosen band then holds 1.47 GHz at both temperatures of each process corner (``doc/rail_study.md``, section Band choice). A bench that shows this with the mismatch margin is not built.
+     - The study's window table. The band rule's bench stands under rail:block in ``signoff/pending``.
+   * - 68
+     - The restorers sit on VDDO and draw current at their switching point, so the tune bench's core current leaves them out. Near 1.47 GHz they draw 0.298 mA at ff_hot, 0.206 at ff_cold, 0.093 at tt and 0.06 at the ss corners, which would take ff_hot from 0.422 to 0.720 mA. Before the ring starts they draw 0.875 mA at ff_hot.
+     - medium
+     - Not fixed. The sum stays within 1 mA. A restorer on VDD, or one with no static current, is the layout issue's choice, and the core current's definition with it.
+     - The row rail:study:current of ``signoff/pending``.
+   * - 69
+     - VDDO moves the ring's frequency through the restorers' load on the ring nodes: -19.1 %/V at ss_cold in band 1 and -21.3 %/V at ff_cold in band 0 for VDDO alone plus and minus 50 mV. A push bench that moves VDD alone cannot see it.
+     - medium
+     - Not fixed. The push bench must move VDD and VDDO alone and together.
+     - Not yet built (abode:bench:push in ``signoff/pending``).
+   * - 70
+     - Supply pushing for VDD plus and minus 50 mV near 1.47 GHz is +43.2 %/V at ss_cold in band 1, +25.5 %/V at ss_hot in band 1 and +19.0 %/V at tt in band 1, past the stretch row's 20 %/V at the ss corners, because the feed has about 0.16 V across it there.
+     - medium
+     - Not fixed. It follows from the feed's headroom (case 60). A replica of VRING on MPV's drain would make the mirror see the feed's drain voltage.
+     - Not yet built (abode:bench:push), and the row rail:study:headroom.
+   * - 71
+     - The planted fault that shrinks MPS and MNS has no device to act on in the rail, and shrinking MPR alone by 4 leaves tt at 2.202 GHz in band 1, so the fault is not caught there.
+     - medium
+     - The fault of the rail block shrinks MPR and MPRB together and is judged in band 1.
+     - Not yet built (abode:fault:starve_shrink in ``signoff/pending``).
+   * - 72
+     - The start bench's noise is ``trrandom``, whose values changed between two identical runs of the reader's deck without a seed.
+     - low
+     - None needed under signoff, whose header sets ``.option seed=1`` for every run (seen in the study's run folders). A deck run outside signoff must set the seed itself.
+     - signoff's own header.
+   * - 73
+     - Every band doubles the tune and start benches. On the schematic the tune bench simulates 614 ns and the start benches 1130 ns per band and corner, about 26 and 21 CPU-minutes for both bands before extraction.
+     - medium
+     - The layout issue holds ``make test`` within its budget and measures the benches' cost after extraction.
+     - rail:block in ``signoff/pending``.
+   * - 74
+     - Only stage 0's restored node drives the buffer, so the stages are not identical: the reader found a stage delay spread of 2.28 % at tt in band 0 with no mismatch, and 0.65 % with the same inverter as a dummy on the other two nodes.
+     - medium
+     - Every restored node drives a copy of the buffer's first inverter (run g8, the chosen design).
+     - ``study/rail.py --mismatch`` (nominal spread), ``tests/test_rail.py`` (the design file is run g8).
+   * - 75
+     - The change's note claimed 1 to 3 % linearity per band. The tune points give 4.09 % at ss_cold and 3.85 % at ss_hot in band 1.
+     - low
+     - The study reports the measured figures, within 5 % and past the 2.5 % aim.
+     - ``doc/rail_study.md`` and ``doc/rail_runs.md``.
+   * - 76
+     - The tracking limit of 10 mV does not hold with mismatch. Over 10 seeds at tt VR moved by -12.4 to +8.6 mV from its nominal, and ff_hot already sits at +9.9 mV.
+     - low
+     - Not fixed. The study's 30 seeds give the same picture (section Mismatch). The stages bench of the next issues holds it against the kit's mismatch, and the OTA's output mirror would need matched drain voltages.
+     - Not yet built (abode:bench:stages in ``signoff/pending``).
+   * - 77
+     - The loop bench runs at the DC point with the ring idle.
+     - low
+     - As for the signed-off block, the step bench cross-checks the margin with the ring running at mid-range. The reader's VCTRL steps with the ring running overshot by 6.4 to 10.9 %, which agrees with 45 deg or more. The study did not run the step bench.
+     - The step bench (row loop_step_agreement) of the rail block, not yet run.
+   * - 78
+     - The PMOS of the restorers and the buffer have their wells on VDD and their sources on VDDO, so a VDDO above VDD would forward-bias the junction.
+     - low
+     - Not fixed. As in the signed-off block's buffer, VDDO must not exceed VDD. The datasheet of the rail block must say so, or the wells move to VDDO.
+     - rail:block in ``signoff/pending``.
+

@@ -54,11 +54,24 @@ def variant_text(base_text, entry):
         if not count:
             raise StudyError(f"{entry['name']}: the base design's [rail] table has no key {key}")
         text = text[:start] + block + text[end:]
+    for name in entry.get("drop", []):
+        start = text.find(f"[device.{name}]\n")
+        if start < 0:
+            raise StudyError(f"{entry['name']}: the base design has no device {name} to drop")
+        end = text.find("\n[", start + 1)
+        text = text[:start] + ("" if end < 0 else text[end + 1:])
     for name, table in entry.get("add", {}).items():
         if f"[device.{name}]" in text:
             raise StudyError(f"{entry['name']}: the base design already has device {name}")
         body = "\n".join(f"{k} = " + (f'"{v}"' if isinstance(v, str) else str(v)) for k, v in table.items())
         text = text.rstrip("\n") + f"\n\n[device.{name}]\n{body}\n"
+    for key, value in entry.get("tune", {}).items():
+        start = text.find("\n[bench.tune]\n")
+        end = text.find("\n[", start + 1)
+        block, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text[start:end], count=1, flags=re.M)
+        if start < 0 or not count:
+            raise StudyError(f"{entry['name']}: the base design's [bench.tune] table has no key {key}")
+        text = text[:start] + block + text[end:]
     return apply_edits(text, entry.get("edits", []))
 
 
@@ -128,18 +141,31 @@ op
 
 
 def headroom(folder, corner, design, vbp, vring, band):
-    """VDD minus VRING, less the VDsat of the feed and the band fingers at their bias, from an op run."""
+    """VDS less VDsat of the feed and of a band finger (behind its switch, where it has one), from an op run.
+
+    Each device carries its share of one stage at the mean VBP and VRING of the point.
+    """
     names = ["mpr"] + (["mprb"] if band else [])
-    devices = "\n".join(f"X{name} d g vdd vdd {emit.instance(design.devices[name])}" for name in names)
-    prints = "\n".join(f"print @n.x{name}.nsg13_lv_pmos[vdss]" for name in names)
+    lines = [f"Xmpr d g vdd vdd {emit.instance(design.devices['mpr'])}"]
+    source = "vdd"
+    if band and design.rail["switch"] == "source":
+        lines.append(f"Xmsw fs 0 vdd vdd {emit.instance(design.devices['msw'])}")
+        source = "fs"
+    if band:
+        lines.append(f"Xmprb d g {source} vdd {emit.instance(design.devices['mprb'])}")
+    prints = "\n".join(f"print @n.x{name}.nsg13_lv_pmos[vdss] @n.x{name}.nsg13_lv_pmos[vds]" for name in names)
     c = CORNERS[corner]
     text = HEADROOM_DECK.format(corner=corner, models=kit.model_dir(), process=c.process, temp=c.temp, vdd=c.vdd,
-                                vbp=vbp, vring=vring, devices=devices, prints=prints)
+                                vbp=vbp, vring=vring, devices="\n".join(lines), prints=prints)
     run_deck((str(folder), text))
-    found = dict(re.findall(r"@n\.x(\w+)\.nsg13_lv_pmos\[vdss\] = (\S+)", (Path(folder) / "ngspice.out").read_text()))
-    if set(found) != set(names):
-        raise StudyError(f"{folder}: the op run printed VDsat of {sorted(found)}, not of {names}")
-    return {name: c.vdd - vring - float(value) for name, value in found.items()}
+    out = (Path(folder) / "ngspice.out").read_text()
+    found = {}
+    for name in names:
+        values = dict(re.findall(rf"@n\.x{name}\.nsg13_lv_pmos\[(vdss|vds)\] = (\S+)", out))
+        if set(values) != {"vdss", "vds"}:
+            raise StudyError(f"{folder}: the op run printed no VDS and VDsat of {name}")
+        found[name] = abs(float(values["vds"])) - float(values["vdss"])
+    return found
 
 
 # ONE RUN

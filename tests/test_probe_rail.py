@@ -119,8 +119,8 @@ def test_held_breaks_tie_their_gates_through_an_inductor():
     text, moved = probe.insert(netlist, "ringvco", "n1", "n2", width, holds=probes[:2])
     lines = text.splitlines()
     assert moved == 2
-    assert "LHOLD0 n2 hold_0 1e6" in lines and "CHOLD0 hold_0 0 1" in lines
-    assert "LHOLD1 n0 hold_1 1e6" in lines and "CHOLD1 hold_1 0 1" in lines
+    assert "LHOLD0 n2 hold_0 1e12" in lines and "CHOLD0 hold_0 0 1e3" in lines
+    assert "LHOLD1 n0 hold_1 1e12" in lines and "CHOLD1 hold_1 0 1e3" in lines
     assert any(line.startswith("Xxs0_XMP n0 hold_0 ") for line in lines)
     assert any(line.startswith("Xxs1_XMN n1 hold_1 ") for line in lines)
     assert any(line.startswith("Xxs2_XMP n2 probe_x ") for line in lines)
@@ -131,3 +131,9 @@ def test_a_hold_with_no_gate_is_refused():
     netlist = emit.netlist(rail, "study/rail.toml")
     with pytest.raises(ProbeError, match="to hold open"):
         probe.insert(netlist, "ringvco", "n1", "n2", holds=[(1.0, "nowhere", "n0")])
+
+
+def test_a_sweep_that_starts_inside_the_unit_circle_off_the_axis_is_counted():
+    f, t = response(20.0, [1e8, 1e8, 1e8])
+    small = t * 2.5e-4 * np.exp(-0.3j)  # |T| 0.005 at 1 kHz, 17 deg off the axis
+    assert start.modes(f, small).modes == 0

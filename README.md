@@ -35,6 +35,8 @@ The benches are:
 
 `make study` reruns the window study (`study/window.py` on the variants listed in `study/window.toml`) on the schematic and rewrites `doc/window_runs.md`. It is not part of `make test`.
 
+`make rail` reruns the rail study (`study/rail.py` on the runs listed in `study/rail_runs.toml`, every band at every corner) and rewrites `doc/rail_runs.md`, and `make rail-mismatch` its 30-sample spot check. The study's chosen design is `designs/ringvco_rail.toml`, a shared starved rail with two bands (`doc/rail_study.md`). `abode emit designs/ringvco_rail.toml --no-layout --band 0` (or `1`) writes its netlist and the benches of one band. Neither is part of `make test`, and the design is not laid out or signed off yet.
+
 `benches/probe.py` runs the three probe benches. It puts the probe into a copy of the netlist that signoff hands it (schematic or extracted), runs ngspice and prints the figures.
 
 ## Tools
@@ -64,5 +66,5 @@ Every package that the project imports was served by PyPI, so no replacement is 
 | `cells/`, `benches/` | emitted netlist and testbenches, their post scripts and the probe runner |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
-| `study/` | the window study harness, its list of runs and the design it starts from, and the stage-count study harness |
-| `doc/` | the datasheet, the lookup table notes, the sizing notes, the prediction check, the window and stage-count studies and the design review |
+| `study/` | the window study harness, its list of runs and the design it starts from, the stage-count study harness, and the rail study harness with its runs, base design and mismatch post |
+| `doc/` | the datasheet, the lookup table notes, the sizing notes, the prediction check, the window, stage-count and rail studies and the design review |

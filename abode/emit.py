@@ -263,13 +263,6 @@ XMFN ai VDDO ao VSS {mfn}
 XMBP OUT ao VDDO VDD {mbp}
 XMBN OUT ao VSS VSS {mbn}
 """,
-    "ac_nodes": """\
-* OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
-XMDP bo tap0 VDDO VDD {mdp}
-XMDN bo tap0 VSS VSS {mdn}
-XMBP OUT bo VDDO VDD {mbp}
-XMBN OUT bo VSS VSS {mbn}
-""",
     "ac_taps": """\
 * OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
 XMDP bo tap0 VDDO VDD {mdp}
@@ -278,6 +271,8 @@ XMBP OUT bo VDDO VDD {mbp}
 XMBN OUT bo VSS VSS {mbn}
 """,
 }
+
+RAIL_OUTPUT["ac_nodes"] = RAIL_OUTPUT["ac_taps"]
 
 # Each stage restores its own ring node to VDDO through CC, with no inverter on the rail.
 AC_NODE = """\

@@ -139,8 +139,8 @@ def modes(frequency, response):
 
     Each crossing of the negative real axis beyond -1 at a positive frequency counts twice with
     its sense (it has a mirror at the negative frequency). T at the lowest frequency must lie near
-    the real axis; where it lies beyond -1 there, the contour crosses once more at DC, a real mode
-    whose sense follows the sign of Im T just above DC. The margin is the smallest gain change, in
+    the real axis unless it lies inside the unit circle; where it lies beyond -1 there, the contour
+    crosses once more at DC, a real mode whose sense follows the sign of Im T just above DC. The margin is the smallest gain change, in
     dB, that would move any of these crossings across -1. The sweep must end where |T| is below 1.
     """
     f = np.asarray(frequency, dtype=float)

@@ -78,7 +78,7 @@ The ring bench decides at every corner, band and control point, with two growing
 
 - **The rail's headroom.** The top band must reach 2.2 GHz at ss_cold, where VDD is 1.08 V. The ring's frequency is set by the rail voltage alone at each corner, and 2.3 GHz at ss_cold needs VRING near 0.89 V with 2.5 fF per node (runs c1, d2, f3). That leaves the feed about 0.19 V, against a VDsat of about 0.18 V at ss_cold and 0.22 to 0.25 V at ss_hot, where the mobility is low (runs d1, d2, g8). Wider feeds lower VDsat only slowly (MPV from 40 to 64 um lowered it 12 % at ss_hot, runs d2 and d1), and every um of them loads VBP.
 - **VBP.** VBP carries MPV, MPR and the band fingers, 95 um of gate at 0.3 um in the chosen design against 40 um at 0.13 um in the signed-off block. The loop margin rises to 57 deg and more, but the loop settles slower. At ss_cold and VC_LO in band 1 of runs d1, g1 and g2 the frequency still moved by 2 to 3 % between the two windows after 15 ns. Two causes were found. The first two-band runs switched the band fingers' gates between VBP and VDD through a transmission gate, and at ss_cold VBP sits near 0.56 V, where both of its devices are barely on. The finger gates then follow VBP through some hundred kOhm. Switching the fingers in their sources (run g4) removed it. The second is the loop itself, which settles 5 ns late at ss_hot in band 0 (run g4). The chosen design takes its tune windows after 25 ns.
-- **The output path at ss_cold.** A ring node swings from 0 to VRING, so a tap inverter on VDDO never turns its PMOS off (run s0, where OUT stays high for 8 to 27 % of the period and gives no frequency at ff_hot). Taps on the rail resolve the swing but are slow, and above about 2 GHz at ss_cold their swing through CC no longer turns the restorer over (runs a4, g5). The chosen design feeds each restorer from its ring node.
+- **The output path at ss_cold.** A ring node swings from 0 to VRING, so a tap inverter on VDDO never turns its PMOS off (run s0, where OUT is high for 16 to 27 % of the period at the ss corners and gives no frequency at ff_hot). Taps on the rail resolve the swing but are slow, and above about 2 GHz at ss_cold their swing through CC no longer turns the restorer over (runs a4, g5). The chosen design feeds each restorer from its ring node.
 - **The corner spread.** At equal control voltage ff_hot runs 1.5 (VC_HI) to 2.0 (VC_LO) times faster than ss_cold in run g8. The margins ask f_high at ss_cold to be 2.44 times f_low at ff_hot, so one band would have to span about 4.9 to 1, and a band spans 2.4 to 3.6 to 1 over 0.12 to 0.42 V. Two bands are needed, and at ss_cold and ff_hot one of them alone covers 1.0 to 2.0 GHz.
 
 ## Ways tried
@@ -87,9 +87,9 @@ The ring bench decides at every corner, band and control point, with two growing
 
 | Way | Runs | Outcome |
 |---|---|---|
-| The shared rail of the issue, taps on VDDO | s0 | ss_cold 0.421 / 1.431 GHz, close to the issue's 0.442 / 1.441 GHz. OUT gives no frequency at ff_hot, and its duty is 8 to 27 % where it runs |
-| Taps on the rail, a cross-coupled latch on VDDO set by tap0 and its complement | s1, s4 | with 2/0.13 um NMOS the latch never flips. With 4/0.13 um NMOS and 0.3/0.3 um PMOS it flips, but OUT misses periods at every corner (duty 25 to 80 %) |
-| Taps on the rail, an AC-coupled inverter held at its switching point | s2, s3, a1 | OUT runs at every corner, with the duty 40 to 51 % |
+| The shared rail of the issue, taps on VDDO | s0 | ss_cold 0.421 / 1.431 GHz, close to the issue's 0.442 / 1.441 GHz. OUT gives no frequency at ff_hot, and is high for 16 to 27 % of the period at the ss corners |
+| Taps on the rail, a cross-coupled latch on VDDO set by tap0 and its complement | s1, s4 | with 2/0.13 um NMOS the latch never flips. With 4/0.13 um NMOS and 0.3/0.3 um PMOS it flips, but OUT misses periods or glitches at every corner (duty 26 to 73 % at ss_hot, the one corner where it can be read) |
+| Taps on the rail, an AC-coupled inverter held at its switching point | s2, s3, a1 | OUT runs at every corner and point, with the duty 38 to 51 % |
 | A self-biased differential receiver comparing tap0 with tap1, whose difference changes sign every half period | b1, b2, b3 | OUT stays high or low at most points. Its inputs sit near VRING/2, about 0.4 V, where its NMOS pair barely conducts at ss. We did not pursue it |
 | MP's well on the rail | a2 | 3 to 8 % faster at the same rail current, and about 30 mV less rail. Kept |
 | Inverters twice as wide (8/0.13 and 4/0.13 um) | a3, a4 | 25 % faster at the same rail voltage, because the 2.5 fF and the tap no longer dominate the node. Kept |
@@ -136,7 +136,7 @@ The OTA keeps VR within -3.1 to +9.9 mV of VCTRL in both bands. The +9.9 mV lies
 - The step bench, the noise and push benches, and the planted fault were not run on this design. The design reader's decks put supply pushing at +43 %/V at ss_cold in band 1 and found VDDO pushing of about -20 %/V through the restorers (design review cases 69 and 70).
 - Mismatch was run at tt only, on the schematic.
 - The 2.5 fF per ring node stands in for the wiring until the stage cell is drawn. On the schematic with no wiring, band 1 reaches 2.579 GHz at ss_cold, against 2.400 GHz with it.
-- abode cannot describe a shared rail, so the study sized by hand (abode:rail:tool).
+- abode cannot describe a shared rail, so the sizes come from the study's runs and not from `abode size` (abode:rail:tool).
 
 ## Cost
 

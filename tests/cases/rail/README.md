@@ -1,6 +1,6 @@
 # Rail study test cases
 
-These files are written by hand for tests/test_rail_measure.py.
+These files are inputs of tests/test_rail_measure.py; no tool writes them.
 
 | File | Contents |
 |---|---|

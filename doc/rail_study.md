@@ -72,7 +72,7 @@ The headroom, the linearity aim and the restorers' current stand in `signoff/pen
 
 Read over the bands as the rail block will read them (f_low from band 0, f_high from band 1, the worst linearity, the current of the bands that hold 1.47 GHz), every binding row holds at every corner on the schematic. Each band's own tune bench misses one of the two tuning rows, as it must (design review case 66). Area and the rows after extraction wait for the layout.
 
-The ring bench decides at every corner, band and control point, with two growing modes (four at ff_cold) wherever the start bench sees the ring start, which is the cross-check of its mode count. We ran the start bench at VC_LO, mid-range and VC_HI. The step bench was not run.
+The ring bench decides at every corner, band and control point, with two growing modes (four at ff_cold, mid-range and VC_HI, in band 0) at every point where the start bench sees the ring start, which is the cross-check of its mode count. We ran the start bench at VC_LO, mid-range and VC_HI. The step bench was not run.
 
 ## What binds
 

@@ -16,16 +16,15 @@ RAIL_BASE = {
     "mpv": "pmos", "rdeg": "rppd",
     "mpb": "pmos", "rb": "rppd", "mpt": "pmos", "mi": "pmos", "ml": "nmos", "mon": "nmos", "mop": "pmos",
 }
+RESTORER = {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos"}
 RAIL_GROUPS = {
     ("switch", "gate"): {"mprb": "pmos", "msp": "pmos", "msn": "nmos", "mgp": "pmos", "mgn": "nmos", "mgu": "pmos"},
     ("switch", "source"): {"mprb": "pmos", "msw": "pmos", "msp": "pmos", "msn": "nmos"},
     ("nmos", "rail"): {"mnr": "nmos", "mpm": "pmos", "mnd": "nmos"},
     ("output", "latch"): {"mxp": "pmos", "mxn": "nmos", "mlp": "pmos", "mln": "nmos"},
-    ("output", "ac"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos"},
-    ("output", "ac_taps"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos", "mdp": "pmos",
-                            "mdn": "nmos"},
-    ("output", "ac_nodes"): {"cc": "cmim", "mfp": "pmos", "mfn": "nmos", "mip": "pmos", "min": "nmos", "mdp": "pmos",
-                             "mdn": "nmos"},
+    ("output", "ac"): RESTORER,
+    ("output", "ac_taps"): {**RESTORER, "mdp": "pmos", "mdn": "nmos"},
+    ("output", "ac_nodes"): {**RESTORER, "mdp": "pmos", "mdn": "nmos"},
     ("output", "receiver"): {"mrp": "pmos", "mrn": "nmos", "mrt": "pmos", "mrs": "nmos"},
 }
 RAIL_OPTIONS = {"nmos": ("vss", "rail"), "well": ("vdd", "rail"), "taps": ("vddo", "rail"),

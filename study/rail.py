@@ -20,7 +20,7 @@ from abode import emit, kit  # noqa: E402
 from abode.measure import (HYSTERESIS, InputError, NoFigure, duty_cycle_pct, read_wrdata,  # noqa: E402
                            rising_crossings, tune_figures, window_mean)
 from abode.runs import run_deck  # noqa: E402
-from window import CORNERS, StudyError, apply_edits, header  # noqa: E402
+from window import CORNERS, StudyError, apply_edits, copy_tree, header, sim_rows  # noqa: E402
 
 F_REF = 1.47
 WIRING_FF = 2.5
@@ -76,7 +76,7 @@ def variant_text(base_text, entry):
 
 
 def write_variant(entry, out):
-    base = Path(out) / entry["name"]
+    base = Path(out).resolve() / entry["name"]
     if base.exists():
         shutil.rmtree(base)
     base.mkdir(parents=True)
@@ -224,34 +224,29 @@ def run(entry, out, jobs):
     return row
 
 
-def run_benches(name, base, design, band, benches, jobs):
-    """Rows of the project's own benches on one band of the variant's schematic, from signoff sim in a copy of the tree."""
-    tree = base / f"tree{band}"
-    if tree.exists():
-        shutil.rmtree(tree)
-    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info"))
-    shutil.copy(base / "design.toml", tree / "designs" / "ringvco.toml")
-    shutil.copy(base / f"b{band}" / "cells" / "ringvco.spice", tree / "cells" / "ringvco.spice")
-    for deck in (base / f"b{band}" / "benches").glob("*.sp"):
-        shutil.copy(deck, tree / "benches" / deck.name)
+PORTS = 'ports = "VCTRL OUT VDD VDDO VSS"'
+
+
+def band_tree(name, base, design, band, folder):
+    """A copy of the tree with one band's netlist and benches, and the band input among the cell's ports."""
+    tree = copy_tree(base / folder, base / "design.toml", base / f"b{band}" / "cells" / "ringvco.spice",
+                     base / f"b{band}" / "benches")
     if design.bands > 1:
         config = tree / "signoff" / "ringvco.toml"
         text = config.read_text()
-        if text.count('ports = "VCTRL OUT VDD VDDO VSS"') != 1:
+        if text.count(PORTS) != 1:
             raise StudyError(f"{name}: signoff/ringvco.toml has no single port line to give the band input")
-        config.write_text(text.replace('ports = "VCTRL OUT VDD VDDO VSS"', 'ports = "VCTRL BAND OUT VDD VDDO VSS"'))
+        config.write_text(text.replace(PORTS, 'ports = "VCTRL BAND OUT VDD VDDO VSS"'))
+    return tree
+
+
+def run_benches(name, base, design, band, benches, jobs):
+    """Rows of the project's own benches on one band of the variant's schematic, from signoff sim in a copy of the tree."""
+    tree = band_tree(name, base, design, band, f"tree{band}")
     result = subprocess.run(["signoff", "sim", "signoff/ringvco.toml", *benches, "--schematic", "-j", str(min(jobs, 5)),
                              "--out", str(base / f"signoff{band}")], cwd=tree, capture_output=True, text=True)
     (base / f"signoff{band}.log").write_text(result.stdout + result.stderr)
-    rows = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"row (\w+), (met|missed) on the schematic: (\S+) (\S+) .* at (\w+);", line)
-        if match:
-            rows[match.group(1)] = {"value": float(match.group(3)), "unit": match.group(4), "met": match.group(2) == "met",
-                                    "corner": match.group(5)}
-        unmeasured = re.match(r"row (\w+), not measured: (.*)$", line)
-        if unmeasured:
-            rows[unmeasured.group(1)] = {"value": None, "met": False, "note": unmeasured.group(2)}
+    rows = sim_rows(result.stdout)
     missing = [bench for bench in benches if not any(row.startswith(ROWS.get(bench, bench)) for row in rows)]
     if missing:
         raise StudyError(f"{name}: signoff sim printed no row of {', '.join(missing)}; see {base / f'signoff{band}.log'}")
@@ -298,15 +293,10 @@ def mismatch_deck(design, band, floor_ghz):
 def run_mismatch(entry, out, band, samples, jobs):
     """signoff sim of the mismatch deck at tt with fixed-seed samples, in a copy of the tree, apart from the tune runs."""
     base, design = write_variant(dict(entry, name=f"{entry['name']}_mc"), out)
-    tree = base / f"mc_tree{band}"
-    shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info"))
-    shutil.copy(base / "design.toml", tree / "designs" / "ringvco.toml")
-    shutil.copy(base / f"b{band}" / "cells" / "ringvco.spice", tree / "cells" / "ringvco.spice")
+    tree = band_tree(entry["name"], base, design, band, f"mc_tree{band}")
     (tree / "benches" / "mc.sp").write_text(mismatch_deck(design, band, entry.get("floor_ghz", FLOOR_GHZ)))
     config = tree / "signoff" / "ringvco.toml"
     text = config.read_text()
-    if design.bands > 1:
-        text = text.replace('ports = "VCTRL OUT VDD VDDO VSS"', 'ports = "VCTRL BAND OUT VDD VDDO VSS"')
     text += ('\n[[bench]]\nname = "mc"\ndeck = "benches/mc.sp"\n'
              f'post = "python3 study/rail_mc_post.py --stages {design.stages} --settle-ns {design.tune.settle_ns:g} '
              f'--periods {design.tune.periods}"\n')

@@ -128,19 +128,22 @@ def write_variant(name, design_path, edits, replace, out):
     return base, design, str(cells.resolve())
 
 
-def run_benches(name, base, benches, jobs):
-    """Rows of the project's own benches on the variant's schematic, from signoff sim in a copy of the tree."""
-    tree = base / "tree"
+def copy_tree(tree, design, cells, benches=None):
+    """A copy of the project without its build, holding a variant's design file, netlist and benches."""
+    if tree.exists():
+        shutil.rmtree(tree)
     shutil.copytree(ROOT, tree, ignore=shutil.ignore_patterns(".git", ".venv", "build", "__pycache__", "*.egg-info"))
-    shutil.copy(base / "design.toml", tree / "designs" / "ringvco.toml")
-    shutil.copy(base / "cells" / "ringvco.spice", tree / "cells" / "ringvco.spice")
-    for deck in (base / "benches").glob("*.sp"):
+    shutil.copy(design, tree / "designs" / "ringvco.toml")
+    shutil.copy(cells, tree / "cells" / "ringvco.spice")
+    for deck in (Path(benches).glob("*.sp") if benches else ()):
         shutil.copy(deck, tree / "benches" / deck.name)
-    result = subprocess.run(["signoff", "sim", "signoff/ringvco.toml", *benches, "--schematic", "-j", str(min(jobs, 5)),
-                             "--out", str(base / "signoff")], cwd=tree, capture_output=True, text=True)
-    (base / "signoff.log").write_text(result.stdout + result.stderr)
+    return tree
+
+
+def sim_rows(stdout):
+    """Each row that signoff sim printed: value, unit, met and corner, or the note of a row not measured."""
     rows = {}
-    for line in result.stdout.splitlines():
+    for line in stdout.splitlines():
         match = re.match(r"row (\w+), (met|missed) on the schematic: (\S+) (\S+) .* at (\w+);", line)
         if match:
             rows[match.group(1)] = {"value": float(match.group(3)), "unit": match.group(4), "met": match.group(2) == "met",
@@ -148,6 +151,16 @@ def run_benches(name, base, benches, jobs):
         unmeasured = re.match(r"row (\w+), not measured: (.*)$", line)
         if unmeasured:
             rows[unmeasured.group(1)] = {"value": None, "met": False, "note": unmeasured.group(2)}
+    return rows
+
+
+def run_benches(name, base, benches, jobs):
+    """Rows of the project's own benches on the variant's schematic, from signoff sim in a copy of the tree."""
+    tree = copy_tree(base / "tree", base / "design.toml", base / "cells" / "ringvco.spice", base / "benches")
+    result = subprocess.run(["signoff", "sim", "signoff/ringvco.toml", *benches, "--schematic", "-j", str(min(jobs, 5)),
+                             "--out", str(base / "signoff")], cwd=tree, capture_output=True, text=True)
+    (base / "signoff.log").write_text(result.stdout + result.stderr)
+    rows = sim_rows(result.stdout)
     missing = [bench for bench in benches if not any(row.startswith(ROWS[bench]) for row in rows)]
     if missing:
         raise StudyError(f"{name}: signoff sim printed no row of {', '.join(missing)}; see {base / 'signoff.log'}")

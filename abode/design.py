@@ -29,9 +29,9 @@ RAIL_GROUPS = {
 }
 RAIL_OPTIONS = {"nmos": ("vss", "rail"), "well": ("vdd", "rail"), "taps": ("vddo", "rail"),
                 "output": ("buffer", "latch", "ac", "ac_taps", "ac_nodes", "receiver"), "bands": (1, 2),
-                "switch": ("none", "gate", "source"), "loads": ("tap0", "every")}
+                "switch": ("none", "gate", "source"), "loads": ("tap0", "every"), "restorers": ("vddo", "vdd")}
 RAIL_DEFAULTS = {"nmos": "vss", "well": "vdd", "taps": "vddo", "output": "buffer", "bands": 1, "switch": "none",
-                 "loads": "tap0"}
+                 "loads": "tap0", "restorers": "vddo"}
 TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
 START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "step_ps": 10.0, "periods": 10,
                   "noise_ua": 0.1, "noise_step_ps": 50.0}
@@ -155,6 +155,8 @@ def rail_options(data, where):
             raise DesignError(f"{where} [rail]: {key} must be one of {', '.join(map(repr, allowed))}, not {options[key]!r}")
     if options["loads"] == "every" and options["output"] != "ac_nodes":
         raise DesignError(f"{where} [rail]: loads = 'every' belongs to output 'ac_nodes'")
+    if options["restorers"] == "vdd" and options["output"] != "ac_nodes":
+        raise DesignError(f"{where} [rail]: restorers = 'vdd' belongs to output 'ac_nodes'")
     if (options["bands"] == 2) != (options["switch"] != "none"):
         raise DesignError(f"{where} [rail]: two bands need a band switch (gate or source), one band none")
     return options

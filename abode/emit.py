@@ -274,13 +274,14 @@ XMBN OUT bo VSS VSS {mbn}
 
 RAIL_OUTPUT["ac_nodes"] = RAIL_OUTPUT["ac_taps"]
 
-# Each stage restores its own ring node to VDDO through CC, with no inverter on the rail.
+# Each stage restores its own ring node through CC, with no inverter on the rail. On VDD the
+# restorers' current counts in the core current, on VDDO it is left out with the buffer's.
 AC_NODE = """\
 XCC ai OUT {cc}
-XMIP TAP ai VDDO VDD {mip}
+XMIP TAP ai {supply} VDD {mip}
 XMIN TAP ai VSS VSS {min}
 XMFP ai VSS TAP VDD {mfp}
-XMFN ai VDDO TAP VSS {mfn}"""
+XMFN ai {supply} TAP VSS {mfn}"""
 
 # Each stage restores its own tap to VDDO: the rail-domain tap drives CC into an inverter on
 # VDDO that the TG MFP, MFN holds at its switching point, so every tap carries the same load.
@@ -330,7 +331,7 @@ def rail_netlist(design, source):
             raise ValueError(f"{design.name}: the AC-coupled taps need the taps on the rail")
         lines += AC_TAP.format(tap_well=tap_well, **sizes).splitlines()
     elif rail["output"] == "ac_nodes":
-        lines += AC_NODE.format(**sizes).splitlines()
+        lines += AC_NODE.format(supply=rail["restorers"].upper(), **sizes).splitlines()
     else:
         lines += [f"XMTP TAP OUT {tap_supply} {tap_well} {sizes['mtp']}",
                   f"XMTN TAP OUT VSS VSS {sizes['mtn']}"]

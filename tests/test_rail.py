@@ -395,8 +395,9 @@ def test_the_chosen_design_is_run_g8_of_the_study(tmp_path):
     runs = {entry["name"]: entry for entry in tomllib.loads((ROOT / "study" / "rail_runs.toml").read_text())["run"]}
     path = tmp_path / "g8.toml"
     path.write_text(rail.variant_text(BASE.read_text(), runs["g8"]))
-    study, chosen = design_file.load(path), design_file.load(ROOT / "designs" / "ringvco_rail.toml")
+    study, chosen = design_file.load(path), design_file.load(ROOT / "designs" / "ringvco.toml")
     assert chosen.devices == study.devices
-    assert {key: value for key, value in chosen.rail.items() if key != "taps"} == \
-        {key: value for key, value in study.rail.items() if key != "taps"}
+    assert {key: value for key, value in chosen.rail.items() if key not in ("taps", "restorers")} == \
+        {key: value for key, value in study.rail.items() if key not in ("taps", "restorers")}
+    assert (study.rail["restorers"], chosen.rail["restorers"]) == ("vddo", "vdd")
     assert (chosen.tune, chosen.vc_lo, chosen.vc_hi, chosen.stages) == (study.tune, study.vc_lo, study.vc_hi, study.stages)

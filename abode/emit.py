@@ -484,7 +484,7 @@ def layout(design, build="build"):
                     "-rd", f"design={design.path}", "-rd", f"out={devices}"],
                    check=True, env=environment)
     package = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(here.parent), os.environ.get("PYTHONPATH")])))
-    subprocess.run([sys.executable, "-m", "abode.layout.assemble", str(design.path), str(devices), str(gds)],
+    subprocess.run([sys.executable, "-m", "abode.layout.top", str(design.path), str(devices), str(gds)],
                    check=True, env=package)
     return gds
 

@@ -8,10 +8,11 @@ import gdstk
 import pytest
 
 from abode import design
-from abode.layout import assemble, devices, rules
+from abode.layout import devices, geometry, rules, stage
+from abode.layout import top as layout_top
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "ringvco.toml"
+DESIGN = ROOT / "designs" / "ringvco_starved.toml"
 CASES = ROOT / "tests" / "cases" / "layout"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
@@ -34,7 +35,7 @@ def built(tmp_path_factory):
     result = build_devices(DESIGN, cells)
     assert result.returncode == 0, result.stderr
     gds = folder / "ringvco.gds"
-    run = subprocess.run([sys.executable, "-m", "abode.layout.assemble", str(DESIGN), str(cells), str(gds)],
+    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(DESIGN), str(cells), str(gds)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return cells, gds, run.stdout
@@ -45,13 +46,13 @@ def built(tmp_path_factory):
 def test_stage_is_placed_five_times_in_one_orientation(built):
     _, gds, _ = built
     library = gdstk.read_gds(str(gds))
-    top = next(cell for cell in library.cells if cell.name == assemble.TOP)
-    stages = [ref for ref in top.references if ref.cell.name == assemble.STAGE]
+    top = next(cell for cell in library.cells if cell.name == layout_top.TOP)
+    stages = [ref for ref in top.references if ref.cell.name == stage.STAGE]
     assert len(stages) == 5
     assert {(ref.rotation, ref.x_reflection, ref.magnification) for ref in stages} == {(0, False, 1)}
     assert len({ref.origin for ref in stages}) == 5
-    wires = [ref for ref in top.references if ref.cell.name == assemble.STAGE_WIRES]
-    ties = [ref for ref in top.references if ref.cell.name == assemble.STAGE_TIES]
+    wires = [ref for ref in top.references if ref.cell.name == stage.STAGE_WIRES]
+    ties = [ref for ref in top.references if ref.cell.name == stage.STAGE_TIES]
     xs = sorted(ref.origin[0] for ref in stages)
     assert sorted(ref.origin[0] for ref in wires) == xs[1:4]
     assert sorted(ref.origin[0] for ref in ties) == [xs[0], xs[4]]
@@ -60,9 +61,9 @@ def test_stage_is_placed_five_times_in_one_orientation(built):
 def test_top_cell_labels_the_five_ports_on_metal(built):
     _, gds, _ = built
     library = gdstk.read_gds(str(gds))
-    top = next(cell for cell in library.cells if cell.name == assemble.TOP)
+    top = next(cell for cell in library.cells if cell.name == layout_top.TOP)
     labels = sorted(label.text for label in top.labels)
-    assert labels == sorted(assemble.PORTS)
+    assert labels == sorted(layout_top.PORTS)
     metals = {8, 10, 30, 50, 67}
     assert all(label.layer in metals and label.texttype == 25 for label in top.labels)
 
@@ -75,10 +76,10 @@ def test_ring_wires_have_one_length(built):
 
 
 def test_ring_tracks_match_for_unequal_stage_widths():
-    sizes = assemble.Sizes(rules.load())
+    sizes = geometry.Sizes(rules.load())
     for width, shift in ((6100, -920), (9000, -920), (6100, -1500)):
-        frame = assemble.StageFrame(width, 0, 2000, 0, 2000 - shift, {})
-        near, far = assemble.ring_tracks(sizes, frame)
+        frame = stage.StageFrame(width, 0, 2000, 0, 2000 - shift, {})
+        near, far = layout_top.ring_tracks(sizes, frame)
         longest = 2 * near + 2 * width + shift
         short = 2 * far + width - shift
         assert longest == short
@@ -88,50 +89,50 @@ def test_ring_tracks_match_for_unequal_stage_widths():
 def test_row_height_follows_the_tallest_transistor_of_each_kind(built, taller):
     cells, _, _ = built
     deck = rules.load()
-    sizes = assemble.Sizes(deck)
-    _, found = assemble.read_devices(cells, design.load(DESIGN).devices, deck)
-    heights = assemble.row_heights(sizes, found)
+    sizes = geometry.Sizes(deck)
+    _, found = geometry.read_devices(cells, design.load(DESIGN).devices, deck)
+    heights = geometry.row_heights(sizes, found)
     shorter = "mnd" if taller == "mns" else "mns"
     tallest = max(device.activ.height for device in found.values() if device.kind == "nmos")
     for name, extra in ((taller, 3000), (shorter, 1000)):
         box = found[name].activ
-        found[name].activ = assemble.Box(box.x0, box.y0, box.x1, box.y0 + tallest + extra)
-    grown = assemble.row_heights(sizes, found)
+        found[name].activ = geometry.Box(box.x0, box.y0, box.x1, box.y0 + tallest + extra)
+    grown = geometry.row_heights(sizes, found)
     assert grown.y_n - heights.y_n == 3000
     assert grown.y_p - grown.y_n == heights.y_p - heights.y_n
 
 
 def test_ring_tracks_refuse_a_stage_too_narrow_to_match():
-    sizes = assemble.Sizes(rules.load())
-    frame = assemble.StageFrame(2000, 0, 1000, 0, 1920, {})
-    with pytest.raises(assemble.LayoutError, match="too narrow"):
-        assemble.ring_tracks(sizes, frame)
+    sizes = geometry.Sizes(rules.load())
+    frame = stage.StageFrame(2000, 0, 1000, 0, 1920, {})
+    with pytest.raises(geometry.LayoutError, match="too narrow"):
+        layout_top.ring_tracks(sizes, frame)
 
 
 # REFUSED INPUTS
 
 def test_missing_design_exits_2(built, tmp_path, capsys):
     cells, _, _ = built
-    assert assemble.main([str(tmp_path / "none.toml"), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(tmp_path / "none.toml"), str(cells), str(tmp_path / "out.gds")]) == 2
     assert "does not exist" in capsys.readouterr().err
     assert not (tmp_path / "out.gds").exists()
 
 
 def test_garbled_design_exits_2(built, tmp_path, capsys):
     cells, _, _ = built
-    assert assemble.main([str(CASES / "garbled.toml"), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(CASES / "garbled.toml"), str(cells), str(tmp_path / "out.gds")]) == 2
     assert "not valid TOML" in capsys.readouterr().err
 
 
 def test_missing_devices_file_exits_2(tmp_path, capsys):
-    assert assemble.main([str(DESIGN), str(tmp_path / "none.gds"), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(DESIGN), str(tmp_path / "none.gds"), str(tmp_path / "out.gds")]) == 2
     assert "can't read devices file" in capsys.readouterr().err
 
 
 def test_garbled_devices_file_exits_2(tmp_path, capsys):
     cells = tmp_path / "devices.gds"
     cells.write_bytes(b"\x00\x06\x00\x02garbage that is no GDS stream")
-    assert assemble.main([str(DESIGN), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(DESIGN), str(cells), str(tmp_path / "out.gds")]) == 2
     assert "assemble:" in capsys.readouterr().err
 
 
@@ -142,18 +143,18 @@ def test_devices_built_from_another_design_exit_2(built, tmp_path, capsys):
     changed = text[:start] + text[start:].replace("w = ", "w = 1.5 #", 1)
     path = tmp_path / "changed.toml"
     path.write_text(changed)
-    assert assemble.main([str(path), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(path), str(cells), str(tmp_path / "out.gds")]) == 2
     assert "build the devices again" in capsys.readouterr().err
 
 
 def test_wrong_usage_exits_2(capsys):
-    assert assemble.main([str(DESIGN)]) == 2
+    assert layout_top.main([str(DESIGN)]) == 2
     assert "usage" in capsys.readouterr().err
 
 
 def test_command_line_exits_2_on_a_missing_design(built, tmp_path):
     cells, _, _ = built
-    run = subprocess.run([sys.executable, "-m", "abode.layout.assemble", str(tmp_path / "none.toml"), str(cells),
+    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(tmp_path / "none.toml"), str(cells),
                           str(tmp_path / "out.gds")], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 2
     assert "does not exist" in run.stderr
@@ -173,7 +174,7 @@ def test_rules_come_from_the_kit():
 def test_missing_kit_exits_2(built, tmp_path, capsys, monkeypatch):
     cells, _, _ = built
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    assert assemble.main([str(DESIGN), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert layout_top.main([str(DESIGN), str(cells), str(tmp_path / "out.gds")]) == 2
     assert "does not exist" in capsys.readouterr().err
 
 

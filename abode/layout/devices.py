@@ -33,6 +33,8 @@ def pcell_parameters(device, space=POLY_SPACE_UM):
         if device.b > 0 and device.b % 2 == 0 and space >= BENT_SPACE_LIMIT_UM - 1e-9:
             raise DeviceError(f"device {device.name}: an even b ({device.b}) with ps {space} um gives a broken rppd")
         return {"w": microns(device.w), "l": microns(device.l), "b": str(device.b), "ps": microns(space)}
+    if device.kind == "cmim":
+        return {"w": microns(device.w), "l": microns(device.l)}
     finger = device.w / device.ng
     if finger < SMALL_FINGER_UM - 1e-9 and not on_grid(finger, FINGER_GRID_UM):
         raise DeviceError(f"device {device.name}: finger width {finger:.4g} um is under 0.3 um and off the 10 nm grid")
@@ -81,7 +83,7 @@ def build(design_path, out_path):
     for name in sorted(devices):
         device = devices[name]
         cell = frozen(layout, deck, name, device.kind, pcell_parameters(device))
-        if device.kind != "rppd" and contact_count(layout, deck, cell) < device.ng + 1:
+        if device.kind in ("nmos", "pmos") and contact_count(layout, deck, cell) < device.ng + 1:
             raise DeviceError(f"device {name}: the PCell drew too few contacts")
 
     # TAPS

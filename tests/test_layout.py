@@ -13,6 +13,7 @@ from abode.layout import top as layout_top
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "ringvco_starved.toml"
+RAIL = ROOT / "designs" / "ringvco.toml"
 CASES = ROOT / "tests" / "cases" / "layout"
 KLAYOUT_PATH = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 
@@ -39,6 +40,23 @@ def built(tmp_path_factory):
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return cells, gds, run.stdout
+
+
+@pytest.fixture(scope="module")
+def rail_built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rail")
+    cells = folder / "devices.gds"
+    result = build_devices(RAIL, cells)
+    assert result.returncode == 0, result.stderr
+    gds = folder / "ringvco.gds"
+    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(RAIL), str(cells), str(gds)],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return cells, gds, run.stdout
+
+
+def top_cell(gds):
+    return next(cell for cell in gdstk.read_gds(str(gds)).cells if cell.name == layout_top.TOP)
 
 
 # BUILD
@@ -255,3 +273,89 @@ def test_device_cells_cover_every_design_entry(built):
     cells, _, _ = built
     names = {cell.name for cell in gdstk.read_gds(str(cells)).cells}
     assert names == set(design.load(DESIGN).devices) | {"ntap", "ptap"}
+
+
+# SHARED RAIL
+
+def test_rail_stage_is_placed_five_times_in_one_orientation(rail_built):
+    _, gds, _ = rail_built
+    top = top_cell(gds)
+    stages = [ref for ref in top.references if ref.cell.name == stage.RAIL_STAGE]
+    assert len(stages) == 5
+    assert {(ref.rotation, ref.x_reflection, ref.magnification) for ref in stages} == {(0, False, 1)}
+    xs = sorted(ref.origin[0] for ref in stages)
+    assert len(set(round(b - a, 6) for a, b in zip(xs, xs[1:]))) == 1
+    wires = sorted(ref.origin[0] for ref in top.references if ref.cell.name == stage.RAIL_WIRES)
+    ties = sorted(ref.origin[0] for ref in top.references if ref.cell.name == stage.RAIL_TIES)
+    assert wires == xs[1:4]
+    assert ties == [xs[0], xs[4]]
+
+
+def test_rail_top_cell_labels_the_six_ports_on_metal(rail_built):
+    _, gds, _ = rail_built
+    labels = sorted(label.text for label in top_cell(gds).labels)
+    assert labels == sorted(layout_top.RAIL_PORTS)
+
+
+def test_rail_ring_wires_have_one_length(rail_built):
+    _, _, summary = rail_built
+    lengths = [float(value) for value in re.findall(r"ring wire n\d: ([0-9.]+) um", summary)]
+    assert len(lengths) == 3
+    assert max(lengths) - min(lengths) < 1e-6
+
+
+def test_rail_tracks_match_for_unequal_stage_widths():
+    sizes = geometry.Sizes(rules.load())
+    for width, shift in ((11900, 920), (14000, 920), (11900, 1500)):
+        frame = stage.RailFrame(width, 4000 + shift, 4000, 0, 0, 0, {})
+        near, far = layout_top.rail_tracks(sizes, frame)
+        assert 2 * near + 2 * width + shift == 2 * far + width - shift
+
+
+def test_rail_tracks_refuse_an_output_column_at_the_input():
+    sizes = geometry.Sizes(rules.load())
+    frame = stage.RailFrame(11900, 4500, 4000, 0, 0, 0, {})
+    with pytest.raises(geometry.LayoutError, match="too close"):
+        layout_top.rail_tracks(sizes, frame)
+
+
+def test_vring_well_and_rail_span_the_stage_cell(rail_built):
+    cells, gds, _ = rail_built
+    deck = rules.load()
+    library = gdstk.read_gds(str(gds))
+    cell = next(cell for cell in library.cells if cell.name == stage.RAIL_STAGE)
+    (x0, _), (x1, _) = cell.bounding_box()
+    sizes = geometry.Sizes(deck)
+    _, found = geometry.read_devices(cells, design.load(RAIL).devices, deck)
+    heights = stage.rail_heights(sizes, found)
+    width = stage.rail_columns(sizes, found)[0]
+    wells = [polygon.bounding_box() for polygon in cell.polygons if (polygon.layer, polygon.datatype) == deck.layer("nwell_drw")]
+    spans = [(round(a[0] * 1000), round(b[0] * 1000)) for a, b in wells
+             if round(a[1] * 1000) == heights.vring_well[0] and round(b[1] * 1000) == heights.vring_well[1]]
+    assert spans == [(0, width)]
+    assert heights.well[0] - heights.vring_well[1] >= sizes.well_apart
+
+
+def test_rail_layout_of_another_rail_option_exits_2(rail_built, tmp_path, capsys):
+    cells, _, _ = rail_built
+    path = tmp_path / "tap0.toml"
+    path.write_text(RAIL.read_text().replace('loads = "every"', 'loads = "tap0"'))
+    assert layout_top.main([str(path), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert "the layout draws the shared rail" in capsys.readouterr().err
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_capacitor_of_another_size_exits_2(rail_built, tmp_path, capsys):
+    cells, _, _ = rail_built
+    text = RAIL.read_text()
+    start = text.index("[device.cc]")
+    path = tmp_path / "cc.toml"
+    path.write_text(text[:start] + text[start:].replace("w = 3.0", "w = 4.0", 1))
+    assert layout_top.main([str(path), str(cells), str(tmp_path / "out.gds")]) == 2
+    assert "build the devices again" in capsys.readouterr().err
+
+
+def test_rail_device_cells_cover_every_design_entry(rail_built):
+    cells, _, _ = rail_built
+    names = {cell.name for cell in gdstk.read_gds(str(cells)).cells}
+    assert names == set(design.load(RAIL).devices) | {"ntap", "ptap"}

@@ -33,12 +33,15 @@ BIAS_COLUMNS = [
     BiasColumn(p="mi1", n="ml1", p_gate="VCTRL", n_gate="d1", p_drain="d1", n_drain="d1", p_source="tl", well="tl"),
     BiasColumn(p="mi2", n="ml2", p_gate="vr", n_gate="d2", p_drain="d2", n_drain="d2", p_source="tl", well="tl"),
 ]
+# The shared-rail block has no NMOS mirror, so VBP is its only bias rail.
+RAIL_BIAS_COLUMNS = [column for column in BIAS_COLUMNS if column.p != "mpm"]
 DESIGN_NAME = {"mop4": "mop", "mop3": "mop", "mon2": "mon", "mon1": "mon",
                "mi1": "mi", "mi2": "mi", "ml1": "ml", "ml2": "ml"}
 
 
-def build_bias(sizes, heights, devices):
+def build_bias(sizes, heights, devices, columns=BIAS_COLUMNS, rails=("VBP", "VBN")):
     canvas = Canvas(BIAS, sizes.deck)
+    rail_y = {"VBP": heights.p_pad, "VBN": heights.n_pad}
     grid = sizes.grid
     origin = (0, heights.port % grid)
 
@@ -48,7 +51,7 @@ def build_bias(sizes, heights, devices):
     # COLUMNS
     x = BIAS_GAP_NM // 2
     centres, well_end, tl_start = [], None, None
-    for column in BIAS_COLUMNS:
+    for column in columns:
         width = max(mos(name).activ.width for name in (column.p, column.n) if name)
         if column.well == "tl" and tl_start is None:
             well_end = x - BIAS_GAP_NM // 2
@@ -80,9 +83,10 @@ def build_bias(sizes, heights, devices):
     canvas.box("psd_drw", 0, heights.psd_bottom, well_end, heights.psd_top)
     canvas.box("nwell_drw", tl_start, heights.nwell_bottom, tl_end, heights.nwell_top)
     canvas.box("psd_drw", tl_start, heights.psd_bottom, tl_end, heights.psd_top)
-    for y in (heights.p_pad, heights.n_pad):
+    for net in rails:
+        y = rail_y[net]
         rail = canvas.box("metal2_drw", 0, y - sizes.wire // 2, width, y + sizes.wire // 2)
-        router.add("metal2", rail, "VBP" if y == heights.p_pad else "VBN")
+        router.add("metal2", rail, net)
 
     # TL WELL TIE
     ntap = devices["ntap"]
@@ -102,7 +106,7 @@ def build_bias(sizes, heights, devices):
     rows_p = [heights.port + grid * k for k in range(2, 40)]
     rows_n = [heights.port - grid * k for k in range(2, 40)]
     labels = []
-    for column, centre in zip(BIAS_COLUMNS, centres):
+    for column, centre in zip(columns, centres):
         top = place_mos(canvas, sizes, mos(column.p), centre, heights.y_p, True) if column.p else None
         bottom = place_mos(canvas, sizes, mos(column.n), centre, heights.y_n, False) if column.n else None
         x_gate = {"p": centre - grid // 2, "n": centre + grid // 2}
@@ -116,7 +120,7 @@ def build_bias(sizes, heights, devices):
             if source in ("VDD", "VSS"):
                 to_rail(canvas, placed, placed.device.sources, heights.tap_top_row if side == "p" else heights.tap)
             if gate in ("VBP", "VBN"):
-                via(canvas, sizes, 1, placed.pad.cx, heights.p_pad if side == "p" else heights.n_pad)
+                via(canvas, sizes, 1, placed.pad.cx, rail_y[gate])
             elif gate:
                 xg = x_gate[side]
                 widen_pad(canvas, sizes, placed, xg)
@@ -156,7 +160,7 @@ def build_bias(sizes, heights, devices):
                 ends.append(y)
             line = vline(canvas, sizes, "metal3", x_d, *ends)
             router.add("metal3", line, column.shared_drain)
-            via(canvas, sizes, 2, x_d, heights.p_pad if column.shared_drain == "VBP" else heights.n_pad)
+            via(canvas, sizes, 2, x_d, rail_y[column.shared_drain])
 
     # RESISTORS
     for resistor, dx, net in zip(resistors, res_x, ("vr", "pb")):

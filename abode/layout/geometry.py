@@ -111,6 +111,17 @@ def read_devices(path, design, deck):
             raise LayoutError(f"devices file {path} has no cell {name}; build it again from the design")
         cell = cells[name]
         kind = design[name].kind if name in design else name
+        if kind == "cmim":
+            plate = distinct_boxes(layer_polygons(cell, deck.layer("metal5_drw")))
+            top = distinct_boxes(layer_polygons(cell, deck.layer("topmetal1_drw")))
+            mim = distinct_boxes(layer_polygons(cell, deck.layer("mim_drw")))
+            if len(plate) != 1 or len(top) != 1 or len(mim) != 1:
+                raise LayoutError(f"capacitor {name} of {path} has no single Metal5 plate, MIM and TopMetal1 plate")
+            if (mim[0].width, mim[0].height) != (nm(design[name].w), nm(design[name].l)):
+                raise LayoutError(f"capacitor {name} of {path} is not w = {design[name].w:g} um, l = {design[name].l:g} um; "
+                                  "build the devices again from the design")
+            devices[name] = Device(name, kind, cell, plate[0], ends=[plate[0], top[0]])
+            continue
         if not layer_polygons(cell, activ) and kind != "rppd":
             raise LayoutError(f"cell {name} of {path} has no Activ")
         if kind in ("nmos", "pmos"):
@@ -203,6 +214,10 @@ class Sizes:
         self.nbl_apart = rule("NBL.c")
         self.cont_on_poly_to_activ = rule("Cnt.e")
         self.activ_space = rule("Act.b")
+        self.well_apart = rule("NW.b1")
+        self.top_via = rule("TV1.a")
+        self.top_via_over = max(rule("TV1.c"), rule("TV1.d"))
+        self.top_wire = rule("TM1.a")
         self.grid = snap(self.pad + self.space)
 
 
@@ -368,7 +383,8 @@ class Heights:
     inner_n: int
 
 
-def row_heights(sizes, devices):
+def row_heights(sizes, devices, height=None):
+    """Heights of a row of the devices given; height, where given, raises the top rail to meet a neighbour's."""
     tap = devices["ptap"].activ.height
     nmos = [d for d in devices.values() if d.kind == "nmos"]
     pmos = [d for d in devices.values() if d.kind == "pmos"]
@@ -389,6 +405,10 @@ def row_heights(sizes, devices):
     ntap = devices["ntap"]
     nbl_overhang = ntap.activ.y0 - bounding(layer_polygons(ntap.cell, sizes.deck.layer("nbulay_drw"))).y0
     tap_row = snap(max(vddo + sizes.pad_long // 2 + sizes.m1_space, top + nbl_overhang + sizes.nbl_to_pactiv))
+    if height is not None:
+        if height - tap < tap_row:
+            raise LayoutError(f"the row needs {tap_row + tap} nm of height, more than the {height} nm asked")
+        tap_row = height - tap
     height = tap_row + tap
     strap_reach = overhang + sizes.strap
     return Heights(tap=tap, y_n=y_n, y_p=y_p, n_pad=n_pad, p_pad=p_pad, port=port, vddo=vddo, tap_top_row=tap_row,

@@ -5,26 +5,33 @@ import gdstk
 
 from .. import design as design_file
 from . import rules
-from .bias import build_bias
+from .bias import RAIL_BIAS_COLUMNS, build_bias
 from .geometry import Box, Canvas, LayoutError, Sizes, hline, read_devices, row_heights, snap, via, vline
-from .stage import build_buffer, build_stage, build_stage_ties, build_stage_wires
+from .stage import (build_buffer, build_rail_out, build_rail_stage, build_rail_ties, build_rail_wires, build_stage,
+                    build_stage_ties, build_stage_wires, rail_heights)
 
 TOP = "ringvco"
 PORTS = ("VCTRL", "OUT", "VDD", "VDDO", "VSS")
+RAIL_PORTS = ("VCTRL", "BAND", "OUT", "VDD", "VDDO", "VSS")
+BIAS_DEVICES = ("mpv", "rdeg", "mpb", "rb", "mpt", "mi", "ml", "mon", "mop", "ntap", "ptap")
 RING_ORDER = (0, 2, 1)  # stage index in each slot between the dummies
 
 
 # DESIGN
 
 def read_design(path):
-    """Device entries of a design file, {name: Device with kind, w, l, ng, b}."""
+    """The design file, with the stage count that the layout draws."""
     try:
         loaded = design_file.load(path)
     except design_file.DesignError as error:
         raise LayoutError(str(error))
     if loaded.stages != len(RING_ORDER):
         raise LayoutError(f"{path} has {loaded.stages} stages; the layout draws {len(RING_ORDER)}")
-    return loaded.devices
+    if loaded.topology == "rail" and (loaded.rail["output"], loaded.rail["bands"], loaded.rail["switch"],
+                                      loaded.rail["nmos"], loaded.rail["loads"]) != ("ac_nodes", 2, "source", "vss", "every"):
+        raise LayoutError(f"{path}: the layout draws the shared rail with a restorer on every ring node, two bands "
+                          f"switched in the fingers' sources and the NMOS on VSS, not {loaded.rail}")
+    return loaded
 
 
 # TOP
@@ -43,7 +50,25 @@ def assemble(design_path, devices_path, out_path):
     deck = rules.load()
     sizes = Sizes(deck)
     design = read_design(design_path)
-    library, devices = read_devices(devices_path, design, deck)
+    library, devices = read_devices(devices_path, design.devices, deck)
+    build = assemble_rail if design.topology == "rail" else assemble_starved
+    cells, top, lengths = build(sizes, deck, devices, design)
+
+    # OUTPUT FILE
+    out = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
+    for cell in library.cells:
+        if cell.name in devices:
+            out.add(cell)
+    for canvas in cells + [top]:
+        out.add(canvas.cell)
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    out.write_gds(str(out_path))
+    (x0, y0), (x1, y1) = top.cell.bounding_box()
+    return {"box": (x0, y0, x1, y1), "area": (x1 - x0) * (y1 - y0), "lengths": {k: v / 1000 for k, v in lengths.items()},
+            "rules": deck.report()}
+
+
+def assemble_starved(sizes, deck, devices, design):
     heights = row_heights(sizes, devices)
 
     stage, frame = build_stage(sizes, heights, devices)
@@ -101,18 +126,91 @@ def assemble(design_path, devices_path, out_path):
     for name, box in bias_labels:
         top.label(name, "metal2", box.moved(x_bias, 0))
 
-    # OUTPUT FILE
-    out = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
-    for cell in library.cells:
-        if cell.name in devices:
-            out.add(cell)
-    for canvas in (stage, wires, ties, buffer, bias, top):
-        out.add(canvas.cell)
-    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
-    out.write_gds(str(out_path))
-    (x0, y0), (x1, y1) = top.cell.bounding_box()
-    return {"box": (x0, y0, x1, y1), "area": (x1 - x0) * (y1 - y0), "lengths": {k: v / 1000 for k, v in lengths.items()},
-            "rules": deck.report()}
+    return [stage, wires, ties, buffer, bias], top, lengths
+
+
+def rail_tracks(sizes, frame):
+    """Offsets from the port row of the track of n0 (below) and of n1 and n2 (above), for one wire length.
+
+    The output column lies left of the input column, so n1 and n2 do not overlap and share a track.
+    """
+    shift = frame.x_m - frame.x_out
+    near = snap(sizes.pad_long // 2 + sizes.ring_space + sizes.wire // 2)
+    if shift < sizes.wire + sizes.ring_space:
+        raise LayoutError("the output column is too close to the input column to share a track")
+    return near, near + (frame.width + 2 * shift) // 2
+
+
+def assemble_rail(sizes, deck, devices, design):
+    heights = rail_heights(sizes, devices)
+    stage, frame = build_rail_stage(sizes, heights, devices)
+    wires, _ = build_rail_wires(sizes, heights, frame, devices)
+    ties = build_rail_ties(sizes, heights, frame)
+    out, out_width, out_ports = build_rail_out(sizes, heights, devices)
+    bias_heights = row_heights(sizes, {name: devices[name] for name in BIAS_DEVICES}, height=heights.height)
+    bias, bias_labels = build_bias(sizes, bias_heights, devices, RAIL_BIAS_COLUMNS, rails=("VBP",))
+
+    top = Canvas(TOP, deck)
+    top.place(out.cell, 0, 0)
+    slots = [out_width + slot * frame.width for slot in range(5)]
+    for x in slots:
+        top.place(stage.cell, x, 0)
+    top.place(ties.cell, slots[0], 0)
+    top.place(ties.cell, slots[4], 0)
+    stage_slot = {}
+    for slot, index in enumerate(RING_ORDER, start=1):
+        top.place(wires.cell, slots[slot], 0)
+        stage_slot[index] = slots[slot]
+    row_end = slots[4] + frame.width
+    x_bias = snap(row_end + sizes.well_apart + sizes.grid)
+    top.place(bias.cell, x_bias, 0)
+
+    # RING
+    near, far = rail_tracks(sizes, frame)
+    lengths = {}
+    tracks = {"n0": heights.port - near, "n1": heights.port + far, "n2": heights.port + far}
+    for net, (source, sink) in {"n0": (0, 1), "n1": (1, 2), "n2": (2, 0)}.items():
+        x_out = stage_slot[source] + frame.x_out
+        x_in = stage_slot[sink] + frame.x_m
+        y = tracks[net]
+        for x in (x_out, x_in):
+            vline(top, sizes, "metal4", x, heights.port, y)
+            via(top, sizes, 4, x, y)
+        hline(top, sizes, "metal5", x_out, x_in, y)
+        lengths[net] = 2 * abs(y - heights.port) + abs(x_in - x_out)
+
+    # LOAD OF STAGE 0 TO THE BUFFER
+    y_bo = heights.tap + sizes.grid + sizes.grid // 2
+    x_from = stage_slot[0] + frame.x_bd
+    y_bd = heights.y_n - 3 * sizes.grid // 2
+    vline(top, sizes, "metal3", x_from, y_bo, y_bd)
+    x_in = out_ports["x_in"]
+    vline(top, sizes, "metal3", x_in, y_bo, heights.port)
+    for x in (x_from, x_in):
+        via(top, sizes, 3, x, y_bo, None, (sizes.pad_long, sizes.pad))
+    hline(top, sizes, "metal4", x_in, x_from, y_bo)
+
+    # SUPPLIES AND VBP TO THE BIAS
+    top.box("metal1_drw", row_end, 0, x_bias, heights.tap)
+    top.box("metal1_drw", row_end, heights.tap_top_row, x_bias, heights.height)
+    x_jog = snap((row_end + x_bias) // 2)
+    hline(top, sizes, "metal2", row_end, x_jog, heights.vbp)
+    hline(top, sizes, "metal2", x_jog, x_bias, bias_heights.p_pad)
+    for y in (heights.vbp, bias_heights.p_pad):
+        via(top, sizes, 2, x_jog, y)
+    vline(top, sizes, "metal3", x_jog, bias_heights.p_pad, heights.vbp)
+
+    # PORTS
+    half = sizes.pad // 2
+    top.label("VSS", "metal1", Box(0, 0, 2 * half, heights.tap))
+    top.label("VDD", "metal1", Box(0, heights.tap_top_row, 2 * half, heights.height))
+    top.label("VDDO", "metal2", Box(0, heights.vddo - half, 2 * half, heights.vddo + half))
+    box = out_ports["out"]
+    top.label("OUT", "metal3", Box(box.x0, box.cy - half, box.x1, box.cy + half))
+    top.label("BAND", "metal2", out_ports["band"])
+    for name, box in bias_labels:
+        top.label(name, "metal2", box.moved(x_bias, 0))
+    return [stage, wires, ties, out, bias], top, lengths
 
 
 def main(argv=None):

@@ -173,9 +173,14 @@ def assemble_rail(sizes, deck, devices, design):
         x_out = stage_slot[source] + frame.x_out
         x_in = stage_slot[sink] + frame.x_m
         y = tracks[net]
-        for x in (x_out, x_in):
-            vline(top, sizes, "metal4", x, heights.port, y)
-            via(top, sizes, 4, x, y)
+        vline(top, sizes, "metal4", x_out, heights.port, y)
+        via(top, sizes, 4, x_out, y)
+        # An input that rises to the upper track takes Metal3, so that it runs beside its stage's output on another metal.
+        metal = "metal3" if y > heights.port else "metal4"
+        vline(top, sizes, metal, x_in, heights.port, y)
+        if metal == "metal3":
+            via(top, sizes, 3, x_in, y, None, (sizes.pad_long, sizes.pad))
+        via(top, sizes, 4, x_in, y)
         hline(top, sizes, "metal5", x_out, x_in, y)
         lengths[net] = 2 * abs(y - heights.port) + abs(x_in - x_out)
 

@@ -4,8 +4,9 @@ DESIGN ?= designs/ringvco.toml
 CONFIG ?= signoff/ringvco.toml
 LUT_SPEC ?= specs/lut.toml
 SIZE_SPEC ?= specs/ringvco.toml
+STARVED ?= designs/ringvco_starved.toml
+STARVED_SPEC ?= specs/ringvco_starved.toml
 CANDIDATES ?= 0
-EXTRACTED := build/signoff/ringvco/netlists/ringvco.spice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -18,14 +19,18 @@ all: lut size predict signoff
 lut:
 	$(PYTHON) -m abode lut $(LUT_SPEC) --out build/lut
 
-# Status 3 is a result: the closest candidate is written, marked infeasible, with its shortfalls.
-# signoff compares build/size with the committed design.
+# The rail's sizes pass through from its spec, which is status 4 and nothing else. For the starved
+# ring status 3 is a result: the closest candidate is written, marked infeasible, with its shortfalls.
+# signoff compares build/size with the committed designs.
 size:
 	$(PYTHON) -m abode size $(SIZE_SPEC) --out build/size/ringvco.toml; status=$$?; \
+	[ $$status -eq 4 ]
+	$(PYTHON) -m abode size $(STARVED_SPEC) --out build/size/ringvco_starved.toml; status=$$?; \
 	[ $$status -eq 0 ] || [ $$status -eq 3 ]
 
+# The prediction and its check cover the starved ring only (abode:rail:tool).
 predict: size
-	$(PYTHON) -m abode predict $(DESIGN) --spec $(SIZE_SPEC)
+	$(PYTHON) -m abode predict $(STARVED) --spec $(STARVED_SPEC)
 
 # Text views go to build/emit so that signoff can compare them with the committed ones.
 emit:
@@ -39,14 +44,13 @@ signoff: size emit
 	echo "signoff/pending:"; grep -v -E '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 
-# The prediction against ngspice on the schematic and on the extracted netlist. The extracted side
-# reads signoff's runs of the same tune bench on the same netlist, so those 55 transients run once.
+# The prediction of the starved ring against ngspice on the schematic. Its extracted side is not run,
+# because the starved ring is no longer laid out or signed off (abode:ci:extracted).
 # CI checks the sized design alone. CANDIDATES=2 REPORT=doc/check_runs.md adds the two designs of
 # other width ratios (110 more runs) and rewrites the committed report.
-check: signoff
-	$(PYTHON) -m abode predict $(DESIGN) --spec $(SIZE_SPEC) --extracted $(EXTRACTED)
-	$(PYTHON) -m abode check $(DESIGN) --spec $(SIZE_SPEC) --candidates $(CANDIDATES) \
-	  --extracted $(EXTRACTED) --extracted-runs build/signoff/ringvco/spec/tune $(if $(REPORT),--report $(REPORT))
+check: predict
+	$(PYTHON) -m abode check $(STARVED) --spec $(STARVED_SPEC) --candidates $(CANDIDATES) \
+	  $(if $(REPORT),--report $(REPORT))
 
 # Schematic runs of the window study; about 1.5 hours on 8 cores.
 study:
@@ -65,7 +69,7 @@ rail-mismatch:
 stages: lut
 	mkdir -p build/stages
 	for n in 3 5 7; do \
-	  $(PYTHON) -m abode size $(SIZE_SPEC) --stages $$n --out build/stages/ringvco$$n.toml > build/stages/size$$n.txt; \
+	  $(PYTHON) -m abode size $(STARVED_SPEC) --stages $$n --out build/stages/ringvco$$n.toml > build/stages/size$$n.txt; \
 	  status=$$?; [ $$status -eq 0 ] || [ $$status -eq 3 ] || exit $$status; \
 	done
 	$(PYTHON) study/stages.py build/stages/ringvco3.toml build/stages/ringvco5.toml build/stages/ringvco7.toml \

@@ -31,13 +31,13 @@ def main(argv=None):
     size_command.add_argument("--stages", type=int, help="stage count in place of the spec's, for the stage-count study")
     predict_command = commands.add_parser("predict", help="frequency and core current against VCTRL from the tables")
     predict_command.add_argument("design")
-    predict_command.add_argument("--spec", default="specs/ringvco.toml", help="sizing spec that names the tables")
+    predict_command.add_argument("--spec", default="specs/ringvco_starved.toml", help="sizing spec that names the tables")
     predict_command.add_argument("--corner", action="append", help="this corner only (repeatable)")
     predict_command.add_argument("--extracted", help="extracted netlist whose ring node capacitances replace the spec's wiring")
     predict_command.add_argument("--out", default="build/predict", help="folder for NAME.csv and NAME.png")
     check_command = commands.add_parser("check", help="the prediction against ngspice's tune bench, within 10 %")
     check_command.add_argument("design")
-    check_command.add_argument("--spec", default="specs/ringvco.toml", help="sizing spec of the tables and the search")
+    check_command.add_argument("--spec", default="specs/ringvco_starved.toml", help="sizing spec of the tables and the search")
     check_command.add_argument("--candidates", type=int, default=2, help="candidates of other width ratios (0 to 2)")
     check_command.add_argument("--extracted", help="extracted netlist of the design, also checked")
     check_command.add_argument("--extracted-runs", help="folder of CORNER/tune_NN.dat already run on that netlist")
@@ -69,8 +69,6 @@ def main(argv=None):
         return table_slice(args, argv)
     try:
         design = design_file.load(args.design)
-        if design.topology == "rail" and not args.no_layout:
-            raise design_file.DesignError(f"{args.design}: the shared-rail ring has no layout yet; use --no-layout")
         for path in emit.emit(design, args.out, args.build, with_layout=not args.no_layout, band=args.band):
             print(f"wrote {path}")
     except (design_file.DesignError, KitError, ValueError) as error:

@@ -402,8 +402,7 @@ def report_text(plan, entries, rows, pended, open_, errors, speed, command):
     for label, f_median, f_worst, i_median, i_worst in summary(entries):
         lines.append(f"| {label.replace('/', ' / ')} | {_cell(f_median, 1, 1)} | {_pct(f_worst, 1)} | "
                      f"{_cell(i_median, 1, 1)} | {_pct(i_worst, 1)} |")
-    lines += ["", "The rows of the tune bench, predicted / simulated. They are not gated here, and signoff holds the "
-              "extracted ones against the limits.", "",
+    lines += ["", "The rows of the tune bench, predicted / simulated. They are not gated here.", "",
               "| design / view / corner | f_low (GHz) | f_high (GHz) | linearity (%) | current at 1.47 GHz (mA) |",
               "|---|---|---|---|---|"]
     for line in row_lines(rows)[1:]:
@@ -420,7 +419,7 @@ def report_text(plan, entries, rows, pended, open_, errors, speed, command):
 
 # COMMAND
 
-def check(design_path, spec_path="specs/ringvco.toml", extracted=None, extracted_runs=None, candidates=2,
+def check(design_path, spec_path="specs/ringvco_starved.toml", extracted=None, extracted_runs=None, candidates=2,
           jobs=None, out="build/check", pending="signoff/pending", corners=None, report=None, command="abode check",
           stream=None):
     """abode check: returns 0 when every miss is pending, 1 on an open miss or a failed run, 2 on bad input."""
@@ -467,8 +466,7 @@ def check(design_path, spec_path="specs/ringvco.toml", extracted=None, extracted
     print("check: errors in % of the ngspice figure; median of magnitudes, worst with its sign", file=stream)
     for line in summary_lines(entries):
         print(f"check: {line}", file=stream)
-    print("check: rows of the tune bench, predicted / simulated (not gated here; signoff holds the extracted ones)",
-          file=stream)
+    print("check: rows of the tune bench, predicted / simulated (not gated here)", file=stream)
     for line in row_lines(rows):
         print(f"check: {line}", file=stream)
     bench = plan["benchmark"]

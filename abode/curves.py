@@ -149,6 +149,9 @@ def row_lines(curves):
 def open_models(spec_path, corners=None):
     try:
         spec = sizing.read_spec(spec_path)
+        if spec.topology != "starved":
+            raise sizing.SpecError(f"{spec.path}: the tables and the prediction cover the per-stage starved ring only, "
+                                   f"not topology {spec.topology!r} (abode:rail:tool)")
         if corners:
             unknown = sorted(set(corners) - set(spec.corners))
             if unknown:
@@ -170,9 +173,13 @@ def post_layout(models):
 
 def load_design(path):
     try:
-        return design_file.load(path)
+        design = design_file.load(path)
     except (design_file.DesignError, kit.KitError) as error:
         raise CurveError(str(error)) from None
+    if design.topology != "starved":
+        raise CurveError(f"{path}: the prediction covers the per-stage starved ring only, not topology "
+                         f"{design.topology!r} (abode:rail:tool)")
+    return design
 
 
 def command(design_path, spec_path, corners=None, extracted=None, out="build/predict", stream=None):

@@ -1,5 +1,6 @@
 import math
 import sys
+import tempfile
 import time as clock
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -12,6 +13,7 @@ from abode.design import Device
 FEASIBLE = 0
 BAD_SPEC = 2
 INFEASIBLE = 3
+PASSED_THROUGH = 4  # written with every size from the spec, nothing predicted
 STAGE_DEVICES = ("mps", "mp", "mn", "mns", "mtp", "mtn")
 MIRRORS = {"mpv": "mps", "mpm": "mps", "mnd": "mns"}
 SLOW_CORNER_VDD = 1.1  # the saturation margins are held at the 1.08 V corners
@@ -23,6 +25,20 @@ TARGET_KEYS = {"f_low_ghz", "f_high_ghz", "lin_err_pct", "f_low_margin_pct", "f_
                "i_core_margin_pct", "wiring_ff", "sat_margin_v", "start_gain_db", "vbp_min_v"}
 SEARCH_KEYS = {"geometries", "mirror_ratio", "rdeg_w_um", "rdeg_l_um", "vc_lo", "vc_hi"}
 FIXED = ("mbp", "mbn", "mpb", "rb", "mpt", "mi", "ml", "mon", "mop")
+DEVICE_KEYS = {"nmos": {"kind", "w", "l", "ng"}, "pmos": {"kind", "w", "l", "ng"}, "cmim": {"kind", "w", "l"},
+               "rppd": {"kind", "w", "l", "b"}}
+RAIL_SPEC_KEYS = {"name", "kit", "topology", "stages", "f_ref_ghz", "rail", "control", "bench", "fixed", "notes"}
+# Sections of a shared-rail design file, with every device that any set of rail options can hold
+RAIL_SECTIONS = (
+    ("stage", "RING STAGE, per stage", ("mp", "mn", "mtp", "mtn")),
+    ("feed", "RAIL FEED, per stage", ("mpr", "mprb", "msw", "mnr")),
+    ("restorer", "LEVEL RESTORER, per stage", ("cc", "mip", "min", "mfp", "mfn")),
+    ("output", "OUTPUT", ("mdp", "mdn", "mbp", "mbn", "mxp", "mxn", "mlp", "mln", "mrp", "mrn", "mrt", "mrs")),
+    ("band", "BAND SELECT", ("msp", "msn", "mgp", "mgn", "mgu")),
+    ("vtoi", "V-TO-I", ("mpv", "rdeg", "mpm", "mnd")),
+    ("ota", "OTA", ("mpb", "rb", "mpt", "mi", "ml", "mon", "mop")),
+)
+RAIL_NOTES = {"design", "rail", "control", "tune", "start", "step"} | {key for key, _, _ in RAIL_SECTIONS}
 
 
 class SpecError(Exception):
@@ -44,6 +60,21 @@ class Spec:
     search: dict
     fixed: dict
     bench: dict
+    notes: dict
+
+
+@dataclass(frozen=True)
+class RailSpec:
+    path: Path
+    name: str
+    topology: str
+    stages: int
+    f_ref_ghz: float
+    rail: dict  # the [rail] table as the spec gives it
+    vc_lo: float
+    vc_hi: float
+    bench: dict
+    fixed: dict
     notes: dict
 
 
@@ -113,21 +144,42 @@ def _unknown(table, known, where):
         raise SpecError(f"{where}: unknown keys {extra}")
 
 
+def _device(name, table, where, kinds=design_file.DEVICES):
+    """A fixed part; a key that the design file has no place for is refused, so that no value is dropped."""
+    if not isinstance(table, dict):
+        raise SpecError(f"{where}: [fixed.{name}] is not a table")
+    try:
+        device = design_file.device_from(name, table, f"{where} [fixed]", kinds)
+    except design_file.DesignError as error:
+        raise SpecError(str(error)) from None
+    _unknown(table, DEVICE_KEYS[device.kind], f"{where} [fixed.{name}]")
+    return device
+
+
 def read_spec(path):
     path = Path(path)
     data = kit.read_toml(path, "sizing spec", SpecError)
     where = str(path)
-    _unknown(data, SPEC_KEYS, where)
     if data.get("kit") != kit.KIT:
         raise SpecError(f"{where}: kit {data.get('kit')!r} is not on this machine; only {kit.KIT} is")
     name = data.get("name")
     if not isinstance(name, str) or not name.isidentifier():
         raise SpecError(f"{where}: name must be a plain identifier, not {name!r}")
-    if data.get("topology") != "starved":
-        raise SpecError(f"{where}: topology {data.get('topology')!r} is not built; only 'starved' is")
+    topology = data.get("topology")
+    if topology not in ("starved", "rail"):
+        raise SpecError(f"{where}: topology {topology!r} is not built; only 'starved' and 'rail' are")
     stages = _number(data, "stages", where, kind=int)
     if stages < 3 or stages % 2 == 0:
         raise SpecError(f"{where}: stages must be odd and at least 3, not {stages}")
+    bench = data.get("bench", {})
+    notes = data.get("notes", {})
+    if not isinstance(bench, dict) or not all(isinstance(v, dict) for v in bench.values()):
+        raise SpecError(f"{where}: [bench.NAME] must be tables")
+    if not isinstance(notes, dict) or not all(isinstance(v, str) for v in notes.values()):
+        raise SpecError(f"{where}: [notes] must hold strings")
+    if topology == "rail":
+        return read_rail_spec(path, data, name, stages, bench, notes)
+    _unknown(data, SPEC_KEYS, where)
     limits = data.get("limits")
     tables = data.get("tables")
     if not isinstance(limits, str) or not isinstance(tables, str):
@@ -169,23 +221,44 @@ def read_spec(path):
     fixed = data.get("fixed")
     if not isinstance(fixed, dict) or sorted(fixed) != sorted(FIXED):
         raise SpecError(f"{where}: [fixed] must give exactly {', '.join(FIXED)}")
-    devices = {}
-    for device, table in fixed.items():
-        if not isinstance(table, dict):
-            raise SpecError(f"{where}: [fixed.{device}] is not a table")
-        try:
-            devices[device] = design_file.device_from(device, table, f"{where} [fixed]")
-        except design_file.DesignError as error:
-            raise SpecError(str(error)) from None
+    devices = {device: _device(device, table, where) for device, table in fixed.items()}
 
-    bench = data.get("bench", {})
-    notes = data.get("notes", {})
-    if not isinstance(bench, dict) or not all(isinstance(v, dict) for v in bench.values()):
-        raise SpecError(f"{where}: [bench.NAME] must be tables")
-    if not isinstance(notes, dict) or not all(isinstance(v, str) for v in notes.values()):
-        raise SpecError(f"{where}: [notes] must hold strings")
     return Spec(path, name, "starved", stages, _number(data, "f_ref_ghz", where), _number(data, "i_core_ma", where),
                 limits, tables, tuple(corners), target, search, devices, bench, notes)
+
+
+def read_rail_spec(path, data, name, stages, bench, notes):
+    """A shared-rail spec, whose every device is a fixed part."""
+    where = str(path)
+    _unknown(data, RAIL_SPEC_KEYS, where)
+    try:
+        options = design_file.rail_options(data, where)
+    except design_file.DesignError as error:
+        raise SpecError(str(error)) from None
+    control = data.get("control")
+    if not isinstance(control, dict):
+        raise SpecError(f"{where}: no [control] table")
+    _unknown(control, {"vc_lo", "vc_hi"}, f"{where} [control]")
+    vc_lo = _number(control, "vc_lo", f"{where} [control]")
+    vc_hi = _number(control, "vc_hi", f"{where} [control]")
+    if not design_file.control_range_ok(vc_lo, vc_hi):
+        raise SpecError(f"{where}: control range {vc_lo} to {vc_hi} V does not keep the bounds of the control range")
+
+    kinds = design_file.rail_devices(options)
+    fixed = data.get("fixed")
+    if not isinstance(fixed, dict):
+        raise SpecError(f"{where}: no [fixed.NAME] tables")
+    unknown, missing = sorted(set(fixed) - set(kinds)), sorted(set(kinds) - set(fixed))
+    if unknown or missing:
+        raise SpecError(f"{where}: [fixed] must give every device of this rail, devices unknown {unknown}, "
+                        f"missing {missing}")
+    devices = {device: _device(device, table, where, kinds) for device, table in fixed.items()}
+    _unknown(notes, RAIL_NOTES | set(bench), f"{where} [notes]")
+    empty = sorted(key for key, _, names in RAIL_SECTIONS if key in notes and not set(names) & set(devices))
+    if empty:
+        raise SpecError(f"{where} [notes]: {empty} belong to sections that this rail has no device in")
+    return RailSpec(path, name, "rail", stages, _number(data, "f_ref_ghz", where), dict(data["rail"]), vc_lo, vc_hi,
+                    bench, devices, notes)
 
 
 def open_models(spec):
@@ -389,7 +462,10 @@ def _note(text):
 def _device_block(device):
     lines = [f"[device.{device.name}]", f'kind = "{device.kind}"', f"w = {_value(float(device.w))}",
              f"l = {_value(float(device.l))}"]
-    lines.append(f"b = {device.b}" if device.kind == "rppd" else f"ng = {device.ng}")
+    if device.kind in design_file.MOS_KINDS:
+        lines.append(f"ng = {device.ng}")
+    elif device.kind == "rppd":
+        lines.append(f"b = {device.b}")
     return "\n".join(lines) + "\n"
 
 
@@ -459,6 +535,48 @@ def sizing_tables(result, status, count, margins):
     return out
 
 
+def rail_text(spec):
+    """The design file of a shared-rail spec, every size passed through."""
+    notes = spec.notes
+
+    def note(key):
+        return [_note(notes[key]).rstrip("\n")] if key in notes else []
+
+    out = [f"# written by abode size from {spec.path.as_posix()}; do not edit",
+           "# Every size passed through from the spec, because the search does not cover the shared rail yet",
+           "# (abode:rail:tool). Nothing in this file was predicted.", ""]
+    if "design" in notes:
+        out += note("design") + [""]
+    out += [f'name = "{spec.name}"', f'kit = "{kit.KIT}"', f'topology = "{spec.topology}"',
+            f"stages = {spec.stages}", f"f_ref_ghz = {_value(spec.f_ref_ghz)}", ""]
+    out += note("rail") + ["[rail]"] + [f"{key} = {_value(value)}" for key, value in spec.rail.items()] + [""]
+    out += note("control") + ["[control]", f"vc_lo = {_value(spec.vc_lo)}", f"vc_hi = {_value(spec.vc_hi)}", ""]
+    for bench, table in spec.bench.items():
+        out += note(bench) + [f"[bench.{bench}]"] + [f"{key} = {_value(value)}" for key, value in table.items()] + [""]
+    for key, heading, names in RAIL_SECTIONS:
+        present = [name for name in names if name in spec.fixed]
+        if present:
+            out += [f"# {heading}"] + note(key) + [_device_block(spec.fixed[name]) for name in present]
+    out += ["# SIZING", "[sizing]", 'status = "passed_through"']
+    return "\n".join(out).rstrip("\n") + "\n"
+
+
+def checked_rail_text(spec):
+    """The rail's design file, once it reads back as a design; a bench table the design refuses is an error of the spec."""
+    try:
+        text = rail_text(spec)
+    except TypeError as error:
+        raise SpecError(f"{spec.path} as a design: {error}") from None
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"{spec.name}.toml"
+        path.write_text(text)
+        try:
+            design_file.load(path)
+        except design_file.DesignError as error:
+            raise SpecError(str(error).replace(str(path), f"{spec.path} as a design")) from None
+    return text
+
+
 # REPORT
 
 def shortfall_lines(result):
@@ -492,6 +610,10 @@ def size(spec_path, out=None, stages=None, stream=None):
     started = clock.monotonic()
     try:
         spec = read_spec(spec_path)
+        if isinstance(spec, RailSpec):
+            if stages is not None:
+                raise SpecError(f"{spec.path}: --stages does not apply to the shared rail, whose sizes pass through")
+            return pass_through(spec, out, stream)
         if stages is not None:
             if stages < 3 or stages % 2 == 0:
                 raise SpecError(f"--stages must be odd and at least 3, not {stages}")
@@ -536,3 +658,15 @@ def size(spec_path, out=None, stages=None, stream=None):
     target.write_text(design_text(spec, chosen, status, len(pool), margins))
     print(f"wrote {target}", file=stream)
     return FEASIBLE if status == "feasible" else INFEASIBLE
+
+
+def pass_through(spec, out, stream):
+    """Write the shared rail's design with the spec's sizes; returns PASSED_THROUGH, or raises SpecError."""
+    text = checked_rail_text(spec)
+    print(f"size: topology rail, {len(spec.fixed)} devices passed through from {spec.path}, "
+          f"because the search does not cover the shared rail yet; nothing predicted", file=stream)
+    target = Path(out or f"designs/{spec.name}.toml")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(text)
+    print(f"wrote {target}", file=stream)
+    return PASSED_THROUGH

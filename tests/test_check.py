@@ -16,12 +16,17 @@ from abode import check, curves, emit, kit, predict  # noqa: E402
 from abode import size as sizing  # noqa: E402
 from abode.check import CheckError, Entry  # noqa: E402
 from abode.design import load  # noqa: E402
-from support import DESIGN, variant, write_point  # noqa: E402
+from support import variant as support_variant, write_point  # noqa: E402
 from test_predict import VDD, tables  # noqa: E402
 
+STARVED = ROOT / "designs" / "ringvco_starved.toml"
 VC = [0.12 + 0.03 * k for k in range(11)]
 F_GHZ = [1.0 + 0.1 * k for k in range(11)]
 I_MA = [0.4 + 0.02 * k for k in range(11)]
+
+
+def variant(tmp_path, old, new):
+    return support_variant(tmp_path, old, new, source=STARVED)
 
 
 def entry(index, f_pred=1.25, f_sim=1.25, i_pred=1.25, i_sim=1.25, reason=None):
@@ -110,6 +115,12 @@ def test_pending_row_refused(tmp_path, row):
     path.write_text(PENDING + row + "\n")
     with pytest.raises(CheckError, match=":8:"):
         check.pending_items(path)
+
+
+def test_committed_rows_name_only_what_make_check_runs():
+    # make check runs the starved design's schematic view alone, so a row of any other view would never fail
+    items = check.pending_items(ROOT / "signoff" / "pending")
+    assert all(item.startswith("ringvco_starved/schematic/") for item in items)
 
 
 def test_missing_pending_list_is_refused(tmp_path):
@@ -282,14 +293,14 @@ def run_check(tmp_path, monkeypatch, bench, pending="", design=None, skip=(), st
     rows.write_text(pending)
     stream = io.StringIO()
     path = design or variant(tmp_path, "settle_ns = 15.0", "settle_ns = 3.0")
-    result = check.check(str(path), "specs/ringvco.toml", candidates=0, jobs=2, out=tmp_path / "out",
+    result = check.check(str(path), "specs/ringvco_starved.toml", candidates=0, jobs=2, out=tmp_path / "out",
                          pending=str(rows), corners=["tt"], stream=stream)
     return result, stream.getvalue()
 
 
 def test_check_passes_within_the_limit(tmp_path, monkeypatch, bench):
     # the extracted view is not checked here, so its row is not stale
-    pending = "abode:check:ringvco/extracted/tt/p05/f   -12.0%   not run here\n"
+    pending = "abode:check:ringvco_starved/extracted/tt/p05/f   -12.0%   not run here\n"
     result, text = run_check(tmp_path, monkeypatch, bench, pending=pending)
     assert result == 0, text
     assert "check: PASS, 11 points within 10 %" in text
@@ -305,29 +316,29 @@ def test_check_passes_within_the_limit(tmp_path, monkeypatch, bench):
 def test_check_fails_on_a_miss(tmp_path, monkeypatch, bench):
     result, text = run_check(tmp_path, monkeypatch, bench, slow=True)
     assert result == 1
-    assert "check: MISS ringvco/schematic/tt/p05/f: frequency predicted -12.0 %" in text
+    assert "check: MISS ringvco_starved/schematic/tt/p05/f: frequency predicted -12.0 %" in text
     assert "check: FAIL, 1 open misses" in text
 
 
 def test_check_passes_a_pending_miss(tmp_path, monkeypatch, bench):
-    pending = "abode:check:ringvco/schematic/tt/p05/f   +13.6%   slower than predicted\n"
+    pending = "abode:check:ringvco_starved/schematic/tt/p05/f   +13.6%   slower than predicted\n"
     result, text = run_check(tmp_path, monkeypatch, bench, pending=pending, slow=True)
     assert result == 0, text
-    assert "check: pending miss ringvco/schematic/tt/p05/f" in text
+    assert "check: pending miss ringvco_starved/schematic/tt/p05/f" in text
     assert "(1 pending misses)" in text
 
 
 def test_check_fails_on_a_stale_pending_row(tmp_path, monkeypatch, bench):
-    pending = "abode:check:ringvco/schematic/tt/p05/f   +13.6%   slower than predicted\n"
+    pending = "abode:check:ringvco_starved/schematic/tt/p05/f   +13.6%   slower than predicted\n"
     result, text = run_check(tmp_path, monkeypatch, bench, pending=pending)
     assert result == 1
-    assert "STALE pending row abode:check:ringvco/schematic/tt/p05/f" in text
+    assert "STALE pending row abode:check:ringvco_starved/schematic/tt/p05/f" in text
 
 
 def test_check_fails_on_a_missing_wave(tmp_path, monkeypatch, bench):
     result, text = run_check(tmp_path, monkeypatch, bench, skip={3})
     assert result == 1
-    assert "check: FAILED ringvco/schematic/tt:" in text and "missing tune_03.dat" in text
+    assert "check: FAILED ringvco_starved/schematic/tt:" in text and "missing tune_03.dat" in text
     assert "PASS" not in text
 
 
@@ -342,6 +353,15 @@ def test_check_refuses_an_unknown_kit(tmp_path, monkeypatch, bench, capsys):
     result, text = run_check(tmp_path, monkeypatch, bench, design=design)
     assert result == 2
     assert "nokit" in capsys.readouterr().err
+
+
+def test_check_refuses_the_rail_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "out"
+    assert check.check("designs/ringvco.toml", "specs/ringvco_starved.toml", candidates=0, out=out,
+                       pending="signoff/pending", corners=["tt"], stream=io.StringIO()) == 2
+    assert "not topology 'rail'" in capsys.readouterr().err
+    assert not out.exists()
 
 
 # CANDIDATES
@@ -365,15 +385,15 @@ TT = next(corner for corner in kit.corners(ROOT / kit.LIMITS) if corner.name == 
 
 @pytest.fixture
 def made_elsewhere(tmp_path):
-    design = load(DESIGN)
+    design = load(STARVED)
     netlist = tmp_path / "extracted.spice"
-    netlist.write_text("* extracted\n.subckt ringvco VCTRL OUT VDD VDDO VSS\nC1 n0 VSS 1f\n.ends ringvco\n")
+    netlist.write_text("* extracted\n.subckt ringvco_starved VCTRL OUT VDD VDDO VSS\nC1 n0 VSS 1f\n.ends ringvco_starved\n")
     folder = tmp_path / "tune" / "tt"
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* The cells of bench tune\n" + netlist.read_text().split("\n", 1)[1])
     (folder / "run.sp").write_text("* run at tt, 1.2 V, 27 C\n.lib /kit/cornerMOSlv.lib mos_tt\n"
                                    ".lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n.temp 27\n"
-                                   ".param vdd=1.2\n" + emit.tune_bench(design, "designs/ringvco.toml"))
+                                   ".param vdd=1.2\n" + emit.tune_bench(design, "designs/ringvco_starved.toml"))
     for n in range(11):
         (folder / f"tune_{n:02d}.dat").write_text("0 0\n")
     return design, netlist, folder

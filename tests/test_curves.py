@@ -112,16 +112,21 @@ def test_csv_holds_one_row_per_point(tmp_path):
                     ["ss_hot", "0.12", "0.717", "0.4"], ["ss_hot", "0.42", "1.775", "0.5"]]
 
 
-@pytest.mark.parametrize("case", ["kit", "corner"])
+@pytest.mark.parametrize("case", ["kit", "corner", "rail design", "rail spec"])
 def test_command_refuses_bad_input_and_writes_nothing(tmp_path, monkeypatch, capsys, case):
     monkeypatch.chdir(ROOT)
+    design, spec = ROOT / "designs" / "ringvco_starved.toml", "specs/ringvco_starved.toml"
+    corners, message = None, "not topology 'rail'"
     if case == "kit":
-        design = variant(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-        corners, message = None, "nokit"
-    else:
-        design = ROOT / "designs" / "ringvco.toml"
+        design = variant(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"', source=design)
+        message = "nokit"
+    elif case == "corner":
         corners, message = ["tt", "nocorner"], "nocorner"
+    elif case == "rail design":
+        design = ROOT / "designs" / "ringvco.toml"
+    else:
+        spec = "specs/ringvco.toml"
     out = tmp_path / "predict"
-    assert curves.command(str(design), "specs/ringvco.toml", corners, out=str(out)) == 2
+    assert curves.command(str(design), spec, corners, out=str(out)) == 2
     assert message in capsys.readouterr().err
     assert not out.exists()

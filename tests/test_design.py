@@ -6,14 +6,26 @@ import pytest
 
 from abode import design, kit
 from abode.__main__ import main
-from support import variant
+from support import variant as support_variant
 
 ROOT = Path(__file__).resolve().parent.parent
-DESIGN = ROOT / "designs" / "ringvco.toml"
+DESIGN = ROOT / "designs" / "ringvco_starved.toml"
+BLOCK = ROOT / "designs" / "ringvco.toml"
 
 
-def test_reads_the_ringvco_design():
+def variant(tmp_path, old, new):
+    return support_variant(tmp_path, old, new, source=DESIGN)
+
+
+def test_reads_the_block_design():
+    loaded = design.load(BLOCK)
+    assert (loaded.name, loaded.topology, loaded.bands) == ("ringvco", "rail", 2)
+    assert sorted(loaded.devices) == sorted(design.rail_devices(loaded.rail))
+
+
+def test_reads_the_starved_design():
     loaded = design.load(DESIGN)
+    assert loaded.name == "ringvco_starved" and loaded.topology == "starved"
     assert loaded.kit == "ihp-sg13g2"
     assert loaded.stages == 3
     assert loaded.devices["mps"].kind == "pmos"

@@ -1,4 +1,6 @@
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -11,7 +13,8 @@ from abode.__main__ import main  # noqa: E402
 from abode.design import Device  # noqa: E402
 from support import variant  # noqa: E402
 
-SPEC = ROOT / "specs" / "ringvco.toml"
+SPEC = ROOT / "specs" / "ringvco_starved.toml"
+STARVED = ROOT / "designs" / "ringvco_starved.toml"
 
 
 def spec_variant(tmp_path, old, new):
@@ -20,7 +23,7 @@ def spec_variant(tmp_path, old, new):
 
 # SPEC
 
-def test_reads_the_ringvco_spec():
+def test_reads_the_starved_spec():
     spec = size.read_spec(SPEC)
     assert spec.i_core_ma == 1.0 and spec.stages == 3
     assert spec.search["rdeg_l_um"][0] == 4.0 and spec.search["rdeg_l_um"][-1] == 8.0
@@ -342,7 +345,7 @@ def test_committed_prediction_against_the_schematic_at_tt():
     import tomllib
 
     case = json.loads((CASES / "schematic_tt.json").read_text())
-    committed = tomllib.loads((ROOT / "designs" / "ringvco.toml").read_text())
+    committed = tomllib.loads(STARVED.read_text())
     chosen = case["design"]
     assert committed["sizing"]["geometry"] == chosen["geometry"]
     assert committed["sizing"]["mirror_ratio"] == chosen["mirror_ratio"]
@@ -360,5 +363,157 @@ def test_another_corner_would_be_caught(corner):
     import tomllib
 
     case = json.loads((CASES / "schematic_tt.json").read_text())
-    predicted = tomllib.loads((ROOT / "designs" / "ringvco.toml").read_text())["sizing"]["predicted"][corner]
+    predicted = tomllib.loads(STARVED.read_text())["sizing"]["predicted"][corner]
     assert predicted["f_high_ghz"] != pytest.approx(case["figures"]["f_high_ghz"], rel=0.1)
+
+
+def test_starved_design_has_its_own_name():
+    # so that abode emit of it writes cells/ringvco_starved.spice beside the block's own netlist
+    assert design.load(STARVED).name == "ringvco_starved"
+    assert STARVED.read_text().startswith("# written by abode size from specs/ringvco_starved.toml;")
+
+
+# SHARED RAIL
+
+RAIL_SPEC = ROOT / "specs" / "ringvco.toml"
+RAIL = ROOT / "designs" / "ringvco.toml"
+
+
+def rail_variant(tmp_path, old, new):
+    return variant(tmp_path, old, new, source=RAIL_SPEC)
+
+
+def rail_line(tmp_path, key, new):
+    """The rail spec with the first line that sets key set to new instead, whatever its value."""
+    text, count = re.subn(rf"^{key} = .*$", new, RAIL_SPEC.read_text(), count=1, flags=re.M)
+    assert count == 1
+    path = tmp_path / "variant.toml"
+    path.write_text(text)
+    return path
+
+
+def without(text, table):
+    start = text.index(f"[{table}]")
+    end = text.index("\n[", start + 1)
+    return text[:start] + text[end + 1:]
+
+
+def test_rail_spec_writes_the_committed_design(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    out = tmp_path / "ringvco.toml"
+    assert main(["size", "specs/ringvco.toml", "--out", str(out)]) == size.PASSED_THROUGH == 4
+    assert out.read_bytes() == RAIL.read_bytes()
+    assert "25 devices passed through" in capsys.readouterr().out
+
+
+def test_rail_design_says_nothing_was_predicted():
+    text = RAIL.read_text()
+    lines = text.splitlines()
+    assert lines[0] == "# written by abode size from specs/ringvco.toml; do not edit"
+    assert "Every size passed through from the spec, because the search does not cover the shared rail" in lines[1]
+    assert 'status = "passed_through"' in text
+    assert "[sizing.predicted" not in text and "feasible" not in text
+
+
+def test_rail_pass_through_keeps_every_value(tmp_path):
+    out = tmp_path / "design.toml"
+    assert main(["size", str(RAIL_SPEC), "--out", str(out)]) == 4
+    spec, loaded = size.read_spec(RAIL_SPEC), design.load(out)
+    assert loaded.devices == spec.fixed and sorted(loaded.devices) == sorted(design.rail_devices(loaded.rail))
+    assert (loaded.vc_lo, loaded.vc_hi, loaded.stages, loaded.f_ref_ghz) == (spec.vc_lo, spec.vc_hi, 3, 1.47)
+    assert {key: loaded.rail[key] for key in spec.rail} == spec.rail
+    written = tomllib.loads(out.read_text())["bench"]
+    assert written == tomllib.loads(RAIL_SPEC.read_text())["bench"] == spec.bench
+    assert loaded.tune.settle_ns == spec.bench["tune"]["settle_ns"] and loaded.step.vc == spec.bench["step"]["vc"]
+
+
+@pytest.mark.parametrize("first, second", [(3.1, 1.6), (1.6, 3.1)])
+def test_rail_pass_through_keeps_unequal_values_apart(tmp_path, first, second):
+    path = rail_variant(tmp_path, '[fixed.mip]\nkind = "pmos"\nw = 3.0', f'[fixed.mip]\nkind = "pmos"\nw = {first}')
+    path.write_text(path.read_text().replace('[fixed.min]\nkind = "nmos"\nw = 1.5',
+                                             f'[fixed.min]\nkind = "nmos"\nw = {second}'))
+    out = tmp_path / "design.toml"
+    assert main(["size", str(path), "--out", str(out)]) == 4
+    devices = design.load(out).devices
+    assert (devices["mip"].w, devices["min"].w) == (first, second)
+    assert devices["mdp"].w == 3.0 and devices["mdn"].w == 1.5
+
+
+def test_rail_device_missing_from_the_spec_exits_2(tmp_path, capsys):
+    path = tmp_path / "spec.toml"
+    path.write_text(without(RAIL_SPEC.read_text(), "fixed.rb"))
+    out = tmp_path / "design.toml"
+    assert main(["size", str(path), "--out", str(out)]) == 2
+    assert "missing ['rb']" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "nokit"),
+    ('topology = "rail"', 'topology = "differential"', "not built"),
+    ("bands = 2", "bands = 3", "bands must be one of"),
+    ('restorers = "vdd"', 'restorers = "vdd"\nseed = 1', "unknown keys ['seed']"),
+    ("vc_lo = 0.12", "vc_lo = 0.15", "bounds of the control range"),
+    ("[fixed.mp]", '[fixed.mxp]\nkind = "pmos"\nw = 1.0\nl = 0.13\nng = 1\n\n[fixed.mp]', "unknown ['mxp']"),
+    ('[fixed.cc]\nkind = "cmim"', '[fixed.cc]\nkind = "rppd"', "must be cmim"),
+    ('[fixed.cc]\nkind = "cmim"', '[fixed.cc]\nkind = "cmim"\nng = 2', "unknown keys ['ng']"),
+    ("[fixed.mpv]\nkind = \"pmos\"\nw = 40.0", "[fixed.mpv]\nkind = \"pmos\"\nw = \"40\"", "w must be a number"),
+    ("output = \"The buffer", "buffer = \"The buffer", "unknown keys ['buffer']"),
+])
+def test_bad_rail_spec_exits_2_and_writes_nothing(tmp_path, capsys, old, new, says):
+    out = tmp_path / "design.toml"
+    assert main(["size", str(rail_variant(tmp_path, old, new)), "--out", str(out)]) == 2
+    assert says in capsys.readouterr().err
+    assert not out.exists()
+
+
+# the bench tables are checked as the design file reads them back
+@pytest.mark.parametrize("key, new, says", [
+    ("vc", "vc = 0.42", "not inside the control range"),
+    ("vc", "vc = 0.12", "not inside the control range"),
+    ("f_floor_ghz", "f_floor_ghz = [0.4]", "f_floor_ghz must be two positive numbers"),
+    ("settle_ns", "settle_ns = {ns = 25.0}", "no TOML"),
+    ("noise_ua", "noise_ua = 0.1\nseed = 3", "unknown keys ['seed']"),
+])
+def test_bad_rail_bench_exits_2_and_writes_nothing(tmp_path, capsys, key, new, says):
+    out = tmp_path / "design.toml"
+    assert main(["size", str(rail_line(tmp_path, key, new)), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    assert says in error and "as a design" in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("content", ["", "name = \n", "\x00\x01garbage", 'kit = "ihp-sg13g2"\nname = "ringvco"\n'
+                                     'topology = "rail"\nstages = 3\nf_ref_ghz = 1.47\n'])
+def test_garbled_rail_spec_exits_2(tmp_path, capsys, content):
+    path = tmp_path / "spec.toml"
+    path.write_text(content)
+    out = tmp_path / "design.toml"
+    assert main(["size", str(path), "--out", str(out)]) == 2
+    assert "abode:" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_note_of_a_section_without_devices_exits_2(tmp_path, capsys):
+    text = RAIL_SPEC.read_text().replace("bands = 2", "bands = 1").replace('switch = "source"', 'switch = "none"')
+    for device in ("mprb", "msw", "msp", "msn"):
+        text = without(text, f"fixed.{device}")
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace('output = "The buffer', 'band = "The band select."\noutput = "The buffer'))
+    out = tmp_path / "design.toml"
+    assert main(["size", str(path), "--out", str(out)]) == 2
+    assert "['band'] belong to sections that this rail has no device in" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_rail_spec_refuses_another_stage_count(tmp_path, capsys):
+    out = tmp_path / "design.toml"
+    assert main(["size", str(RAIL_SPEC), "--stages", "5", "--out", str(out)]) == 2
+    assert "--stages does not apply" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_every_rail_device_has_one_section():
+    placed = [name for _, _, names in size.RAIL_SECTIONS for name in names]
+    every = set(design.RAIL_BASE).union(*design.RAIL_GROUPS.values())
+    assert sorted(placed) == sorted(every)

@@ -15,11 +15,11 @@ make test   # the unit tests, then the same table build, sizing, emit and signof
 
 `abode lut` (or `make lut`) builds the lookup tables of every corner of `signoff/ringvco.limits.toml` from the grid in `specs/lut.toml`. Each corner runs one ngspice process in `build/lut/CORNER/run` and writes `nmos.npz`, `pmos.npz`, `delay.npz`, `delay_layout.npz`, `start.npz` and `rppd.json` beside it. A second small run per corner compares the tables with direct simulation, and the command fails when a comparison is past its tolerance. The comparisons are written to `build/lut/report.txt`. `doc/lut.md` describes the tables.
 
-`abode size specs/ringvco.toml` (or `make size`) searches the stage geometries of the tables, the mirror ratio, RDEG and the control range, predicts every candidate at every corner from the tables, and writes `designs/ringvco.toml` (or the file given with `--out`). It exits 0 with a design that meets every target, 3 with the closest candidate marked infeasible and a shortfall table, and 2 without writing anything when the spec cannot be read, names an unknown kit or corner, or has no tables. The Makefile writes the design to `build/size/`, and signoff compares it with the committed one. `doc/sizing.md` describes the search, and `make stages` runs the stage-count study of `doc/stage_study.md`.
+`abode size specs/ringvco.toml` (or `make size`) writes `designs/ringvco.toml` (or the file given with `--out`), the block's shared-rail ring with two bands. The search does not cover the shared rail yet, so every size, the control range and the bench settings pass through from the spec unchanged, the design file says so, and the command exits 4, because nothing was predicted. `abode size specs/ringvco_starved.toml` sizes the per-stage starved ring: it searches the stage geometries of the tables, the mirror ratio, RDEG and the control range, predicts every candidate at every corner from the tables, and writes `designs/ringvco_starved.toml`, whose design is named `ringvco_starved`. It exits 0 with a design that meets every target and 3 with the closest candidate marked infeasible and a shortfall table. Either spec exits 2 without writing anything when it cannot be read or names an unknown kit, as does the starved spec when it names an unknown corner or has no tables, and the rail spec when it lacks a device of the rail or gives one that the rail does not have. The Makefile writes both designs to `build/size/`, and signoff compares them with the committed ones. `doc/sizing.md` describes the search and the pass-through, and `make stages` runs the stage-count study of `doc/stage_study.md` on the starved spec.
 
-`abode predict designs/ringvco.toml` (or `make predict`) predicts frequency and core current at the 11 control points of every corner from the tables, in milliseconds. It writes `build/predict/ringvco.csv` (corner, VCTRL, f, core current) and a plot of f against VCTRL, and prints f_low, f_high, linearity, the current at 1.47 GHz and the saturation margins of MPV, MPS and MNS at VC_HI per corner. Before layout each ring node carries the spec's wiring of 2.5 fF and the table of schematic devices is read. With `--extracted NETLIST` each node carries its own capacitance from the extracted netlist, the table of the devices as extracted is read, and the files are named `ringvco_extracted.*`. `--corner` picks corners.
+`abode predict designs/ringvco_starved.toml --spec specs/ringvco_starved.toml` (or `make predict`) predicts frequency and core current of the starved ring at the 11 control points of every corner from the tables, in milliseconds. It writes `build/predict/ringvco_starved.csv` (corner, VCTRL, f, core current) and a plot of f against VCTRL, and prints f_low, f_high, linearity, the current at 1.47 GHz and the saturation margins of MPV, MPS and MNS at VC_HI per corner. Before layout each ring node carries the spec's wiring of 2.5 fF and the table of schematic devices is read. With `--extracted NETLIST` each node carries its own capacitance from the extracted netlist, the table of the devices as extracted is read, and the files are named `ringvco_starved_extracted.*`. `--corner` picks corners. The shared rail's design and spec are refused with status 2, because the tables cannot describe it yet. `--spec` defaults to the starved spec.
 
-`abode check designs/ringvco.toml` runs the same points through the tune bench in ngspice, one point per run and one thread per run, and prints the predicted and simulated frequency and current with their errors at every point, the median and worst error per corner, the tune bench's rows predicted and simulated, and every point where an error lies beyond 10 % or ngspice gives no figure. It checks the design on the schematic (2.5 fF on every ring node, as predicted). With `--extracted NETLIST` it also checks the prediction after layout against the extracted netlist, and the sizing's own prediction before layout against the same runs (the floorplan view). With `--candidates 2` it also checks, on the schematic, the search's best candidate of each of two other P to N width ratios. It exits 1 on a miss that does not stand in `signoff/pending`, on a pending miss that has grown, on a pending row whose point no longer misses, and on any run without a result, and 2 on input it cannot read. A pending row names one point and figure and the error it was written for, as in `abode:check:ringvco/floorplan/ff_hot/p00/f   -11.3%   reason`. `make check` runs it after signoff on the sized design alone. Its extracted side reads signoff's own runs of the tune bench on the same netlist (`--extracted-runs`), after checking their netlist, their deck's steps and corner, and their age, so those 55 transients are not run twice. `make check CANDIDATES=2 REPORT=doc/check_runs.md` adds the two candidates (110 more schematic runs, 7 to 15 CPU-minutes as the machine's speed varies), which `make test` leaves out to stay within its budget of 100 CPU-minutes, and rewrites `doc/check_runs.md`.
+`abode check designs/ringvco_starved.toml --spec specs/ringvco_starved.toml` runs the same points through the tune bench in ngspice, one point per run and one thread per run, and prints the predicted and simulated frequency and current with their errors at every point, the median and worst error per corner, the tune bench's rows predicted and simulated, and every point where an error lies beyond 10 % or ngspice gives no figure. It checks the design on the schematic (2.5 fF on every ring node, as predicted). With `--extracted NETLIST` it also checks the prediction after layout against the extracted netlist, and the sizing's own prediction before layout against the same runs (the floorplan view), and `--extracted-runs` takes existing runs of the tune bench on that netlist after checking their netlist, their deck's steps and corner, and their age. With `--candidates 2` it also checks, on the schematic, the search's best candidate of each of two other P to N width ratios. It exits 1 on a miss that does not stand in `signoff/pending`, on a pending miss that has grown, on a pending row of a checked design and view whose point no longer misses, and on any run without a result, and 2 on input it cannot read or on the shared rail. A pending row names one point and figure and the error it was written for, as in `abode:check:ringvco_starved/schematic/ss_cold/p10/f   -12.3%   reason`. `make check` runs it on the starved design alone, on the schematic only: the starved ring is no longer laid out or signed off, so there are no extracted runs to read (abode:ci:extracted in `signoff/pending`). `make check CANDIDATES=2 REPORT=doc/check_runs.md` adds the two candidates (110 more schematic runs, 7 to 15 CPU-minutes as the machine's speed varies), which `make test` leaves out to stay within its budget of 100 CPU-minutes, and rewrites `doc/check_runs.md`.
 
 `abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
 

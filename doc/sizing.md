@@ -1,6 +1,8 @@
 # Sizing
 
-`abode size specs/ringvco.toml` sizes the three-stage current-starved ring from the lookup tables and writes `designs/ringvco.toml`. It chooses the stage geometry, the mirror ratio, RDEG and the control range. The OTA, the taps' length and the output buffer pass through from the spec unchanged. The design file it writes carries every size, the bench settings, the notes of the spec and the predicted rows, and `abode emit` turns it into the netlist, the benches and the layout.
+`abode size specs/ringvco_starved.toml` sizes the three-stage current-starved ring from the lookup tables and writes `designs/ringvco_starved.toml`. It chooses the stage geometry, the mirror ratio, RDEG and the control range. The OTA, the taps' length and the output buffer pass through from the spec unchanged. The design file it writes carries every size, the bench settings, the notes of the spec and the predicted rows, and `abode emit` turns it into the netlist, the benches and the layout. The starved design is named `ringvco_starved`, so its netlist never takes the place of the block's `cells/ringvco.spice`.
+
+The block `ringvco` itself is now the shared-rail ring with two bands, whose sizes pass through the sizing unchanged (section Shared rail). The rest of these notes describe the starved ring.
 
 ## Prediction
 
@@ -54,9 +56,9 @@ A candidate that meets every target and test is feasible, and the one with the s
 
 With no feasible candidate the search tries again at the limits, without margins. With none again, it writes the closest candidate marked infeasible and exits with status 3. The closest candidate starts at every corner and point where any candidate does. It misses the fewest binding rows (with margin), then has the least worst shortfall in % of the target, then fails the fewest tests, then has the smallest area and current. We count missed rows first, because a candidate that trades a row it meets for a smaller miss of another would fail a row that CI holds. A curve that never reaches 1.47 GHz has no current figure, and its current shortfall is how far the curve stops short of 1.47 GHz. Any other missing figure is a miss of 100 %. The design file lists every shortfall and failed test, and the terminal prints the same table. A spec whose grid holds no candidate inside the bounds of the control range exits with status 2 and writes nothing.
 
-## Result on ringvco
+## Result on the starved ring
 
-`make size` searched 2550 candidates in 45 to 62 s (single-threaded, in our runs and the two CI runs of this change), and none of them reached currents outside the tables. No candidate is feasible, with or without margins, so the design is written marked infeasible. The closest candidate is the design that the window study chose in its run o24, signed off in CI since commit 6951113.
+`make size` searched 2550 candidates in 45 to 62 s (single-threaded, in our runs and the two CI runs of this change), and none of them reached currents outside the tables. No candidate is feasible, with or without margins, so the design is written marked infeasible. The closest candidate is the design that the window study chose in its run o24, which was the signed-off block from commit 6951113 until the block became the shared rail.
 
 | Choice | Value |
 |---|---|
@@ -91,7 +93,7 @@ The schematic figures come from a run of `study/stages.py` on that design. tunin
 
 ## Prediction check
 
-`abode check` runs the tune bench of a design at its 11 control points and five corners in ngspice, one point per run, and compares frequency and core current point by point with the prediction. A point misses when either error lies beyond 10 % or ngspice gives no figure. Four views are compared.
+`abode check` runs the tune bench of a design at its 11 control points and five corners in ngspice, one point per run, and compares frequency and core current point by point with the prediction. A point misses when either error lies beyond 10 % or ngspice gives no figure. Three views are compared.
 
 | View | Prediction | ngspice |
 |---|---|---|
@@ -101,7 +103,9 @@ The schematic figures come from a run of `study/stages.py` on that design. tunin
 
 The schematic view holds the tables and the model alone. The extracted view holds the prediction after layout, and the floorplan view holds what the sizing acted on against the block as built. The two candidates of other P to N width ratios (ratio15 and ratio3, against 2) are the designs that the search picks among each geometry's candidates. Both chose a mirror ratio of 1 and 0.12 V to 0.42 V, and they run in the schematic view only, because they have no layout.
 
-The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md` on the tables of this change) is in `doc/check_runs.md`. Its errors, as the median of magnitudes and the worst with its sign, were:
+Since the block became the shared rail, the starved ring is no longer laid out or signed off, so there are no extracted runs of it. `make check` runs the schematic view of `designs/ringvco_starved.toml` alone, and the extracted and floorplan views wait for the check of the shared rail after extraction (abode:ci:extracted in `signoff/pending`). Run today, `make check CANDIDATES=2 REPORT=doc/check_runs.md` would rewrite the report with the schematic views only.
+
+The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md`, while the starved ring was still the block `designs/ringvco.toml` and signed off) is in `doc/check_runs.md`. Its errors, as the median of magnitudes and the worst with its sign, were:
 
 | View | Frequency median / worst (%) | Current median / worst (%) | Misses |
 |---|---|---|---|
@@ -111,7 +115,7 @@ The last full run (`make check CANDIDATES=2 REPORT=doc/check_runs.md` on the tab
 | extracted, ringvco | 1.9 / -4.6 (ff_hot, VC_LO) | 2.3 / +5.0 | none |
 | floorplan, ringvco | 3.0 / -11.3 (ff_hot, VC_LO) | 2.3 / +5.1 | ff_hot at VC_LO |
 
-The one miss stands in `signoff/pending`. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The prediction after layout misses the same point by -4.6 %, its largest error, which is about the offset. At the ss corners and VC_HI it reads up to 3.9 % fast, where the OTA holds VR 8 to 9 mV below VCTRL and the wiring resistance, which the prediction leaves out, slows the ring.
+The one miss stood in `signoff/pending` until the floorplan view stopped running, and its row went with it. At ff_hot and VC_LO the OTA holds VR 7.7 mV above VCTRL in the extracted block, which is 6.4 % more current than the prediction assumes (design review case 43), and the schematic table at 2.5 fF runs about 8 % slower than the layout at the ff corners. The prediction after layout misses the same point by -4.6 %, its largest error, which is about the offset. At the ss corners and VC_HI it reads up to 3.9 % fast, where the OTA holds VR 8 to 9 mV below VCTRL and the wiring resistance, which the prediction leaves out, slows the ring.
 
 The prediction after layout took four attempts, each measured against the extracted tune bench.
 
@@ -126,12 +130,23 @@ Attempt 1 counted the layout's overlap and fringe capacitance twice, once in the
 
 In CI, `make check` runs the sized design alone, so the two candidates do not run there (110 schematic runs, 7 to 15 CPU-minutes). Without them `make test` measured 62.5 to 105.4 CPU-minutes in our five `.ci/run`s of this change before the tables were cut to two capacitances and five geometries, against its budget of 100, because the machine's speed varied by a factor near 2 (the single-threaded sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. The candidates' figures above therefore come from the run in `doc/check_runs.md` only, and the skip stands as abode:ci:candidates.
 
+## Shared rail
+
+The block `ringvco` is the shared-rail ring with two bands that the rail study chose (its run g8). The tables, the prediction and the search describe the per-stage starved ring only (design review case 62, abode:rail:tool in `signoff/pending`), so `specs/ringvco.toml` gives every device of the rail as a fixed part, with the `[rail]` options, the control range and the bench tables. The reasons for the sizes are the spec's notes, one per section, and they are written above their sections of the design file.
+
+`abode size specs/ringvco.toml` checks that the fixed parts are exactly the devices that the rail's options need, with their kinds and no key that the design file would drop. It writes them into `designs/ringvco.toml` unchanged and reads the written text back as a design before the file is kept, so that a bench table which the design reader refuses fails here. The design file says below its first line that every size passed through from the spec and that nothing in it was predicted. Its `[sizing]` table holds `status = "passed_through"` and no predicted rows.
+
+The pass-through exits with status 4. Status 0 would claim that a prediction met every target, and 3 that one missed them with a shortfall table, and neither was computed. A spec that cannot be read, names an unknown kit, lacks a device or gives one that the rail does not have, or has a bench table that the design file refuses, exits with status 2 and writes nothing. `--stages` is refused for the rail, because its sizes are those of the three-stage study. `abode predict` and `abode check` refuse the rail's design and its spec with status 2.
+
+`make size` writes both designs into `build/size/` and accepts exactly status 4 for the rail, and 0 or 3 for the starved ring. signoff compares each with its committed design file.
+
 ## Not covered
 
 - The OTA's offset and its loop are not predicted. The loop, start and tracking rows are judged by signoff on the emitted block only.
 - Mismatch does not enter the search.
+- Nothing of the shared rail is predicted, searched or checked against ngspice by the tool. Its sizes are those of the rail study (abode:rail:tool).
 - The start table holds VBP and VBN ideal and has no wiring, so the ring bench on the extracted netlist stays the judge of start-up.
 - The prediction after layout counts the coupling to the other ring nodes and the taps once, and leaves out the wiring resistance, the capacitance on the source nodes and the OTA's tracking error. A reader measured each of these at 2 to 6 % on the extracted block, and some of them cancel (design review case 58).
 - The sizing's table of schematic devices runs 17 to 22 % slower than the devices as extracted at equal wiring, which the 2.5 fF figure offsets for this block but not for wider stages (case 59).
 - The table of the devices as extracted holds the ringvco geometry only, so a design of another geometry can be predicted after extraction only once that geometry is listed under `layout` in `specs/lut.toml`.
-- The check compares frequency and current point by point. It prints the tune bench's rows (f_low, f_high, linearity and the current at 1.47 GHz), predicted and simulated, and gates none of them. Linearity is a small difference of frequencies, and 1 to 2 % per point can move it by a point or more, so signoff's row after extraction stays its judge. The saturation margins are not held against simulation.
+- The check compares frequency and current point by point. It prints the tune bench's rows (f_low, f_high, linearity and the current at 1.47 GHz), predicted and simulated, and gates none of them. Linearity is a small difference of frequencies, and 1 to 2 % per point can move it by a point or more, so signoff's row after extraction is its judge, and the starved ring, no longer signed off, has none. The saturation margins are not held against simulation.

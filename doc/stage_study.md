@@ -1,6 +1,6 @@
 # Stage-count study
 
-We sized the current-starved ring for three, five and seven stages from `specs/ringvco.toml`, with the same tables, targets and search, and ran the closest design of each on the schematic at all five corners. `make stages` runs both steps (`abode size --stages N` and `study/stages.py`). The figures below come from that run on the tables of commit 3e3f552 (capacitance grid 0, 2 and 5 fF), and `doc/stage_runs.md` is the table that `study/stages.py` wrote from it. We have not run the study again on the later grid of 0, 2.5 and 8 fF, whose three-stage prediction moved by 0.2 % at most.
+We sized the current-starved ring for three, five and seven stages from its sizing spec (`specs/ringvco.toml` at the time, `specs/ringvco_starved.toml` since the block became the shared rail), with the same tables, targets and search, and ran the closest design of each on the schematic at all five corners. `make stages` runs both steps (`abode size --stages N` and `study/stages.py`). The figures below come from that run on the tables of commit 3e3f552 (capacitance grid 0, 2 and 5 fF), and `doc/stage_runs.md` is the table that `study/stages.py` wrote from it. We have not run the study again on the later grid of 0, 2.5 and 8 fF, whose three-stage prediction moved by 0.2 % at most.
 
 Three stages is the only count that reaches 2 GHz at any corner. The search finds no feasible design for any count, and the three-stage design is the one that the window study chose in its run o24.
 

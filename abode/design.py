@@ -33,8 +33,8 @@ RAIL_OPTIONS = {"nmos": ("vss", "rail"), "well": ("vdd", "rail"), "taps": ("vddo
 RAIL_DEFAULTS = {"nmos": "vss", "well": "vdd", "taps": "vddo", "output": "buffer", "bands": 1, "switch": "none",
                  "loads": "tap0", "restorers": "vddo"}
 TUNE_DEFAULTS = {"points": 11, "settle_ns": 15.0, "periods": 10, "step_ps": 5.0}
-START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "step_ps": 10.0, "periods": 10,
-                  "noise_ua": 0.1, "noise_step_ps": 50.0}
+START_DEFAULTS = {"ramp_ns": 100.0, "window_lo_ns": 530.0, "window_ns": 150.0, "short_window_ns": 40.0, "step_ps": 10.0,
+                  "periods": 10, "noise_ua": 0.1, "noise_step_ps": 50.0, "max_step_ps": 10.0}
 STEP_DEFAULTS = {"vc": 0.27, "step_mv": 20.0, "settle_ns": 40.0, "window_ns": 40.0, "step_ps": 5.0}
 
 # Control range bounds: a charge pump on the 1.08 V supply must drive VCTRL.
@@ -69,8 +69,23 @@ class Tune:
     points: int
     settle_ns: float
     periods: int
-    step_ps: float
-    f_floor_ghz: tuple
+    step_ps: float  # one step for every point, or a (VC_LO, VC_HI) pair per band
+    f_floor_ghz: tuple  # (VC_LO, VC_HI) for every band, or one such pair per band
+    bands: int = 1
+
+    def floor(self, band=0):
+        """The (VC_LO, VC_HI) frequency floors of one band, in GHz."""
+        if isinstance(band, bool) or band not in range(self.bands):
+            raise ValueError(f"no band {band!r} among {self.bands}")
+        return self.f_floor_ghz[band] if isinstance(self.f_floor_ghz[0], tuple) else self.f_floor_ghz
+
+    def steps(self, band=0):
+        """The largest time step of each point of one band, in ps, linear in the point between the two ends."""
+        self.floor(band)
+        if not isinstance(self.step_ps, tuple):
+            return [self.step_ps] * self.points
+        low, high = self.step_ps[band]
+        return [round(low + (high - low) * k / (self.points - 1), 1) for k in range(self.points)]
 
 
 @dataclass(frozen=True)
@@ -78,10 +93,12 @@ class Start:
     ramp_ns: float
     window_lo_ns: float
     window_ns: float
+    short_window_ns: float
     step_ps: float
     periods: int
     noise_ua: float
     noise_step_ps: float
+    max_step_ps: float  # ngspice's largest step; above step_ps only while nothing but the noise moves
 
 
 @dataclass(frozen=True)
@@ -222,20 +239,23 @@ def load(path):
     if not isinstance(bench, dict):
         raise DesignError(f"{where}: [bench.tune] is not a table")
     values = {**TUNE_DEFAULTS, **bench}
-    floor = values.get("f_floor_ghz")
-    if (not isinstance(floor, list) or len(floor) != 2
-            or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in floor)):
-        raise DesignError(f"{where} [bench.tune]: f_floor_ghz must be two positive numbers (VC_LO and VC_HI ends)")
+    bands = rail["bands"] if rail else 1
     tune = Tune(number(values, "points", f"{where} [bench.tune]", int),
                 number(values, "settle_ns", f"{where} [bench.tune]"),
                 number(values, "periods", f"{where} [bench.tune]", int),
-                number(values, "step_ps", f"{where} [bench.tune]"),
-                (float(floor[0]), float(floor[1])))
+                tune_steps(values.get("step_ps"), bands, f"{where} [bench.tune]"),
+                floors(values.get("f_floor_ghz"), bands, f"{where} [bench.tune]"), bands)
     if tune.points < 3:
         raise DesignError(f"{where} [bench.tune]: points must be at least 3")
     start = _section(data, "start", START_DEFAULTS, where)
     start = Start(*(number(start, key, f"{where} [bench.start]", int if key == "periods" else float)
                     for key in START_DEFAULTS))
+    if not start.step_ps <= start.max_step_ps <= start.noise_step_ps:
+        raise DesignError(f"{where} [bench.start]: max_step_ps ({start.max_step_ps:g}) must lie from step_ps to "
+                          f"noise_step_ps, so that every noise sample is taken")
+    if start.short_window_ns >= min(start.window_ns, start.window_lo_ns):
+        raise DesignError(f"{where} [bench.start]: short_window_ns ({start.short_window_ns:g}) must be shorter than "
+                          f"window_ns and window_lo_ns")
     step = _section(data, "step", STEP_DEFAULTS, where)
     step = Step(*(number(step, key, f"{where} [bench.step]") for key in STEP_DEFAULTS))
     if not (vc_lo < step.vc < vc_hi):
@@ -251,6 +271,33 @@ def load(path):
     devices = {name: device_from(name, entries[name], where, kinds) for name in kinds}
 
     return Design(path, name, kit, topology, stages, f_ref, vc_lo, vc_hi, tune, start, step, devices, rail)
+
+
+def _pair(value):
+    return (isinstance(value, list) and len(value) == 2
+            and all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in value))
+
+
+def floors(value, bands, where):
+    """f_floor_ghz: one (VC_LO, VC_HI) pair, which serves every band, or with bands a list of one pair per band."""
+    if _pair(value):
+        return (float(value[0]), float(value[1]))
+    if bands == 1:
+        raise DesignError(f"{where}: f_floor_ghz must be two positive numbers (VC_LO and VC_HI ends)")
+    if not (isinstance(value, list) and len(value) == bands and all(_pair(pair) for pair in value)):
+        raise DesignError(f"{where}: f_floor_ghz must be two positive numbers (VC_LO and VC_HI ends), or a list "
+                          f"of {bands} such pairs, one for each band")
+    return tuple((float(low), float(high)) for low, high in value)
+
+
+def tune_steps(value, bands, where):
+    """step_ps: one positive number for every point, or with bands a list of one (VC_LO, VC_HI) pair per band."""
+    if isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0:
+        return float(value)
+    if bands == 1 or not (isinstance(value, list) and len(value) == bands and all(_pair(pair) for pair in value)):
+        raise DesignError(f"{where}: step_ps must be a positive number" +
+                          (f", or a list of {bands} (VC_LO, VC_HI) pairs, one for each band" if bands > 1 else ""))
+    return tuple((float(low), float(high)) for low, high in value)
 
 
 def _section(data, name, defaults, where):

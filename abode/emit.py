@@ -50,10 +50,18 @@ XDUT vc out vdd vddo 0 {name}
 CL out 0 20f
 """
 
-# The rail's band input: 0 holds band 0, {vdd} band 1.
+# The rail's band input in a point deck of one band: 0 holds band 0, {vdd} band 1.
 RAIL_DUT = """\
 XDUT vc band out vdd vddo 0 {name}
 VBAND band 0 {level}
+CL out 0 20f
+"""
+
+# The benches of every band take BAND from VDD through EBAND, whose gain each point sets
+# (0 for band 0, 1 for band 1), so BAND follows the start bench's supply ramp as a logic input would.
+BAND_DUT = """\
+XDUT vc band out vdd vddo 0 {name}
+EBAND band 0 vdd 0 0
 CL out 0 20f
 """
 
@@ -76,12 +84,12 @@ VC vc 0 {vc}
 TUNE_HEAD = "* {name} tune testbench, written by abode emit from {source}\n" + TUNE_BODY
 
 TUNE_RUN = """tran {step}p {stop}n
-wrdata tune_{index:02d}.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp){extra}
+wrdata {wave} v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp){extra}
 """
 
 TUNE_POINT = """
-* POINT {index:02d}
-alter vc dc={vc}
+* {label}
+{band}alter vc dc={vc}
 """ + TUNE_RUN + """destroy all
 """
 
@@ -90,6 +98,8 @@ START_HEAD = """\
 * {name} start testbench, written by abode emit from {source}
 * The supplies ramp from 0 in {ramp}n with VCTRL already at its value: no .ic, no uic, no kick.
 * Fixed-seed noise currents on the ring nodes stand in for the devices' own noise.
+* benches/start.py runs each point as a deck of its own, first to {short}n and again to the stop
+* time below only where the ring has not started by then.
 VDD vdd 0 pwl(0 0 {ramp}n {{vdd}})
 VDDO vddo 0 pwl(0 0 {ramp}n {{vdd}})
 VC vc 0 {vc}
@@ -98,10 +108,10 @@ VC vc 0 {vc}
 """
 
 START_POINT = """
-* POINT {index:02d}
-alter vc dc={vc}
-tran {step}p {stop}n
-wrdata start_{index:02d}.dat v(out) v(vdd) {ring}{extra}
+* {label}
+{band}alter vc dc={vc}
+tran {step}p {stop}n{largest}
+wrdata {wave} v(out) v(vdd) {ring}{extra}
 destroy all
 """
 
@@ -118,7 +128,7 @@ VC vc 0 {vc_lo}
 """ + CONTROL
 
 PROBE_RUN = """
-* POINT {index:02d}, {run} INJECTION
+* {label}, {run} INJECTION
 alterparam run1={run1}
 alterparam run2={run2}
 reset
@@ -127,7 +137,7 @@ let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata {bench}_{index:02d}_{tag}.dat x_re x_im j_re j_im
+wrdata {stem}_{tag}.dat x_re x_im j_re j_im
 destroy all
 """
 
@@ -167,7 +177,10 @@ def number(value):
 
 
 def dut(design, band=None):
-    """The cell under test and its load; a ring with bands takes its band input from VBAND."""
+    """The cell under test and its load. With bands, the benches' BAND comes from EBAND, and a
+    point deck of one band (band given) holds it with VBAND."""
+    if design.bands > 1 and band is None:
+        return BAND_DUT.format(name=design.name)
     return dut_lines(design.name, design.bands, band)
 
 
@@ -182,8 +195,21 @@ def dut_lines(name, bands=1, band=None):
 
 
 def tune_columns(design):
-    """Columns the tune bench writes beyond the measurement's own: the rail's voltage where there is one."""
-    return " v(xdut.vring)" if design.topology == "rail" else ""
+    """Columns the tune bench writes beyond the measurement's own: the rail's voltage where there is one, and BAND."""
+    return (" v(xdut.vring)" if design.topology == "rail" else "") + (" v(band)" if design.bands > 1 else "")
+
+
+def stem(bench, band, index, bands):
+    """The wave file name of a point without its extension: the band goes in where there are bands."""
+    return f"{bench}_{index:02d}" if bands == 1 else f"{bench}_b{band}_{index:02d}"
+
+
+def label(band, index, bands):
+    return f"POINT {index:02d}" if bands == 1 else f"BAND {band}, POINT {index:02d}"
+
+
+def band_alter(band, bands):
+    return "" if bands == 1 else f"alter eband gain={band}\n"
 
 
 def instance(device):
@@ -374,9 +400,9 @@ def netlist(design, source):
     return header + STAGE.format(name=design.name, **sizes) + "\n" + TOP.format(name=design.name, ring=ring, **sizes)
 
 
-def stop_times(design):
+def stop_times(design, band=0):
     tune = design.tune
-    low, high = tune.f_floor_ghz
+    low, high = tune.floor(band)
     stops = []
     for k in range(tune.points):
         floor = low + (high - low) * k / (tune.points - 1)
@@ -384,20 +410,26 @@ def stop_times(design):
     return stops
 
 
-def tune_bench(design, source, band=None):
+def tune_bench(design, source):
+    """Every control point of every band, band 0 first, each from the ring held in a logic state."""
     extra = tune_columns(design)
-    text = TUNE_HEAD.format(name=design.name, source=source, vc=number(design.vc_lo), wires="", dut=dut(design, band),
+    bands = design.bands
+    text = TUNE_HEAD.format(name=design.name, source=source, vc=number(design.vc_lo), wires="", dut=dut(design),
                             extra=extra)
-    for index, (vc, stop) in enumerate(zip(design.control_points(), stop_times(design))):
-        text += TUNE_POINT.format(index=index, vc=number(vc), step=number(design.tune.step_ps), stop=number(stop),
-                                  extra=extra)
+    for band in range(bands):
+        points = zip(design.control_points(), stop_times(design, band), design.tune.steps(band))
+        for index, (vc, stop, step) in enumerate(points):
+            text += TUNE_POINT.format(label=label(band, index, bands), band=band_alter(band, bands), vc=number(vc),
+                                      step=number(step), stop=number(stop),
+                                      wave=stem("tune", band, index, bands) + ".dat", extra=extra)
     return text + ".endc\n.end\n"
 
 
 def tune_point(design, index, wiring_ff=0.0, band=None):
     """Point INDEX of the tune bench as a deck of its own, for runs in parallel."""
-    return point_deck(design.name, design.stages, index, design.control_points()[index], stop_times(design)[index],
-                      design.tune.step_ps, wiring_ff, bands=design.bands, band=band, extra=tune_columns(design))
+    return point_deck(design.name, design.stages, index, design.control_points()[index],
+                      stop_times(design, band or 0)[index], design.tune.steps(band or 0)[index], wiring_ff, bands=design.bands, band=band,
+                      extra=tune_columns(design))
 
 
 def point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff=0.0, bands=1, band=None, extra=""):
@@ -408,29 +440,46 @@ def point_deck(cell, stages, index, vc, stop_ns, step_ps, wiring_ff=0.0, bands=1
     """
     wires = "".join(f"CW{k} xdut.n{k} 0 {number(wiring_ff)}f\n" for k in range(stages)) if wiring_ff else ""
     return (TUNE_BODY.format(name=cell, vc=number(vc), wires=wires, dut=dut_lines(cell, bands, band), extra=extra)
-            + TUNE_RUN.format(index=index, step=number(step_ps), stop=number(stop_ns), extra=extra) + ".endc\n.end\n")
+            + TUNE_RUN.format(wave=f"tune_{index:02d}.dat", step=number(step_ps), stop=number(stop_ns), extra=extra)
+            + ".endc\n.end\n")
 
 
-def start_bench(design, source, indices, band=None):
+def start_stop_ns(design, index):
     """VC_LO (index 0) runs long enough to judge the locked 500 ns row; mid-range and VC_HI run shorter."""
     start = design.start
+    return start.ramp_ns + (start.window_lo_ns if index == 0 else start.window_ns)
+
+
+def largest_step(start):
+    """ngspice's largest step after the tran's start time of 0, where it exceeds the printed step."""
+    return "" if start.max_step_ps == start.step_ps else f" 0 {number(start.max_step_ps)}p"
+
+
+def start_bench(design, source, indices):
+    """The supply ramps at the given probe points of every band, band 0 first."""
+    start = design.start
+    bands = design.bands
     noise = "\n".join(f"INOISE{k} 0 xdut.n{k} dc 0 trrandom(2 {number(start.noise_step_ps)}p 0 {number(start.noise_ua)}u 0)"
                       for k in range(design.stages))
     ring = " ".join(f"v(xdut.n{k})" for k in range(design.stages))
     extra = tune_columns(design)
     text = START_HEAD.format(name=design.name, source=source, ramp=number(start.ramp_ns),
-                             vc=number(design.probe_points()[indices[0]]), noise=noise, ring=ring, dut=dut(design, band),
+                             short=number(start.ramp_ns + start.short_window_ns),
+                             vc=number(design.probe_points()[indices[0]]), noise=noise, ring=ring, dut=dut(design),
                              extra=extra)
-    for index in indices:
-        window = start.window_lo_ns if index == 0 else start.window_ns
-        text += START_POINT.format(index=index, vc=number(design.probe_points()[index]), step=number(start.step_ps),
-                                   stop=number(start.ramp_ns + window), ring=ring, extra=extra)
+    for band in range(bands):
+        for index in indices:
+            text += START_POINT.format(label=label(band, index, bands), band=band_alter(band, bands),
+                                       vc=number(design.probe_points()[index]), step=number(start.step_ps),
+                                       largest=largest_step(start),
+                                       stop=number(start_stop_ns(design, index)),
+                                       wave=stem("start", band, index, bands) + ".dat", ring=ring, extra=extra)
     return text + ".endc\n.end\n"
 
 
-def injections(bench, index, alter="", sweep_from="1k"):
-    return "".join(PROBE_RUN.format(index=index, run=run, run1=run1, run2=run2, alter=alter, bench=bench, tag=tag,
-                                    sweep_from=sweep_from)
+def injections(bench, index, alter="", sweep_from="1k", band=0, bands=1):
+    return "".join(PROBE_RUN.format(label=label(band, index, bands), run=run, run1=run1, run2=run2, alter=alter,
+                                    stem=stem(bench, band, index, bands), tag=tag, sweep_from=sweep_from)
                    for tag, run1, run2, run in (("v", 1, 0, "VOLTAGE"), ("i", 0, 1, "CURRENT")))
 
 
@@ -442,24 +491,28 @@ def rail_ring_probe(stages):
             "before it held open), at its DC operating point.")
 
 
-def probe_bench(design, source, bench, band=None):
+def probe_bench(design, source, bench):
     probe, about = rail_ring_probe(design.stages) if bench == "ring" and design.topology == "rail" else PROBES[bench]
     devices = design.devices
     probe = probe.format(mi=number(devices["mi"].w), inverter=number(devices["mp"].w + devices["mn"].w))
     text = PROBE_HEAD.format(name=design.name, bench=bench, source=source, probe=probe, about=about,
-                             vc_lo=number(design.vc_lo), dut=dut(design, band))
+                             vc_lo=number(design.vc_lo), dut=dut(design))
     # T of the rail's breaks still turns below 1 kHz at some points (run g5, ss_hot), so its sweep starts at 1 Hz
     sweep_from = "1" if bench == "ring" and design.topology == "rail" else "1k"
-    for index, vc in enumerate(design.probe_points()):
-        text += injections(bench, index, f"alter vc dc={number(vc)}\n", sweep_from)
+    # reset undoes every alter, so each run sets its band and control voltage after it
+    for band in range(design.bands):
+        for index, vc in enumerate(design.probe_points()):
+            text += injections(bench, index, band_alter(band, design.bands) + f"alter vc dc={number(vc)}\n", sweep_from,
+                               band, design.bands)
     return text + ".endc\n.end\n"
 
 
-def step_bench(design, source, band=None):
+def step_bench(design, source):
+    """Band 0 alone: EBAND's gain stays at the netlist's 0."""
     step = design.step
     half = step.step_mv / 2000
     text = STEP_HEAD.format(name=design.name, source=source, step_mv=number(step.step_mv), vc=number(step.vc),
-                            mi=number(design.devices["mi"].w), dut=dut(design, band),
+                            mi=number(design.devices["mi"].w), dut=dut(design),
                             settle=number(step.settle_ns), v0=number(step.vc - half), v1=number(step.vc + half),
                             edge=number(step.settle_ns + 0.05))
     return text + injections("step", 0) + STEP_TRAN.format(step_ps=number(step.step_ps), stop=number(step.settle_ns + step.window_ns))
@@ -490,20 +543,18 @@ def layout(design, build="build"):
 
 
 def emit(design, out=".", build="build", with_layout=True, band=None):
-    """The netlist and benches; a ring with bands gets the benches of one band."""
+    """The netlist and the benches, which run every band of the design."""
     out = Path(out)
     source = design.path.as_posix()
-    if design.bands > 1 and band is None:
-        raise ValueError(f"{design.name} has {design.bands} bands: name the band of its benches")
-    if design.topology == "rail" and with_layout:
-        raise ValueError(f"{design.name}: the shared-rail ring has no layout yet")
+    if band is not None:
+        raise ValueError(f"{design.name}: the benches run every band, so abode emit takes no band")
     written = [write(out / "cells" / f"{design.name}.spice", netlist(design, source)),
-               write(out / "benches" / "tune.sp", tune_bench(design, source, band)),
-               write(out / "benches" / "start.sp", start_bench(design, source, [0], band)),
-               write(out / "benches" / "start_range.sp", start_bench(design, source, [1, 2], band)),
-               write(out / "benches" / "loop.sp", probe_bench(design, source, "loop", band)),
-               write(out / "benches" / "ring.sp", probe_bench(design, source, "ring", band)),
-               write(out / "benches" / "step.sp", step_bench(design, source, band))]
+               write(out / "benches" / "tune.sp", tune_bench(design, source)),
+               write(out / "benches" / "start.sp", start_bench(design, source, [0])),
+               write(out / "benches" / "start_range.sp", start_bench(design, source, [1, 2])),
+               write(out / "benches" / "loop.sp", probe_bench(design, source, "loop")),
+               write(out / "benches" / "ring.sp", probe_bench(design, source, "ring")),
+               write(out / "benches" / "step.sp", step_bench(design, source))]
     if with_layout:
         written.append(layout(design, build))
     return written

@@ -11,7 +11,7 @@ BIAS = "v(xdut.vbp)"
 MIN_ROWS = 8
 HYSTERESIS = 0.1  # fraction of vdd below vdd/2 that re-arms the crossing detector
 FFT_POINTS = 4096
-TUNE_FILE = re.compile(r"tune_(\d\d)\.dat")
+TUNE_FILE = re.compile(r"tune_(?:b\d_)?\d\d\.dat")
 
 
 class InputError(ValueError):
@@ -378,49 +378,83 @@ def interpolate_at_frequency(vc, freq, value, f_ref):
 
 # TUNE BENCH
 
-def tune_files(folder, count):
+BAND = "v(band)"
+BAND_COLUMNS = COLUMNS + (TRACKING, BIAS, BAND)
+
+
+def tune_name(band, n, bands):
+    return f"tune_{n:02d}.dat" if bands == 1 else f"tune_b{band}_{n:02d}.dat"
+
+
+def tune_files(folder, count, bands=1):
+    """The wave file of every point, one list per band: tune_NN.dat for one band, tune_bB_NN.dat for more."""
     folder = Path(folder)
     if not folder.is_dir():
         raise InputError(f"{folder}: no such folder")
-    found = {}
-    for path in folder.iterdir():
-        match = TUNE_FILE.fullmatch(path.name)
-        if match:
-            found[int(match.group(1))] = path
+    found = {path.name for path in folder.iterdir() if TUNE_FILE.fullmatch(path.name)}
     if not found:
-        raise InputError(f"{folder}: no tune_NN.dat files")
-    expected = set(range(count))
-    if set(found) != expected:
-        absent = sorted(expected - set(found))
-        extra = sorted(set(found) - expected)
+        raise InputError(f"{folder}: no {'tune_NN.dat' if bands == 1 else 'tune_bB_NN.dat'} files")
+    expected = [[tune_name(band, n, bands) for n in range(count)] for band in range(bands)]
+    wanted = [name for names in expected for name in names]
+    absent = [name for name in wanted if name not in found]
+    extra = sorted(found - set(wanted))
+    if absent or extra:
         parts = []
         if absent:
-            parts.append("missing " + ", ".join(f"tune_{n:02d}.dat" for n in absent))
+            parts.append("missing " + ", ".join(absent))
         if extra:
-            parts.append("unexpected " + ", ".join(f"tune_{n:02d}.dat" for n in extra))
-        raise InputError(f"{folder}: {count} points expected, {' and '.join(parts)}")
-    return [found[n] for n in range(count)]
+            parts.append("unexpected " + ", ".join(extra))
+        scope = f"{count} points" if bands == 1 else f"{count} points in each of {bands} bands"
+        raise InputError(f"{folder}: {scope} expected, {' and '.join(parts)}")
+    return [[folder / name for name in names] for names in expected]
 
 
-def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
-    """Figures of the tune bench as (name, value) pairs, and the reasons for those missing."""
-    waves = [read_wrdata(path) for path in tune_files(folder, count)]
+class Band(NamedTuple):
+    vcs: list
+    points: list
+    figures: list
+    reasons: list
+    duties: list
+    duty_reasons: list
+
+
+def tune_band(paths, f_ref, t_settle, periods, band=None):
+    """Figures of one band's points, named as for a one-band bench, and what they were made from.
+
+    With band given, each file must hold BAND at the band's level (0 for band 0, VDD above), and the
+    duty cycle at OUT is taken over each point's measured periods.
+    """
+    columns = COLUMNS if band is None else BAND_COLUMNS
+    waves = [read_wrdata(path, columns) for path in paths]
     vcs = [control_voltage(wave) for wave in waves]
-    for n in range(count):
+    for n in range(len(vcs)):
         for m in range(n):
             if abs(vcs[n] - vcs[m]) < 1e-9:
-                raise InputError(f"{folder}: points {m:02d} and {n:02d} share the control voltage {vcs[n]:.6g} V")
+                raise InputError(f"{paths[n].parent}: points {m:02d} and {n:02d} share the control voltage {vcs[n]:.6g} V")
+    if band is not None:
+        for path, wave in zip(paths, waves):
+            level, supply = float(np.median(wave[BAND])), float(np.median(wave["v(vdd)"]))
+            if not (level >= 0.9 * supply if band else level <= 0.1 * supply):
+                raise InputError(f"{path}: BAND sits at {level:.4g} V with VDD at {supply:.4g} V, "
+                                 f"not at the level of band {band}")
+    label = "point" if band is None else f"band {band} point"
 
     figures, reasons = [], []
-    points = [None] * count
-    spreads = []
+    points = [None] * len(waves)
+    spreads, duties, duty_reasons = [], [None] * len(waves), []
     for n, wave in enumerate(waves):
         try:
-            first, second, _ = window_pair(wave["time"], wave["v(out)"], wave["v(vdd)"], t_settle, periods)
+            first, second, crossings = window_pair(wave["time"], wave["v(out)"], wave["v(vdd)"], t_settle, periods)
             spreads.append(window_spread(first, second))
             points[n] = measure_point(wave, t_settle, periods)
         except NoFigure as reason:
-            reasons.append(f"point {n:02d}: {reason}")
+            reasons.append(f"{label} {n:02d}: {reason}")
+            continue
+        if band is not None:
+            try:
+                duties[n] = duty_cycle_pct(wave["time"], wave["v(out)"], wave["v(vdd)"], crossings[0], crossings[-1])
+            except NoFigure as reason:
+                duty_reasons.append(f"{label} {n:02d}: {reason}")
 
     for n, point in enumerate(points):
         if point is not None:
@@ -436,6 +470,8 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
                 figures.append((f"vbp_v_{n:02d}", point.vbp_v))
             if point.t_settle is not None:
                 figures.append((f"t_settle_ns_{n:02d}", point.t_settle * 1e9))
+            if duties[n] is not None:
+                figures.append((f"duty_pct_{n:02d}", duties[n]))
 
     # ends of the range, found by control voltage
     for name, n in (("f_low_ghz", int(np.argmin(vcs))), ("f_high_ghz", int(np.argmax(vcs)))):
@@ -458,6 +494,8 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
                 f"i_core_ma: frequency is not monotonic in control voltage, {bracket.pairs} pairs bracket "
                 f"{f_ref * 1e-9:g} GHz, points {bracket.lower:02d} and {bracket.upper:02d} at the lowest "
                 f"control voltage are used")
+        if band is not None:
+            figures.append(("vc_lock_v", interpolate_at_frequency(vcs, freq, vcs, f_ref).value))
     except NoFigure as reason:
         reasons.append(f"i_core_ma: {reason}")
 
@@ -477,6 +515,113 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
         figures.append(("settle_margin_ns", 1e9 * (t_settle - max(settling))))
     else:
         reasons.append(f"t_settle_ns: no point with a frequency has a {TRACKING} column")
+    return Band(vcs, points, figures, reasons, duties, duty_reasons)
+
+
+def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10, bands=1):
+    """Figures of the tune bench as (name, value) pairs, and the reasons for those missing.
+
+    With more than one band, each band's figures are named bB_NAME and the rows read over the
+    bands together take the plain names (band_rows).
+    """
+    paths = tune_files(folder, count, bands)
+    if bands == 1:
+        found = tune_band(paths[0], f_ref, t_settle, periods)
+        return found.figures, found.reasons
+    found = [tune_band(paths[band], f_ref, t_settle, periods, band) for band in range(bands)]
+    for band, other in enumerate(found[1:], 1):
+        if not np.allclose(other.vcs, found[0].vcs, rtol=0, atol=1e-6):
+            raise InputError(f"{folder}: band {band} ran at other control voltages than band 0")
+    figures, reasons = [], []
+    for band, result in enumerate(found):
+        figures += [(f"b{band}_{name}", value) for name, value in result.figures]
+        reasons += [reason if reason.startswith("band ") else f"b{band}_{reason}" for reason in result.reasons]
+    rows, why = band_rows(found, f_ref)
+    return figures + rows, reasons + why
+
+
+def worst_of_bands(per_band, picks):
+    """Each name of picks with its pick (min, max and so on) over the bands' figures, which needs every band."""
+    figures, reasons = [], []
+    for name, pick in picks.items():
+        values = [dict(pairs).get(name) for pairs in per_band]
+        missing = [str(band) for band, value in enumerate(values) if value is None]
+        if missing:
+            reasons.append(f"{name}: band {', '.join(missing)} has no figure")
+        else:
+            figures.append((name, pick(values)))
+    return figures, reasons
+
+
+def holds(result, f_ref):
+    """Whether a band's range holds f_ref: True, False, or None where a missing end leaves it open."""
+    measured = [point.f_zc for point in result.points if point is not None]
+    if measured and min(measured) <= f_ref <= max(measured):
+        return True
+    ends = (int(np.argmin(result.vcs)), int(np.argmax(result.vcs)))
+    return False if all(result.points[n] is not None for n in ends) else None
+
+
+def band_rows(found, f_ref):
+    """The rows of the tune bench read over the bands.
+
+    f_low comes from band 0 and f_high from the top band. Linearity, tracking, drift and settling
+    take the worst band, the current the largest of the bands that hold f_ref, and the overlap the
+    least of neighbouring bands. The duty cycle at OUT covers every point with a frequency. The lock
+    margin follows the band rule: a die picks the band whose f_ref lies nearest mid-range.
+    """
+    per_band = [dict(result.figures) for result in found]
+    figures, reasons = [], []
+    for name, band in (("f_low_ghz", 0), ("f_high_ghz", len(found) - 1)):
+        if name in per_band[band]:
+            figures.append((name, per_band[band][name]))
+        else:
+            reasons.append(f"{name}: band {band} has no {name}")
+    worst, why = worst_of_bands([result.figures for result in found],
+                                {"lin_err_pct": max, "window_drift_pct": max, "vr_err_mv": lambda v: max(v, key=abs),
+                                 "t_settle_ns": max, "settle_margin_ns": min})
+    figures += worst
+    reasons += why
+
+    # bands that hold f_ref
+    state = [holds(result, f_ref) for result in found]
+    open_ = [str(band) for band, held in enumerate(state) if held is None]
+    lost = [str(band) for band, held in enumerate(state) if held and "vc_lock_v" not in per_band[band]]
+    holding = [band for band, held in enumerate(state) if held]
+    if open_ or lost or not holding:
+        why = (f"band {', '.join(open_)} lacks an end of its range, so whether it holds {f_ref * 1e-9:g} GHz is open"
+               if open_ else f"band {', '.join(lost)} holds {f_ref * 1e-9:g} GHz but gives no figure there"
+               if lost else f"no band holds {f_ref * 1e-9:g} GHz")
+        reasons += [f"i_core_ma: {why}", f"lock_margin_mv: {why}"]
+    else:
+        figures.append(("i_core_ma", max(per_band[band]["i_core_ma"] for band in holding)))
+        low, high = min(found[0].vcs), max(found[0].vcs)
+        margins = {band: min(per_band[band]["vc_lock_v"] - low, high - per_band[band]["vc_lock_v"]) for band in holding}
+        chosen = max(holding, key=lambda band: (margins[band], -band))
+        figures += [("lock_band", chosen), ("lock_vc_v", per_band[chosen]["vc_lock_v"]),
+                    ("lock_margin_mv", 1e3 * margins[chosen])]
+
+    # overlap of neighbouring bands, negative for a gap
+    overlaps = []
+    for band in range(len(found) - 1):
+        top, bottom = per_band[band].get("f_high_ghz"), per_band[band + 1].get("f_low_ghz")
+        if top is None or bottom is None:
+            reasons.append(f"overlap_pct: band {band} has no f_high_ghz or band {band + 1} no f_low_ghz")
+            break
+        overlaps.append(100 * (top - bottom) / bottom)
+    else:
+        figures.append(("overlap_pct", min(overlaps)))
+
+    # duty cycle at OUT over every point with a frequency
+    duty_reasons = [reason for result in found for reason in result.duty_reasons]
+    duties = [duty for result in found for duty in result.duties if duty is not None]
+    if duty_reasons:
+        reasons += [f"duty_err_pct: {reason}" for reason in duty_reasons]
+    elif not duties:
+        reasons.append("duty_err_pct: no point has a frequency")
+    else:
+        figures += [("duty_err_pct", max(abs(duty - 50) for duty in duties)), ("duty_min_pct", min(duties)),
+                    ("duty_max_pct", max(duties))]
     return figures, reasons
 
 
@@ -484,6 +629,7 @@ def tune_figures(folder, count=11, f_ref=1.47e9, t_settle=3e-9, periods=10):
 
 START_COLUMNS = ("time", "v(out)", "v(vdd)")
 START_NAMES = ("t_osc_ns", "t_osc_mid_ns", "t_osc_hi_ns")
+START_FILE = re.compile(r"start_(?:b(\d)_)?(\d\d)\.dat")
 
 
 def startup_time(time, out, vdd, periods=10, level=0.9, swing=0.1):
@@ -539,21 +685,50 @@ def ring_nodes_in_range(wave, path, low=0.2, high=0.8, tail=10e-9):
                              f"outside {low:g} to {high:g} of {final:.4g} V ({supply}), so it is not a ring node")
 
 
-def start_figures(folder, periods=10, indices=(0, 1, 2)):
-    """Figures of the start benches from start_00.dat (VC_LO), start_01.dat (mid) and start_02.dat (VC_HI)."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise InputError(f"{folder}: no such folder")
-    figures, reasons = [], []
-    for n in indices:
-        if n not in range(len(START_NAMES)):
-            raise InputError(f"start point {n} is not one of 0, 1 and 2")
-        name = START_NAMES[n]
-        path = folder / f"start_{n:02d}.dat"
-        wave = read_wrdata(path, START_COLUMNS, repeated_time=True)
-        ring_nodes_in_range(wave, path)
-        try:
-            figures.append((name, 1e9 * startup_time(wave["time"], wave["v(out)"], wave["v(vdd)"], periods)))
-        except NoFigure as reason:
-            reasons.append(f"{name}: {reason}")
-    return figures, reasons
+def start_point(name):
+    """(band or None, point index) of a start wave file name."""
+    match = START_FILE.fullmatch(name)
+    if not match or int(match.group(2)) not in range(len(START_NAMES)):
+        raise InputError(f"{name} is not a start wave of point 00 (VC_LO), 01 (mid-range) or 02 (VC_HI)")
+    return None if match.group(1) is None else int(match.group(1)), int(match.group(2))
+
+
+def start_time_ns(path, periods=10):
+    """From VDD at 90 % to the periods-th full-swing period at OUT in one start run, in ns.
+
+    A file that cannot be read or whose noise sources sit off the ring is an InputError; a run
+    that has not started is a NoFigure.
+    """
+    wave = read_wrdata(path, START_COLUMNS, repeated_time=True)
+    ring_nodes_in_range(wave, path)
+    return 1e9 * startup_time(wave["time"], wave["v(out)"], wave["v(vdd)"], periods)
+
+
+def start_figures(results, bands=1):
+    """Figures of a start bench from {(band, point): t_osc in ns, or the reason for none}.
+
+    Point 0 is VC_LO (t_osc_ns), 1 mid-range (t_osc_mid_ns) and 2 VC_HI (t_osc_hi_ns). One band
+    keeps those names (its band is None). With more, each band's figure is bB_NAME, and NAME is
+    the slower band's, which needs every band.
+    """
+    per_band = {band: [] for band in (range(bands) if bands > 1 else [None])}
+    reasons = []
+    for (band, index), value in sorted(results.items(), key=lambda item: (item[0][0] or 0, item[0][1])):
+        if band not in per_band:
+            raise InputError(f"start point {index:02d} names band {band}, not one of the design's {bands}")
+        name = START_NAMES[index] if index in range(len(START_NAMES)) else None
+        if name is None:
+            raise InputError(f"start point {index} is not one of 0, 1 and 2")
+        prefix = "" if band is None else f"b{band}_"
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            per_band[band].append((name, float(value)))
+        else:
+            reasons.append(f"{prefix}{name}: {value}")
+    if bands == 1:
+        return per_band[None], reasons
+    points = [sorted(index for (band, index) in results if band == b) for b in range(bands)]
+    if any(indices != points[0] for indices in points):
+        raise InputError(f"the bands ran different start points ({'; '.join(map(str, points))})")
+    figures = [(f"b{band}_{name}", value) for band, pairs in per_band.items() for name, value in pairs]
+    worst, why = worst_of_bands(list(per_band.values()), {START_NAMES[index]: max for index in points[0]})
+    return figures + worst, reasons + why

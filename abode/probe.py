@@ -7,7 +7,7 @@ import numpy as np
 
 from abode.loop import (LoopError, damping_from_margin, damping_from_overshoot, margin_from_damping, phase_margin,
                         step_overshoot)
-from abode.measure import HYSTERESIS, InputError, read_wrdata, rising_crossings, window_mean
+from abode.measure import HYSTERESIS, InputError, read_wrdata, rising_crossings, window_mean, worst_of_bands
 from abode.start import StartError, modes, tian_return, verdict
 
 PROBE_LINE = re.compile(r"^\*\s*probe:\s*(\S+) um of gates on (\S+?)(?:,\s*drains or sources on (\S+))?\s*$", re.I)
@@ -259,20 +259,38 @@ def read_run(path):
     return wave["frequency"], wave["x_re"] + 1j * wave["x_im"], wave["j_re"] + 1j * wave["j_im"]
 
 
-def loop_gains(folder, bench, count=len(POINTS)):
-    """T at each probe point from BENCH_NN_v.dat and BENCH_NN_i.dat."""
+def loop_gains(folder, bench, count=len(POINTS), band=None):
+    """T at each probe point from BENCH_NN_v.dat and BENCH_NN_i.dat, or BENCH_bB_NN_* of band B."""
     folder = Path(folder)
     gains = []
     for n in range(count):
-        f1, vx1, j1 = read_run(folder / f"{bench}_{n:02d}_v.dat")
-        f2, v2, j2 = read_run(folder / f"{bench}_{n:02d}_i.dat")
+        stem = f"{bench}_{n:02d}" if band is None else f"{bench}_b{band}_{n:02d}"
+        f1, vx1, j1 = read_run(folder / f"{stem}_v.dat")
+        f2, v2, j2 = read_run(folder / f"{stem}_i.dat")
         if f1.shape != f2.shape or not (abs(f1 - f2) <= 1e-9 * f1).all():
-            raise ProbeError(f"{bench} point {n:02d}: the two runs have different frequencies")
+            raise ProbeError(f"{stem}: the two runs have different frequencies")
         try:
             gains.append((f1, tian_return(vx1, j1, v2, j2)))
         except StartError as error:
-            raise ProbeError(f"{bench} point {n:02d}: {error}") from None
+            raise ProbeError(f"{stem}: {error}") from None
     return gains
+
+
+# ROWS OVER THE BANDS
+
+LOOP_ROWS = {"pm_deg": min, "pm_mid_deg": min}
+RING_ROWS = {"gain_margin_db": min, "phase_deg": min}
+RAIL_RING_ROWS = {"gain_margin_db": min}
+
+
+def band_figures(results, rows):
+    """Each band's (figures, reasons) under bB_NAME, and each row figure of rows over the bands, which needs every band."""
+    figures, reasons = [], []
+    for band, (pairs, why) in enumerate(results):
+        figures += [(f"b{band}_{name}", value) for name, value in pairs]
+        reasons += [f"band {band}: {reason}" for reason in why]
+    worst, why = worst_of_bands([pairs for pairs, _ in results], rows)
+    return figures + worst, reasons + why
 
 
 def loop_figures(gains):

@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from abode import characterise, probe  # noqa: E402
+from abode.design import DesignError, load  # noqa: E402
 from abode.measure import print_figures  # noqa: E402
 
 
@@ -13,6 +14,7 @@ def main():
     parser = argparse.ArgumentParser(description="Run a probe deck on the cell netlist with Tian's probe in place.")
     parser.add_argument("deck", help="benches/loop.sp or benches/ring.sp")
     parser.add_argument("--cell", default="ringvco")
+    parser.add_argument("--design", help="the design file of the deck, for its bands (the step bench runs band 0 alone)")
     args = parser.parse_args()
     environment = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
     missing = [key for key, value in environment.items() if not value]
@@ -22,6 +24,11 @@ def main():
     deck = Path(args.deck)
     bench = deck.stem
     folder = Path(environment["SIGNOFF_DIR"])
+    try:
+        bands = load(args.design).bands if args.design and bench != "step" else 1
+    except DesignError as error:
+        print(f"probe: {error}", file=sys.stderr)
+        return 2
     try:
         text = deck.read_text()
         probes = probe.probes_of(text)
@@ -53,11 +60,17 @@ def main():
     try:
         if bench == "step":
             figures, reasons = probe.step_figures(runs[0], probe.loop_gains(runs[0], bench, 1))
-        elif len(runs) > 1:
-            figures, reasons = probe.ring_figures_sequential([probe.loop_gains(run, bench) for run in runs])
         else:
-            gains = probe.loop_gains(runs[0], bench)
-            figures, reasons = (probe.loop_figures if bench == "loop" else probe.ring_figures)(gains)
+            results = []
+            for band in range(bands):
+                which = None if bands == 1 else band
+                if len(runs) > 1:
+                    results.append(probe.ring_figures_sequential([probe.loop_gains(run, bench, band=which) for run in runs]))
+                else:
+                    gains = probe.loop_gains(runs[0], bench, band=which)
+                    results.append((probe.loop_figures if bench == "loop" else probe.ring_figures)(gains))
+            rows = probe.LOOP_ROWS if bench == "loop" else probe.RAIL_RING_ROWS if len(runs) > 1 else probe.RING_ROWS
+            figures, reasons = results[0] if bands == 1 else probe.band_figures(results, rows)
     except probe.ProbeError as error:
         print(f"probe: {error}", file=sys.stderr)
         return 1

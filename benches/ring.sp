@@ -1,11 +1,14 @@
 * ringvco ring testbench, written by abode emit from designs/ringvco.toml
-* probe: 6 um of gates on n2, drains or sources on n0
-* The ring, broken at the gates of stage 0, at its DC operating point.
+* probe: 12 um of gates on n2, drains or sources on n0
+* probe: 12 um of gates on n0, drains or sources on n1
+* probe: 12 um of gates on n1, drains or sources on n2
+* The ring, broken at the gates of each stage in turn (each with the breaks before it held open), at its DC operating point.
 * benches/probe.py puts Tian's probe (VPROBE in series, IPROBE into node probe_x) into the netlist.
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
 VC vc 0 0.12
-XDUT vc out vdd vddo 0 ringvco
+XDUT vc band out vdd vddo 0 ringvco
+EBAND band 0 vdd 0 0
 CL out 0 20f
 .param run1=1 run2=0
 
@@ -14,82 +17,172 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* POINT 00, VOLTAGE INJECTION
+* BAND 0, POINT 00, VOLTAGE INJECTION
 alterparam run1=1
 alterparam run2=0
 reset
+alter eband gain=0
 alter vc dc=0.12
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_00_v.dat x_re x_im j_re j_im
+wrdata ring_b0_00_v.dat x_re x_im j_re j_im
 destroy all
 
-* POINT 00, CURRENT INJECTION
+* BAND 0, POINT 00, CURRENT INJECTION
 alterparam run1=0
 alterparam run2=1
 reset
+alter eband gain=0
 alter vc dc=0.12
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_00_i.dat x_re x_im j_re j_im
+wrdata ring_b0_00_i.dat x_re x_im j_re j_im
 destroy all
 
-* POINT 01, VOLTAGE INJECTION
+* BAND 0, POINT 01, VOLTAGE INJECTION
 alterparam run1=1
 alterparam run2=0
 reset
+alter eband gain=0
 alter vc dc=0.27
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_01_v.dat x_re x_im j_re j_im
+wrdata ring_b0_01_v.dat x_re x_im j_re j_im
 destroy all
 
-* POINT 01, CURRENT INJECTION
+* BAND 0, POINT 01, CURRENT INJECTION
 alterparam run1=0
 alterparam run2=1
 reset
+alter eband gain=0
 alter vc dc=0.27
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_01_i.dat x_re x_im j_re j_im
+wrdata ring_b0_01_i.dat x_re x_im j_re j_im
 destroy all
 
-* POINT 02, VOLTAGE INJECTION
+* BAND 0, POINT 02, VOLTAGE INJECTION
 alterparam run1=1
 alterparam run2=0
 reset
+alter eband gain=0
 alter vc dc=0.42
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_02_v.dat x_re x_im j_re j_im
+wrdata ring_b0_02_v.dat x_re x_im j_re j_im
 destroy all
 
-* POINT 02, CURRENT INJECTION
+* BAND 0, POINT 02, CURRENT INJECTION
 alterparam run1=0
 alterparam run2=1
 reset
+alter eband gain=0
 alter vc dc=0.42
-ac dec 20 1k 100G
+ac dec 20 1 100G
 let x_re = real(v(xdut.probe_x))
 let x_im = imag(v(xdut.probe_x))
 let j_re = real(-i(v.xdut.vprobe))
 let j_im = imag(-i(v.xdut.vprobe))
-wrdata ring_02_i.dat x_re x_im j_re j_im
+wrdata ring_b0_02_i.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 00, VOLTAGE INJECTION
+alterparam run1=1
+alterparam run2=0
+reset
+alter eband gain=1
+alter vc dc=0.12
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_00_v.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 00, CURRENT INJECTION
+alterparam run1=0
+alterparam run2=1
+reset
+alter eband gain=1
+alter vc dc=0.12
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_00_i.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 01, VOLTAGE INJECTION
+alterparam run1=1
+alterparam run2=0
+reset
+alter eband gain=1
+alter vc dc=0.27
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_01_v.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 01, CURRENT INJECTION
+alterparam run1=0
+alterparam run2=1
+reset
+alter eband gain=1
+alter vc dc=0.27
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_01_i.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 02, VOLTAGE INJECTION
+alterparam run1=1
+alterparam run2=0
+reset
+alter eband gain=1
+alter vc dc=0.42
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_02_v.dat x_re x_im j_re j_im
+destroy all
+
+* BAND 1, POINT 02, CURRENT INJECTION
+alterparam run1=0
+alterparam run2=1
+reset
+alter eband gain=1
+alter vc dc=0.42
+ac dec 20 1 100G
+let x_re = real(v(xdut.probe_x))
+let x_im = imag(v(xdut.probe_x))
+let j_re = real(-i(v.xdut.vprobe))
+let j_im = imag(-i(v.xdut.vprobe))
+wrdata ring_b1_02_i.dat x_re x_im j_re j_im
 destroy all
 .endc
 .end

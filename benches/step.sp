@@ -5,7 +5,8 @@
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
 VC vc 0 dc 0.27 pwl(0 0.26 40n 0.26 40.05n 0.28)
-XDUT vc out vdd vddo 0 ringvco
+XDUT vc band out vdd vddo 0 ringvco
+EBAND band 0 vdd 0 0
 CL out 0 20f
 .param run1=1 run2=0
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd}

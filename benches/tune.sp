@@ -2,7 +2,8 @@
 VDD vdd 0 {vdd}
 VDDO vddo 0 {vdd}
 VC vc 0 0.12
-XDUT vc out vdd vddo 0 ringvco
+XDUT vc band out vdd vddo 0 ringvco
+EBAND band 0 vdd 0 0
 CL out 0 20f
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd}
 
@@ -10,72 +11,160 @@ CL out 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+save v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 
-* POINT 00
+* BAND 0, POINT 00
+alter eband gain=0
 alter vc dc=0.12
-tran 5p 70n
-wrdata tune_00.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 113n
+wrdata tune_b0_00.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 01
+* BAND 0, POINT 01
+alter eband gain=0
 alter vc dc=0.15
-tran 5p 60.8n
-wrdata tune_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 91.7n
+wrdata tune_b0_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 02
+* BAND 0, POINT 02
+alter eband gain=0
 alter vc dc=0.18
-tran 5p 54.3n
-wrdata tune_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 78.7n
+wrdata tune_b0_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 03
+* BAND 0, POINT 03
+alter eband gain=0
 alter vc dc=0.21
-tran 5p 49.4n
-wrdata tune_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 69.9n
+wrdata tune_b0_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 04
+* BAND 0, POINT 04
+alter eband gain=0
 alter vc dc=0.24
-tran 5p 45.6n
-wrdata tune_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 63.6n
+wrdata tune_b0_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 05
+* BAND 0, POINT 05
+alter eband gain=0
 alter vc dc=0.27
-tran 5p 42.5n
-wrdata tune_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 58.8n
+wrdata tune_b0_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 06
+* BAND 0, POINT 06
+alter eband gain=0
 alter vc dc=0.3
-tran 5p 40n
-wrdata tune_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 55.1n
+wrdata tune_b0_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 07
+* BAND 0, POINT 07
+alter eband gain=0
 alter vc dc=0.33
-tran 5p 37.9n
-wrdata tune_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 52.2n
+wrdata tune_b0_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 08
+* BAND 0, POINT 08
+alter eband gain=0
 alter vc dc=0.36
-tran 5p 36.2n
-wrdata tune_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 49.7n
+wrdata tune_b0_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 09
+* BAND 0, POINT 09
+alter eband gain=0
 alter vc dc=0.39
-tran 5p 34.6n
-wrdata tune_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 47.7n
+wrdata tune_b0_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 
-* POINT 10
+* BAND 0, POINT 10
+alter eband gain=0
 alter vc dc=0.42
-tran 5p 33.3n
-wrdata tune_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp)
+tran 5p 46n
+wrdata tune_b0_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 00
+alter eband gain=1
+alter vc dc=0.12
+tran 5p 58.8n
+wrdata tune_b1_00.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 01
+alter eband gain=1
+alter vc dc=0.15
+tran 5p 53.8n
+wrdata tune_b1_01.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 02
+alter eband gain=1
+alter vc dc=0.18
+tran 5p 50n
+wrdata tune_b1_02.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 03
+alter eband gain=1
+alter vc dc=0.21
+tran 5p 47.1n
+wrdata tune_b1_03.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 04
+alter eband gain=1
+alter vc dc=0.24
+tran 5p 44.8n
+wrdata tune_b1_04.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 05
+alter eband gain=1
+alter vc dc=0.27
+tran 5p 43n
+wrdata tune_b1_05.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 06
+alter eband gain=1
+alter vc dc=0.3
+tran 5p 41.4n
+wrdata tune_b1_06.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 07
+alter eband gain=1
+alter vc dc=0.33
+tran 5p 40.1n
+wrdata tune_b1_07.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 08
+alter eband gain=1
+alter vc dc=0.36
+tran 5p 39n
+wrdata tune_b1_08.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 09
+alter eband gain=1
+alter vc dc=0.39
+tran 5p 38.1n
+wrdata tune_b1_09.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
+destroy all
+
+* BAND 1, POINT 10
+alter eband gain=1
+alter vc dc=0.42
+tran 5p 37.2n
+wrdata tune_b1_10.dat v(out) v(vc) v(vdd) i(vdd) v(xdut.vr) v(xdut.vbp) v(xdut.vring) v(band)
 destroy all
 .endc
 .end

@@ -10,12 +10,13 @@ from abode.measure import InputError, print_figures, tune_figures  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Figures of the tune bench from tune_NN.dat in $SIGNOFF_DIR.")
+    parser = argparse.ArgumentParser(description="Figures of the tune bench from its waves in $SIGNOFF_DIR.")
     parser.add_argument("--f-ref-ghz", type=float, default=1.47)
     parser.add_argument("--settle-ns", type=float, default=3.0)
     parser.add_argument("--periods", type=int, default=10)
     parser.add_argument("--points", type=int, default=11)
-    parser.add_argument("--design", help="take f-ref, settle time, periods and points from this design file")
+    parser.add_argument("--bands", type=int, default=1, help="bands of the ring; with more than one, tune_bB_NN.dat")
+    parser.add_argument("--design", help="take f-ref, settle time, periods, points and bands from this design file")
     args = parser.parse_args()
     if args.design:
         try:
@@ -27,15 +28,17 @@ def main():
         args.settle_ns = design.tune.settle_ns
         args.periods = design.tune.periods
         args.points = design.tune.points
-    if args.periods < 1 or args.points < 1 or args.settle_ns < 0 or args.f_ref_ghz <= 0:
-        parser.error("periods and points must be positive, settle-ns not negative, f-ref-ghz positive")
+        args.bands = design.bands
+    if args.periods < 1 or args.points < 1 or args.bands < 1 or args.settle_ns < 0 or args.f_ref_ghz <= 0:
+        parser.error("periods, points and bands must be positive, settle-ns not negative, f-ref-ghz positive")
 
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("tune_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures, reasons = tune_figures(folder, args.points, args.f_ref_ghz * 1e9, args.settle_ns * 1e-9, args.periods)
+        figures, reasons = tune_figures(folder, args.points, args.f_ref_ghz * 1e9, args.settle_ns * 1e-9, args.periods,
+                                        args.bands)
     except InputError as error:
         print(f"tune_post: {error}", file=sys.stderr)
         return 2

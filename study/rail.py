@@ -86,20 +86,17 @@ def write_variant(entry, out):
         design = design_file.load(base / "design.toml")
     except design_file.DesignError as error:
         raise StudyError(f"{entry['name']}: {error}") from None
-    for band in range(design.bands):
-        folder = base / f"b{band}"
-        emitted = subprocess.run([sys.executable, "-m", "abode", "emit", str(base / "design.toml"), "--no-layout",
-                                  "--out", str(folder)] + (["--band", str(band)] if design.bands > 1 else []),
-                                 cwd=ROOT, capture_output=True, text=True)
-        if emitted.returncode:
-            raise StudyError(f"{entry['name']}: abode emit failed: {emitted.stderr.strip()}")
-        cells = folder / "cells" / "ringvco.spice"
-        netlist = cells.read_text()
-        for old, new in entry.get("replace", []):
-            if netlist.count(old) != 1:
-                raise StudyError(f"{entry['name']}: the netlist holds {netlist.count(old)} copies of {old!r}, not one")
-            netlist = netlist.replace(old, new)
-        cells.write_text(netlist)
+    emitted = subprocess.run([sys.executable, "-m", "abode", "emit", str(base / "design.toml"), "--no-layout",
+                              "--out", str(base / "emit")], cwd=ROOT, capture_output=True, text=True)
+    if emitted.returncode:
+        raise StudyError(f"{entry['name']}: abode emit failed: {emitted.stderr.strip()}")
+    cells = base / "emit" / "cells" / "ringvco.spice"
+    netlist = cells.read_text()
+    for old, new in entry.get("replace", []):
+        if netlist.count(old) != 1:
+            raise StudyError(f"{entry['name']}: the netlist holds {netlist.count(old)} copies of {old!r}, not one")
+        netlist = netlist.replace(old, new)
+    cells.write_text(netlist)
     return base, design
 
 
@@ -174,8 +171,8 @@ def run(entry, out, jobs):
     base, design = write_variant(entry, out)
     row = {"name": entry["name"], "about": entry.get("about", ""), "bands": design.bands}
     if entry.get("benches"):
-        row["rows"] = {str(band): run_benches(entry["name"], base, design, band, entry["benches"], jobs)
-                       for band in range(design.bands)}
+        rows = run_benches(entry["name"], base, design, entry["benches"], jobs)
+        row["rows"] = {"0" if design.bands == 1 else "both": rows}
     if not entry.get("tune", True):
         (base / "result.json").write_text(json.dumps(row, indent=1))
         return row
@@ -183,8 +180,8 @@ def run(entry, out, jobs):
     settle, periods = design.tune.settle_ns, design.tune.periods
     stop_ns = settle + (2 * periods + 3) / entry.get("floor_ghz", FLOOR_GHZ)
     decks = []
+    cells = str((base / "emit" / "cells" / "ringvco.spice").resolve())
     for band in range(design.bands):
-        cells = str((base / f"b{band}" / "cells" / "ringvco.spice").resolve())
         for corner in CORNERS:
             for n, vc in enumerate(vcs):
                 deck = header(corner, cells, "rail study") + emit.point_deck(
@@ -224,32 +221,33 @@ def run(entry, out, jobs):
     return row
 
 
-PORTS = 'ports = "VCTRL OUT VDD VDDO VSS"'
+PORTS = 'ports = "VCTRL BAND OUT VDD VDDO VSS"'
 
 
-def band_tree(name, base, design, band, folder):
-    """A copy of the tree with one band's netlist and benches, and the band input among the cell's ports."""
-    tree = copy_tree(base / folder, base / "design.toml", base / f"b{band}" / "cells" / "ringvco.spice",
-                     base / f"b{band}" / "benches")
-    if design.bands > 1:
+def band_tree(name, base, design, folder):
+    """A copy of the tree with the variant's netlist and benches; a ring of one band has no band input among its ports."""
+    emitted = base / "emit"
+    tree = copy_tree(base / folder, base / "design.toml", emitted / "cells" / "ringvco.spice", emitted / "benches")
+    if design.bands == 1:
         config = tree / "signoff" / "ringvco.toml"
         text = config.read_text()
         if text.count(PORTS) != 1:
-            raise StudyError(f"{name}: signoff/ringvco.toml has no single port line to give the band input")
-        config.write_text(text.replace(PORTS, 'ports = "VCTRL BAND OUT VDD VDDO VSS"'))
+            raise StudyError(f"{name}: signoff/ringvco.toml has no single port line with the band input to take out")
+        config.write_text(text.replace(PORTS, 'ports = "VCTRL OUT VDD VDDO VSS"'))
     return tree
 
 
-def run_benches(name, base, design, band, benches, jobs):
-    """Rows of the project's own benches on one band of the variant's schematic, from signoff sim in a copy of the tree."""
-    tree = band_tree(name, base, design, band, f"tree{band}")
+def run_benches(name, base, design, benches, jobs):
+    """Rows of the project's own benches on the variant's schematic, every band read together, from signoff sim in a copy
+    of the tree."""
+    tree = band_tree(name, base, design, "tree")
     result = subprocess.run(["signoff", "sim", "signoff/ringvco.toml", *benches, "--schematic", "-j", str(min(jobs, 5)),
-                             "--out", str(base / f"signoff{band}")], cwd=tree, capture_output=True, text=True)
-    (base / f"signoff{band}.log").write_text(result.stdout + result.stderr)
+                             "--out", str(base / "signoff")], cwd=tree, capture_output=True, text=True)
+    (base / "signoff.log").write_text(result.stdout + result.stderr)
     rows = sim_rows(result.stdout)
     missing = [bench for bench in benches if not any(row.startswith(ROWS.get(bench, bench)) for row in rows)]
     if missing:
-        raise StudyError(f"{name}: signoff sim printed no row of {', '.join(missing)}; see {base / f'signoff{band}.log'}")
+        raise StudyError(f"{name}: signoff sim printed no row of {', '.join(missing)}; see {base / 'signoff.log'}")
     shutil.rmtree(tree)
     return rows
 
@@ -293,7 +291,7 @@ def mismatch_deck(design, band, floor_ghz):
 def run_mismatch(entry, out, band, samples, jobs):
     """signoff sim of the mismatch deck at tt with fixed-seed samples, in a copy of the tree, apart from the tune runs."""
     base, design = write_variant(dict(entry, name=f"{entry['name']}_mc"), out)
-    tree = band_tree(entry["name"], base, design, band, f"mc_tree{band}")
+    tree = band_tree(entry["name"], base, design, f"mc_tree{band}")
     (tree / "benches" / "mc.sp").write_text(mismatch_deck(design, band, entry.get("floor_ghz", FLOOR_GHZ)))
     config = tree / "signoff" / "ringvco.toml"
     text = config.read_text()
@@ -315,7 +313,7 @@ def run_mismatch(entry, out, band, samples, jobs):
     if result.returncode:
         raise StudyError(f"{entry['name']}: signoff sim of the mismatch deck failed; see {base / f'mc{band}.log'}")
     nominal_dir = base / f"mc{band}_nominal"
-    cells = str((base / f"b{band}" / "cells" / "ringvco.spice").resolve())
+    cells = str((base / "emit" / "cells" / "ringvco.spice").resolve())
     run_deck((str(nominal_dir), header("tt", cells, "rail study mismatch, nominal") + mismatch_deck(
         design, band, entry.get("floor_ghz", FLOOR_GHZ)).split("\n", 1)[1]))
     sys.path.insert(0, str(ROOT / "study"))
@@ -447,11 +445,12 @@ def run_table(row):
                          f"{number(w['i_core'])} | {number(w['vr_err'], 1)} | {span(w['vring'])} | {span(w['duty'], 1)} | "
                          f"{overlap} | {room_text} |")
     for band, rows in sorted(row.get("rows", {}).items()):
+        which = "Both bands" if band == "both" else f"Band {band}"
         for name, entry in sorted(rows.items()):
             if entry["value"] is None:
-                lines.append(f"\nBand {band}, {name}: not measured, {entry['note']}")
+                lines.append(f"\n{which}, {name}: not measured, {entry['note']}")
             else:
-                lines.append(f"\nBand {band}, {name}: {entry['value']:g} {entry['unit']} at {entry['corner']}, "
+                lines.append(f"\n{which}, {name}: {entry['value']:g} {entry['unit']} at {entry['corner']}, "
                              f"{'met' if entry['met'] else 'missed'}")
     return "\n".join(lines)
 

@@ -468,15 +468,31 @@ def test_bracket_gap():
 
 # SIMULATED RING
 
-def test_fft_against_zero_crossing_on_ring(tmp_path):
-    run = tmp_path / "ring3"
-    run.mkdir()
+@pytest.fixture(scope="module")
+def ring3(tmp_path_factory):
+    run = tmp_path_factory.mktemp("ring3")
     shutil.copy(kit.spiceinit(), run / ".spiceinit")
     shutil.copy(CASES / "ring3.sp", run / "ring3.sp")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.kit_root().parent))
     result = subprocess.run(["ngspice", "-b", "ring3.sp"], cwd=run, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    wave = measure.read_wrdata(run / "ring3.dat")
+    return measure.read_wrdata(run / "ring3.dat")
+
+
+def test_duty_against_the_mean_of_out_on_ring(ring3):
+    # OUT swings rail to rail, so its mean over whole periods is the duty cycle but for the edges'
+    # asymmetry (about 2 points here); the complement would miss by about 9
+    time, out, vdd = ring3["time"], ring3["v(out)"], ring3["v(vdd)"]
+    crossings = measure.rising_crossings(time, out, 0.6, measure.HYSTERESIS * 1.2)
+    crossings = crossings[crossings >= 3e-9]
+    duty = measure.duty_cycle_pct(time, out, vdd, crossings[0], crossings[20])
+    mean = 100 * measure.window_mean(time, out, crossings[0], crossings[20]) / 1.2
+    assert duty == pytest.approx(mean, abs=3.0)
+    assert abs(duty - 50) > 2
+
+
+def test_fft_against_zero_crossing_on_ring(ring3):
+    wave = ring3
     point = measure.measure_point(wave)
     assert point.f_fft == pytest.approx(point.f_zc, rel=0.01)
 
@@ -579,46 +595,79 @@ def test_a_supply_that_never_rises_gives_no_figure():
         measure.startup_time(time, out, np.full_like(vdd, VDD))
 
 
-def write_start(folder, index, full_from, node=0.6):
+def write_start(path, full_from, node=0.6, columns="time v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2)"):
     time, out, vdd = start_wave(full_from, step=20e-12)
     rows = np.column_stack([time, out, vdd] + [out * node / 0.6] * 3)
-    np.savetxt(folder / f"start_{index:02d}.dat", rows,
-               header="time v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2)", comments="")
+    np.savetxt(path, rows, header=columns, comments="")
+    return path
 
 
-def test_start_figures_name_each_control_voltage(tmp_path):
-    for index, full_from in enumerate((95.5e-9, 93.5e-9, 200e-9)):
-        write_start(tmp_path, index, full_from)
-    figures, reasons = measure.start_figures(tmp_path)
-    values = dict(figures)
-    assert values["t_osc_ns"] == pytest.approx(16, abs=0.05)
-    assert values["t_osc_mid_ns"] == pytest.approx(14, abs=0.05)
-    assert "t_osc_hi_ns" not in values and reasons[0].startswith("t_osc_hi_ns")
+def test_start_time_of_a_run(tmp_path):
+    assert measure.start_time_ns(write_start(tmp_path / "start_00.dat", 95.5e-9)) == pytest.approx(16, abs=0.05)
+    with pytest.raises(NoFigure, match="full-swing periods"):
+        measure.start_time_ns(write_start(tmp_path / "start_02.dat", 200e-9))
 
 
-def test_start_figures_refuse_a_missing_or_garbled_file(tmp_path):
-    for index in range(2):
-        write_start(tmp_path, index, 95.5e-9)
+def test_start_time_refuses_a_missing_or_garbled_file(tmp_path):
     with pytest.raises(InputError):
-        measure.start_figures(tmp_path)
-    (tmp_path / "start_02.dat").write_text("time v(out)\n1 2\n")
+        measure.start_time_ns(tmp_path / "start_00.dat")
+    (tmp_path / "start_01.dat").write_text("time v(out)\n1 2\n")
     with pytest.raises(InputError):
-        measure.start_figures(tmp_path)
+        measure.start_time_ns(tmp_path / "start_01.dat")
+    with pytest.raises(InputError, match="no column v\\(vdd\\)"):
+        measure.start_time_ns(write_start(tmp_path / "start_02.dat", 95.5e-9, columns="time v(out) v(vcc) a b c"))
 
 
 @pytest.mark.parametrize("node, floating", [(0.6, False), (0.2, True), (1.1, True)])
 def test_a_noise_node_off_the_ring_is_refused(tmp_path, node, floating):
-    write_start(tmp_path, 0, 95.5e-9, node)
+    path = write_start(tmp_path / "start_00.dat", 95.5e-9, node)
     if floating:
         with pytest.raises(InputError, match="not a ring node"):
-            measure.start_figures(tmp_path, indices=[0])
+            measure.start_time_ns(path)
     else:
-        assert dict(measure.start_figures(tmp_path, indices=[0])[0])["t_osc_ns"] == pytest.approx(16, abs=0.05)
+        assert measure.start_time_ns(path) == pytest.approx(16, abs=0.05)
 
 
-def test_start_figures_read_only_the_named_points(tmp_path):
-    write_start(tmp_path, 1, 95.5e-9)
-    write_start(tmp_path, 2, 95.5e-9)
-    assert [name for name, _ in measure.start_figures(tmp_path, indices=[1, 2])[0]] == ["t_osc_mid_ns", "t_osc_hi_ns"]
+@pytest.mark.parametrize("name, point", [("start_00.dat", (None, 0)), ("start_02.dat", (None, 2)),
+                                         ("start_b1_01.dat", (1, 1)), ("start_b0_00.dat", (0, 0))])
+def test_start_wave_names(name, point):
+    assert measure.start_point(name) == point
+
+
+@pytest.mark.parametrize("name", ["start_03.dat", "start_1.dat", "start_b1_2.dat", "tune_00.dat", "start_bx_00.dat"])
+def test_start_wave_name_that_is_no_point_fails(name):
     with pytest.raises(InputError):
-        measure.start_figures(tmp_path, indices=[3])
+        measure.start_point(name)
+
+
+def test_start_figures_name_each_control_voltage():
+    figures, reasons = measure.start_figures({(None, 0): 16.0, (None, 1): 14.0, (None, 2): "no start by 250 ns"})
+    assert figures == [("t_osc_ns", 16.0), ("t_osc_mid_ns", 14.0)]
+    assert reasons == ["t_osc_hi_ns: no start by 250 ns"]
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_start_rows_take_the_slower_band_in_either_order(slow):
+    times = {(0, 1): 8.0, (0, 2): 6.0, (1, 1): 4.0, (1, 2): 11.0}
+    if slow:
+        times = {(1 - band, index): value for (band, index), value in times.items()}
+    figures, reasons = measure.start_figures(times, bands=2)
+    values = dict(figures)
+    assert not reasons
+    assert (values["t_osc_mid_ns"], values["t_osc_hi_ns"]) == (8.0, 11.0)
+    assert values[f"b{slow}_t_osc_mid_ns"] == 8.0 and values[f"b{1 - slow}_t_osc_hi_ns"] == 11.0
+    assert list(values) == ["b0_t_osc_mid_ns", "b0_t_osc_hi_ns", "b1_t_osc_mid_ns", "b1_t_osc_hi_ns",
+                            "t_osc_mid_ns", "t_osc_hi_ns"]
+
+
+def test_a_band_without_a_start_leaves_no_row():
+    figures, reasons = measure.start_figures({(0, 0): 16.0, (1, 0): "9 full-swing periods in a row"}, bands=2)
+    assert figures == [("b0_t_osc_ns", 16.0)]
+    assert reasons == ["b1_t_osc_ns: 9 full-swing periods in a row", "t_osc_ns: band 1 has no figure"]
+
+
+@pytest.mark.parametrize("times, bands", [({(0, 0): 1.0, (1, 1): 2.0}, 2), ({(0, 0): 1.0}, 2), ({(2, 0): 1.0}, 2),
+                                          ({(0, 0): 1.0}, 1), ({(None, 3): 1.0}, 1)])
+def test_start_points_that_do_not_fit_the_bands_fail(times, bands):
+    with pytest.raises(InputError):
+        measure.start_figures(times, bands)

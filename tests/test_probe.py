@@ -1,4 +1,6 @@
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,11 +10,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import design, loop, probe  # noqa: E402
+from abode import design, emit, loop, probe  # noqa: E402
 from abode.probe import ProbeError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "probe"
-SCHEMATIC = ROOT / "cells" / "ringvco.spice"
+BLOCK = ROOT / "cells" / "ringvco.spice"
+STARVED = design.load(ROOT / "designs" / "ringvco_starved.toml")
 
 
 # PROBE LINE
@@ -31,9 +34,11 @@ def test_missing_or_garbled_probe_line_is_refused(text):
 
 # INSERTION
 
-def test_schematic_loop_break_moves_the_ota_input_gate():
-    pair = design.load(ROOT / "designs" / "ringvco.toml").devices["mi"].w
-    text, moved = probe.insert(SCHEMATIC.read_text(), "ringvco", "vr", width=pair)
+@pytest.mark.parametrize("netlist, cell, pair", [
+    (BLOCK.read_text(), "ringvco", design.load(ROOT / "designs" / "ringvco.toml").devices["mi"].w),
+    (emit.netlist(STARVED, "x"), STARVED.name, STARVED.devices["mi"].w)], ids=["block", "starved"])
+def test_schematic_loop_break_moves_the_ota_input_gate(netlist, cell, pair):
+    text, moved = probe.insert(netlist, cell, "vr", width=pair)
     assert moved == 1
     assert "VPROBE probe_x vr dc 0 ac {run1}" in text
     assert "IPROBE 0 probe_x dc 0 ac {run2}" in text
@@ -41,11 +46,12 @@ def test_schematic_loop_break_moves_the_ota_input_gate():
 
 
 def test_schematic_ring_break_moves_stage_0_only():
-    text, moved = probe.insert(SCHEMATIC.read_text(), "ringvco", "n2", "n0", 6.0)
+    width = STARVED.devices["mp"].w + STARVED.devices["mn"].w
+    text, moved = probe.insert(emit.netlist(STARVED, "x"), STARVED.name, "n2", "n0", width)
     assert moved == 2
     moved_lines = [line for line in text.splitlines() if " probe_x " in line and line[0] == "X"]
     assert all("xs0" in line for line in moved_lines)
-    assert ".subckt ringvco_stage" not in text
+    assert f".subckt {STARVED.name}_stage" not in text
 
 
 def test_extracted_pieces_and_swapped_terminals():
@@ -97,15 +103,15 @@ def two_pole(gain, first, second):
     return gain / ((1 + s / first) * (1 + s / second))
 
 
-def write_runs(folder, bench, index, t):
+def write_runs(folder, bench, index, t, band=None):
     """The two probe runs of a loop whose gain is t, for a forward side of 1 mS and a return side of 1 S."""
     y_f, y_r = 1e-3, 1.0
     g = -t * (y_r + y_f)
     d = y_f + y_r - g
+    stem = f"{bench}_{index:02d}" if band is None else f"{bench}_b{band}_{index:02d}"
     for tag, x, j in (("v", y_r / d, y_f * y_r / d), ("i", 1 / d, (g - y_r) / d)):
         rows = np.column_stack([FREQUENCY, x.real, x.imag, j.real, j.imag])
-        np.savetxt(folder / f"{bench}_{index:02d}_{tag}.dat", rows, header="frequency x_re x_im j_re j_im",
-                   comments="")
+        np.savetxt(folder / f"{stem}_{tag}.dat", rows, header="frequency x_re x_im j_re j_im", comments="")
 
 
 def test_loop_gain_from_the_two_runs(tmp_path):
@@ -170,6 +176,65 @@ def test_a_resting_point_leaves_the_ring_margins_out(tmp_path):
     assert "gain_margin_db" not in values and "phase_deg" not in values
 
 
+# ROWS OVER THE BANDS
+
+def band_loops(folder, seconds):
+    """Loop runs of two bands whose second poles (lo, mid, hi) are seconds[band]."""
+    for band, poles in enumerate(seconds):
+        for index, second in enumerate(poles):
+            write_runs(folder, "loop", index, two_pole(100, 1e6, second), band)
+    return [probe.loop_figures(probe.loop_gains(folder, "loop", band=band)) for band in range(len(seconds))]
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_loop_rows_take_the_worse_band_in_either_order(tmp_path, worse):
+    seconds = [(3e8, 1e9, 3e8), (1e8, 2e8, 2e8)]
+    if worse == 0:
+        seconds.reverse()
+    figures, reasons = probe.band_figures(band_loops(tmp_path, seconds), probe.LOOP_ROWS)
+    values = dict(figures)
+    assert not reasons
+    assert values["pm_deg"] == values[f"b{worse}_pm_deg"] < values[f"b{1 - worse}_pm_deg"]
+    assert values["pm_mid_deg"] == values[f"b{worse}_pm_mid_deg"] < values[f"b{1 - worse}_pm_mid_deg"]
+    assert list(values)[-2:] == ["pm_deg", "pm_mid_deg"]
+    assert f"b{worse}_ugf_lo_mhz" in values
+
+
+def test_a_band_without_a_margin_leaves_the_row_out(tmp_path):
+    for index in range(3):
+        write_runs(tmp_path, "loop", index, two_pole(100, 1e6, 1e8), 0)
+        write_runs(tmp_path, "loop", index, two_pole(0.5 if index == 2 else 100, 1e6, 1e8), 1)
+    results = [probe.loop_figures(probe.loop_gains(tmp_path, "loop", band=band)) for band in range(2)]
+    figures, reasons = probe.band_figures(results, probe.LOOP_ROWS)
+    values = dict(figures)
+    assert "pm_deg" not in values and "pm_mid_deg" in values and "b0_pm_deg" in values
+    assert "pm_deg: band 1 has no figure" in reasons
+    assert any(reason.startswith("band 1: loop at hi:") for reason in reasons)
+
+
+def test_a_missing_band_run_is_refused(tmp_path):
+    band_loops(tmp_path, [(3e8, 1e9, 3e8)])
+    with pytest.raises(ProbeError, match="loop_b1_00_v.dat"):
+        probe.loop_gains(tmp_path, "loop", band=1)
+    with pytest.raises(ProbeError, match="loop_00_v.dat"):
+        probe.loop_gains(tmp_path, "loop")
+
+
+@pytest.mark.parametrize("weaker", [0, 1])
+def test_ring_rows_take_the_weaker_band_in_either_order(tmp_path, weaker):
+    gains = [(10, 4, 6), (6, 5, 10)]
+    if weaker == 1:
+        gains.reverse()
+    for band, per_point in enumerate(gains):
+        for index, gain in enumerate(per_point):
+            write_runs(tmp_path, "ring", index, ring_gain(gain), band)
+    results = [probe.ring_figures(probe.loop_gains(tmp_path, "ring", band=band)) for band in range(2)]
+    values = dict(probe.band_figures(results, probe.RING_ROWS)[0])
+    assert values["gain_margin_db"] == values[f"b{weaker}_gain_margin_db"] < values[f"b{1 - weaker}_gain_margin_db"]
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(4 ** 3 / 8), rel=0.02)
+    assert values["phase_deg"] == min(values["b0_phase_deg"], values["b1_phase_deg"])
+
+
 # STEP CROSS-CHECK
 
 def write_step(folder, zeta, wn=2 * np.pi * 1.5e8):
@@ -196,3 +261,52 @@ def test_step_damping_against_the_probe(tmp_path, zeta, agrees):
     assert values["zeta_step"] == pytest.approx(zeta, rel=0.08)
     assert values["zeta_ac"] == pytest.approx(loop.damping_from_margin(margin))
     assert (0.71 <= values["zeta_ratio"] <= 1.41) is agrees
+
+
+# PROBE COMMAND, WITH A STAND-IN FOR NGSPICE
+
+FAKE_NGSPICE = """#!{python}
+import re, sys
+import numpy as np
+deck = open(sys.argv[-1]).read()
+f = np.logspace(3, 11, 161)
+for name in re.findall(r"^wrdata (\\S+_([vi])\\.dat) ", deck, re.M):
+    band = re.search(r"_b(\\d)_", name[0])
+    second = 1e8 if band and band.group(1) == "1" else 3e8
+    t = 100 / ((1 + 1j * f / 1e6) * (1 + 1j * f / second))
+    y_f, y_r = 1e-3, 1.0
+    g = -t * (y_r + y_f)
+    d = y_f + y_r - g
+    x, j = (y_r / d, y_f * y_r / d) if name[1] == "v" else (1 / d, (g - y_r) / d)
+    np.savetxt(name[0], np.column_stack([f, x.real, x.imag, j.real, j.imag]), header="frequency x_re x_im j_re j_im",
+               comments="")
+"""
+
+
+def probe_command(tmp_path, *options):
+    tools = tmp_path / "bin"
+    tools.mkdir(exist_ok=True)
+    (tools / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable))
+    (tools / "ngspice").chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    run = tmp_path / "run"
+    run.mkdir(exist_ok=True)
+    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+               SIGNOFF_NETLIST=str(BLOCK), SIGNOFF_DIR=str(run))
+    result = subprocess.run([sys.executable, "benches/probe.py", "benches/loop.sp", *options], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    return result, {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_the_loop_command_reads_every_band_of_the_design(tmp_path):
+    result, figures = probe_command(tmp_path, "--design", "designs/ringvco.toml")
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_deg"] == figures["b1_pm_deg"] < figures["b0_pm_deg"]
+    assert figures["pm_mid_deg"] == figures["b1_pm_mid_deg"]
+    assert figures["b1_pm_deg"] == pytest.approx(loop.phase_margin(FREQUENCY, two_pole(100, 1e6, 1e8))[0], abs=1e-3)
+
+
+def test_the_loop_command_without_the_design_reads_one_band_and_fails_on_two(tmp_path):
+    result, figures = probe_command(tmp_path)
+    assert result.returncode == 1 and figures == {}
+    assert "loop_00_v.dat" in result.stderr

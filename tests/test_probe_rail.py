@@ -98,6 +98,29 @@ def test_a_break_without_a_verdict_leaves_no_margin():
     assert any("not below 1" in reason for reason in reasons)
 
 
+@pytest.mark.parametrize("weaker", [0, 1])
+def test_rail_ring_rows_take_the_weaker_band_in_either_order(weaker):
+    strong = [gains(40.0, [1e8] * 3), gains(0.5, [1e9])]   # 2 modes, 14 dB at break 0
+    weak = [gains(20.0, [1e8] * 3), gains(0.5, [1e9])]     # 2 modes, 8 dB
+    per_band = [probe.ring_figures_sequential(weak if band == weaker else strong) for band in range(2)]
+    figures, reasons = probe.band_figures(per_band, probe.RAIL_RING_ROWS)
+    values = dict(figures)
+    assert not reasons
+    assert values["gain_margin_db"] == pytest.approx(20 * math.log10(2.5), abs=0.05)
+    assert values["gain_margin_db"] == values[f"b{weaker}_gain_margin_db"]
+    assert values[f"b{1 - weaker}_gain_margin_db"] == pytest.approx(20 * math.log10(5), abs=0.05)
+    assert values["b0_modes_mid"] == values["b1_modes_mid"] == 2
+
+
+def test_a_band_that_can_rest_leaves_no_ring_row():
+    per_band = [probe.ring_figures_sequential([gains(20.0, [1e8] * 3), gains(0.5, [1e9])]),
+                probe.ring_figures_sequential([gains(7.0, [1e8] * 3), gains(0.5, [1e9])])]
+    figures, reasons = probe.band_figures(per_band, probe.RAIL_RING_ROWS)
+    assert "gain_margin_db" not in dict(figures) and "b0_gain_margin_db" in dict(figures)
+    assert "gain_margin_db: band 1 has no figure" in reasons
+    assert any(reason.startswith("band 1: ring at lo: can rest at DC") for reason in reasons)
+
+
 # DECK AND NETLIST
 
 def test_rail_ring_bench_breaks_every_stage_in_turn():
@@ -107,8 +130,8 @@ def test_rail_ring_bench_breaks_every_stage_in_turn():
     assert probe.probes_of(text) == [(width, "n2", "n0"), (width, "n0", "n1"), (width, "n1", "n2")]
     with pytest.raises(ProbeError, match="exactly one"):
         probe.probe_of(text)
-    starved = design.load(ROOT / "designs" / "ringvco.toml")
-    assert len(probe.probes_of(emit.probe_bench(starved, "designs/ringvco.toml", "ring"))) == 1
+    starved = design.load(ROOT / "designs" / "ringvco_starved.toml")
+    assert len(probe.probes_of(emit.probe_bench(starved, "designs/ringvco_starved.toml", "ring"))) == 1
 
 
 def test_held_breaks_tie_their_gates_through_an_inductor():

@@ -1,5 +1,6 @@
 import json
 import re
+from dataclasses import replace
 import sys
 import tomllib
 from pathlib import Path
@@ -18,7 +19,8 @@ import rail  # noqa: E402
 from window import StudyError  # noqa: E402
 
 BASE = ROOT / "study" / "rail.toml"
-STARVED = ROOT / "designs" / "ringvco.toml"
+STARVED = ROOT / "designs" / "ringvco_starved.toml"
+BLOCK = ROOT / "designs" / "ringvco.toml"
 VDD = 1.2
 BAND_DEVICES = RAIL_GROUPS[("switch", "gate")]
 
@@ -101,6 +103,60 @@ def test_rail_table_on_a_starved_design_fails(tmp_path):
         design_file.load(path)
 
 
+# BENCH TABLES
+
+def block_variant(tmp_path, old, new):
+    text = BLOCK.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "block.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+FLOORS = "f_floor_ghz = [[0.25, 1.05], [0.65, 1.8]]"
+
+
+def test_each_band_has_its_own_floors():
+    tune = design_file.load(BLOCK).tune
+    assert (tune.bands, tune.floor(0), tune.floor(1)) == (2, (0.25, 1.05), (0.65, 1.8))
+    with pytest.raises(ValueError):
+        tune.floor(2)
+    with pytest.raises(ValueError):
+        tune.floor(True)
+
+
+def test_one_pair_of_floors_serves_every_band(tmp_path):
+    tune = design_file.load(block_variant(tmp_path, FLOORS, "f_floor_ghz = [0.4, 1.2]")).tune
+    assert tune.floor(0) == tune.floor(1) == (0.4, 1.2)
+
+
+@pytest.mark.parametrize("floors", ["[[0.25, 1.05]]", "[[0.25, 1.05], [0.65, 1.8], [1.0, 2.0]]", "[[0.25, 1.05], [0.65]]",
+                                    "[[0.25, 1.05], [0.0, 1.8]]", "[[0.25, 1.05], [true, 1.8]]", "[0.4]", "0.4",
+                                    '[[0.25, 1.05], ["0.65", 1.8]]'])
+def test_garbled_floors_fail(tmp_path, floors):
+    with pytest.raises(DesignError, match="f_floor_ghz must be two positive numbers"):
+        design_file.load(block_variant(tmp_path, FLOORS, f"f_floor_ghz = {floors}"))
+
+
+def test_floors_of_each_band_on_one_band_fail(tmp_path):
+    path = tmp_path / "starved.toml"
+    text = STARVED.read_text()
+    assert "f_floor_ghz = [0.4, 1.2]" in text
+    path.write_text(text.replace("f_floor_ghz = [0.4, 1.2]", FLOORS))
+    with pytest.raises(DesignError, match="f_floor_ghz must be two positive numbers"):
+        design_file.load(path)
+
+
+@pytest.mark.parametrize("short, fails", [(149.9, False), (150.0, True), (200.0, True), (0.0, True)])
+def test_the_short_start_window_must_be_shorter_than_the_full_ones(tmp_path, short, fails):
+    path = block_variant(tmp_path, "short_window_ns = 40.0", f"short_window_ns = {short}")
+    if fails:
+        with pytest.raises(DesignError, match="short_window_ns"):
+            design_file.load(path)
+    else:
+        assert design_file.load(path).start.short_window_ns == short
+
+
 def test_bands_as_a_float_fails(tmp_path):
     with pytest.raises(DesignError, match="bands must be one of"):
         design_file.load(rail_design(tmp_path, {"bands": 2.0}, [("switch", "gate")]))
@@ -171,13 +227,24 @@ def test_dut_lines_of_each_band():
     assert "VBAND" not in emit.dut_lines("ringvco", 1)
 
 
-def test_emit_of_two_bands_needs_a_band(tmp_path):
+def test_emit_of_two_bands_writes_the_benches_of_both(tmp_path):
     loaded = design_file.load(rail_design(tmp_path, {"bands": 2}, [("switch", "gate")]))
     with pytest.raises(ValueError):
-        emit.emit(loaded, tmp_path / "out", with_layout=False)
+        emit.emit(loaded, tmp_path / "out", with_layout=False, band=1)
     assert not (tmp_path / "out").exists()
-    emit.emit(loaded, tmp_path / "out", with_layout=False, band=1)
-    assert "VBAND band 0 {vdd}" in (tmp_path / "out" / "benches" / "tune.sp").read_text()
+    emit.emit(loaded, tmp_path / "out", with_layout=False)
+    text = (tmp_path / "out" / "benches" / "tune.sp").read_text()
+    assert "EBAND band 0 vdd 0 0" in text and text.count("alter eband gain=1\n") == loaded.tune.points
+    assert "wrdata tune_b1_10.dat" in text
+
+
+def test_point_decks_of_one_band_hold_it_with_vband():
+    loaded = design_file.load(BLOCK)
+    assert "VBAND band 0 {vdd}\n" in emit.tune_point(loaded, 3, band=1)
+    assert "VBAND band 0 0\n" in emit.tune_point(loaded, 3, band=0)
+    # band 1's own floors set the stop
+    assert f"tran 5p {emit.stop_times(loaded, 1)[3]:g}n\nwrdata tune_03.dat" in emit.tune_point(loaded, 3, band=1)
+    assert "VBAND band 0 0\n" in emit.dut(loaded, 0) and "EBAND" in emit.dut(loaded)
 
 
 def test_rail_tune_bench_writes_the_rail_voltage():
@@ -189,14 +256,20 @@ def test_rail_tune_bench_writes_the_rail_voltage():
     assert len(writes) == loaded.tune.points and all(line.endswith(" v(xdut.vring)") for line in writes)
 
 
-def test_starved_netlist_and_tune_bench_equal_the_committed(tmp_path, monkeypatch):
-    # The other five benches are compared with the committed ones in the emit tests.
+def test_starved_netlist_keeps_its_stage(tmp_path, monkeypatch):
+    # The starved views are no longer committed; the stage and ring lines are held here.
     monkeypatch.chdir(ROOT)
-    loaded = design_file.load("designs/ringvco.toml")
-    assert emit.tune_columns(loaded) == ""
+    loaded = design_file.load("designs/ringvco_starved.toml")
     emit.emit(loaded, tmp_path, with_layout=False)
-    for name in ("cells/ringvco.spice", "benches/tune.sp"):
-        assert (tmp_path / name).read_text() == (ROOT / name).read_text(), name
+    text = (tmp_path / "cells" / f"{loaded.name}.spice").read_text()
+    ports, stage = subckt(text, f"{loaded.name}_stage")
+    assert ports == "IN OUT TAP VBP VBN VDD VDDO VSS".split()
+    assert [line.split()[:5] for line in stage.strip().splitlines()] == [
+        ["XMPS", "ps", "VBP", "VDD", "VDD"], ["XMP", "OUT", "IN", "ps", "VDD"], ["XMN", "OUT", "IN", "ns", "VSS"],
+        ["XMNS", "ns", "VBN", "VSS", "VSS"], ["XMTP", "TAP", "OUT", "VDDO", "VDD"], ["XMTN", "TAP", "OUT", "VSS", "VSS"]]
+    top_ports, top = subckt(text, loaded.name)
+    assert top_ports == "VCTRL OUT VDD VDDO VSS".split()
+    assert re.findall(r"^XS\d+ (\S+ \S+) ", top, re.M) == ["n2 n0", "n0 n1", "n1 n2"]
 
 
 # DUTY CYCLE
@@ -400,4 +473,34 @@ def test_the_chosen_design_is_run_g8_of_the_study(tmp_path):
     assert {key: value for key, value in chosen.rail.items() if key not in ("taps", "restorers")} == \
         {key: value for key, value in study.rail.items() if key not in ("taps", "restorers")}
     assert (study.rail["restorers"], chosen.rail["restorers"]) == ("vddo", "vdd")
-    assert (chosen.tune, chosen.vc_lo, chosen.vc_hi, chosen.stages) == (study.tune, study.vc_lo, study.vc_hi, study.stages)
+    assert (chosen.vc_lo, chosen.vc_hi, chosen.stages) == (study.vc_lo, study.vc_hi, study.stages)
+    # the block's tune bench stops each band at its own floors; the study's harness set its own stop
+    assert replace(chosen.tune, f_floor_ghz=None) == replace(study.tune, f_floor_ghz=None)
+    assert chosen.tune.f_floor_ghz == ((0.25, 1.05), (0.65, 1.8))
+
+
+def test_run_table_reads_rows_of_both_bands_and_of_one():
+    row = study_row({"tt": [corner_figures(), corner_figures(1.2, 3.0)]}, count=2)
+    row["rows"] = {"both": {"startup": {"value": 22.45, "unit": "ns", "corner": "ss_cold", "met": True}},
+                   "0": {"band_overlap": {"value": None, "met": False, "note": "no figure"}}}
+    text = rail.run_table(row)
+    assert "\nBoth bands, startup: 22.45 ns at ss_cold, met" in text
+    assert "\nBand 0, band_overlap: not measured, no figure" in text
+
+
+def test_the_study_tree_of_one_band_has_no_band_input(tmp_path, monkeypatch):
+    entries = {entry["name"]: entry for entry in tomllib.loads((ROOT / "study" / "rail_runs.toml").read_text())["run"]}
+    copied = []
+    monkeypatch.setattr(rail, "copy_tree", lambda tree, *files: copied.append(files) or tree)
+    for name, bands in (("s0", 1), ("g8", 2)):
+        base, loaded = rail.write_variant(entries[name], tmp_path)
+        assert loaded.bands == bands
+        tree = base / "tree"
+        (tree / "signoff").mkdir(parents=True)
+        (tree / "signoff" / "ringvco.toml").write_text((ROOT / "signoff" / "ringvco.toml").read_text())
+        assert rail.band_tree(name, base, loaded, "tree") == tree
+        ports = re.findall(r'^ports = "(.*)"$', (tree / "signoff" / "ringvco.toml").read_text(), re.M)
+        assert ports == ["VCTRL BAND OUT VDD VDDO VSS" if bands == 2 else "VCTRL OUT VDD VDDO VSS"]
+        deck = (base / "emit" / "benches" / "tune.sp").read_text()
+        assert deck.count("wrdata ") == 11 * bands
+    assert [files[1] for files in copied] == [tmp_path / name / "emit" / "cells" / "ringvco.spice" for name in ("s0", "g8")]

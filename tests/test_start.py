@@ -1,5 +1,7 @@
 import json
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -9,7 +11,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from abode import start  # noqa: E402
+from abode import characterise, emit, measure, runs, start  # noqa: E402
+from abode import design as design_file  # noqa: E402
 from abode.start import StartError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "start"
@@ -248,3 +251,205 @@ def test_a_net_counter_clockwise_turn_is_undecided():
     f, t = response_through([(1e6, 1e4, 0.0), (1e8, 100, 170.0), (1.1e8, 100, 190.0), (1e12, 1e-4, 250.0)])
     with pytest.raises(StartError, match="cannot decide"):
         start.verdict(f, t)
+
+
+# START BENCH RUNS
+
+START = ROOT / "benches" / "start.sp"
+START_RANGE = ROOT / "benches" / "start_range.sp"
+
+
+def test_the_start_decks_split_into_their_points():
+    head, points = runs.deck_points(START_RANGE.read_text())
+    assert head.startswith("* ringvco start testbench") and head.rstrip().endswith("v(xdut.vring) v(band)")
+    assert [point.wave for point in points] == ["start_b0_01.dat", "start_b0_02.dat", "start_b1_01.dat", "start_b1_02.dat"]
+    assert [point.stop_ns for point in points] == [250.0] * 4
+    assert all(point.text.count("alter eband gain=") == 1 for point in points)
+    _, points = runs.deck_points(START.read_text())
+    assert [(point.wave, point.stop_ns) for point in points] == [("start_b0_00.dat", 630.0), ("start_b1_00.dat", 630.0)]
+
+
+def test_one_point_as_a_deck_of_its_own():
+    head, points = runs.deck_points(START_RANGE.read_text())
+    deck = runs.single_point(head, points[2], 140.0)
+    assert deck.startswith(head) and deck.endswith("destroy all\n.endc\n.end\n")
+    assert "tran 10p 140n\nwrdata start_b1_01.dat" in deck
+    assert "alter eband gain=1\nalter vc dc=0.27\n" in deck
+    assert deck.count("tran ") == 1 and "start_b0_01.dat" not in deck and "250n" not in deck
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("* BAND", "* band"), "no '\\* POINT NN' lines"),
+    (lambda text: text.replace(".endc\n.end\n", ".endc\n"), "does not end with .endc and .end"),
+    (lambda text: text.replace("tran 10p 250n\nwrdata start_b0_02", "tran 10p 250n\ntran 10p 9n\nwrdata start_b0_02"),
+     "BAND 0, POINT 02: 2 tran lines"),
+    (lambda text: text.replace("wrdata start_b1_01.dat", "print"), "BAND 1, POINT 01: 1 tran lines with a stop in ns and 0"),
+    (lambda text: text.replace("tran 10p 250n\nwrdata start_b1_02", "tran 10p 250u\nwrdata start_b1_02"), "0 tran lines"),
+    (lambda text: text.replace("tran 10p 250n\nwrdata start_b1_02", "tran 10p x250n\nwrdata start_b1_02"),
+     "not a number"),
+    (lambda text: text.replace("start_b1_02.dat", "start_b1_01.dat"), "share a file"),
+])
+def test_a_garbled_start_deck_is_refused(change, says):
+    with pytest.raises(runs.RunError, match=says):
+        runs.deck_points(change(START_RANGE.read_text()))
+
+
+def cut(starts, stops=(630.0,), short=140.0):
+    """start_runs on points that start at STARTS (ns, None for never) with a judge that reads the stop time alone."""
+    points = [runs.DeckPoint("", f"start_b0_0{n}.dat", stop) for n, stop in enumerate(stops)]
+    ran = []
+
+    def simulate(point, stop_ns):
+        ran.append((point.wave, stop_ns))
+        return Path("/runs") / f"{point.wave}_{stop_ns:g}"
+
+    def judge(path):
+        wave, stop = path.parent.name.rsplit("_", 1)
+        begins = starts[int(wave[-5])]
+        if begins is None or begins > float(stop):
+            raise measure.NoFigure(f"no start by {stop} ns")
+        return begins - 90.0
+    return runs.start_runs(points, short, simulate, judge), ran
+
+
+def test_a_point_that_starts_in_the_short_window_runs_once():
+    found, ran = cut([112.0])
+    assert found == {"start_b0_00.dat": (22.0, 140.0)}
+    assert ran == [("start_b0_00.dat", 140.0)]
+
+
+@pytest.mark.parametrize("begins", [140.5, 600.0])
+def test_a_later_start_runs_again_to_the_full_window(begins):
+    found, ran = cut([begins])
+    assert found == {"start_b0_00.dat": (begins - 90.0, 630.0)}
+    assert ran == [("start_b0_00.dat", 140.0), ("start_b0_00.dat", 630.0)]
+
+
+def test_no_start_by_the_full_window_gives_the_reason():
+    found, ran = cut([None])
+    assert found == {"start_b0_00.dat": ("no start by 630 ns", 630.0)}
+    assert len(ran) == 2
+
+
+def test_a_point_shorter_than_the_short_window_runs_once_to_its_own_stop():
+    found, ran = cut([None, 112.0], stops=(120.0, 630.0))
+    assert ran == [("start_b0_00.dat", 120.0), ("start_b0_01.dat", 140.0)]
+    assert found["start_b0_00.dat"] == ("no start by 120 ns", 120.0)
+
+
+def test_a_failed_run_or_wave_is_no_figure():
+    points = [runs.DeckPoint("", "start_00.dat", 630.0)]
+
+    def failing(point, stop_ns):
+        raise characterise.CharacteriseError("ngspice exited with status 1")
+    with pytest.raises(characterise.CharacteriseError):
+        runs.start_runs(points, 140.0, failing, lambda path: 1.0)
+
+    def garbled(path):
+        raise measure.InputError(f"{path}: empty")
+    with pytest.raises(measure.InputError):
+        runs.start_runs(points, 140.0, lambda point, stop: Path("/runs"), garbled)
+
+
+# START BENCH COMMAND, WITH A STAND-IN FOR NGSPICE
+
+FAKE_NGSPICE = """#!{python}
+import json, os, re, sys
+import numpy as np
+deck = open(sys.argv[-1]).read()
+stop = float(re.search(r"^tran \\S+ (\\S+)n$", deck, re.M).group(1)) * 1e-9
+wave = re.search(r"^wrdata (\\S+) ", deck, re.M).group(1)
+if os.environ.get("FAKE_STATUS"):
+    sys.exit(int(os.environ["FAKE_STATUS"]))
+begins = json.loads(os.environ["FAKE_STARTS"]).get(wave)
+time = np.arange(0, stop, 20e-12)
+vdd = 1.2 * np.clip(time / 100e-9, 0, 1)
+amplitude = np.where(begins is not None and time >= (begins or 0) * 1e-9, 1.0, 0.1)
+out = 0.6 + 0.6 * np.clip(4 * amplitude * np.sin(2 * np.pi * 1e9 * time), -1, 1)
+np.savetxt(wave, np.column_stack([time, out, vdd, out, out, out]),
+           header="time v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2)", comments="")
+print("fake run of", wave, "to", stop)
+"""
+
+
+@pytest.fixture
+def fake_bench(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(python=sys.executable))
+    fake.chmod(0o755)
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    return tmp_path
+
+
+def start_command(folder, starts, deck=START, design="designs/ringvco.toml", status=None, unset=()):
+    env = dict(os.environ, PATH=f"{folder / 'bin'}{os.pathsep}{os.environ['PATH']}", FAKE_STARTS=json.dumps(starts),
+               SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+               SIGNOFF_DIR=str(folder / "run"))
+    if status is not None:
+        env["FAKE_STATUS"] = str(status)
+    for key in unset:
+        env.pop(key)
+    result = subprocess.run([sys.executable, "benches/start.py", str(deck), "--design", design], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def test_both_bands_start_in_the_short_window(fake_bench):
+    result, figures = start_command(fake_bench, {"start_b0_00.dat": 95.5, "start_b1_00.dat": 93.5})
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"b0_t_osc_ns": 16.0, "b1_t_osc_ns": 14.0, "t_osc_ns": 16.0}, abs=0.05)
+    assert sorted(path.name for path in (fake_bench / "run").iterdir()) == ["start_b0_00_140ns", "start_b1_00_140ns"]
+    deck = (fake_bench / "run" / "start_b1_00_140ns" / "point.sp").read_text()
+    assert deck.startswith(f"* start point run\n.include {fake_bench / 'header.spice'}\n"
+                           f".include {fake_bench / 'cells.spice'}\n")
+    assert "alter eband gain=1\nalter vc dc=0.12\ntran 10p 140n\nwrdata start_b1_00.dat" in deck
+
+
+def test_a_late_band_runs_again_and_sets_the_row(fake_bench):
+    result, figures = start_command(fake_bench, {"start_b0_00.dat": 95.5, "start_b1_00.dat": 395.5})
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"b0_t_osc_ns": 16.0, "b1_t_osc_ns": 316.0, "t_osc_ns": 316.0}, abs=0.05)
+    assert "start_b1_00.dat: no start by 140 ns, run again to 630 ns" in result.stderr
+    assert (fake_bench / "run" / "start_b1_00_630ns" / "start_b1_00.dat").exists()
+
+
+def test_a_band_that_never_starts_leaves_the_row_unmeasured(fake_bench):
+    result, figures = start_command(fake_bench, {"start_b0_00.dat": 95.5})
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == ["b0_t_osc_ns"]
+    assert "b1_t_osc_ns: " in result.stderr and "by 630 ns" in result.stderr
+    assert "t_osc_ns: band 1 has no figure" in result.stderr
+
+
+def test_a_failed_simulation_fails_the_command(fake_bench):
+    result, figures = start_command(fake_bench, {}, status=1)
+    assert result.returncode == 1 and figures == {}
+    assert "ngspice exited with status 1" in result.stderr
+
+
+def test_the_command_needs_signoff_s_folders(fake_bench):
+    result, _ = start_command(fake_bench, {}, unset=("SIGNOFF_NETLIST",))
+    assert result.returncode == 2 and "SIGNOFF_NETLIST not set" in result.stderr
+
+
+def test_a_deck_of_other_bands_than_the_design_fails(fake_bench):
+    result, figures = start_command(fake_bench, {"start_b0_00.dat": 95.5, "start_b1_00.dat": 95.5},
+                                    design="designs/ringvco_starved.toml")
+    assert result.returncode == 2 and figures == {}
+    assert "names band 0, not one of the design's 1" in result.stderr
+
+
+def test_one_band_keeps_its_names(fake_bench):
+    starved = design_file.load(ROOT / "designs" / "ringvco_starved.toml")
+    deck = fake_bench / "start_range.sp"
+    deck.write_text(emit.start_bench(starved, "designs/ringvco_starved.toml", [1, 2]))
+    result, figures = start_command(fake_bench, {"start_01.dat": 95.5, "start_02.dat": 93.5}, deck=deck,
+                                    design="designs/ringvco_starved.toml")
+    assert result.returncode == 0, result.stderr
+    assert figures == pytest.approx({"t_osc_mid_ns": 16.0, "t_osc_hi_ns": 14.0}, abs=0.05)

@@ -21,14 +21,14 @@ save v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 * BAND 0, POINT 00
 alter eband gain=0
 alter vc dc=0.12
-tran 10p 630n
+tran 10p 630n 0 50p
 wrdata start_b0_00.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 
 * BAND 1, POINT 00
 alter eband gain=1
 alter vc dc=0.12
-tran 10p 630n
+tran 10p 630n 0 50p
 wrdata start_b1_00.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 .endc

@@ -21,28 +21,28 @@ save v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 * BAND 0, POINT 01
 alter eband gain=0
 alter vc dc=0.27
-tran 10p 250n
+tran 10p 250n 0 50p
 wrdata start_b0_01.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 
 * BAND 0, POINT 02
 alter eband gain=0
 alter vc dc=0.42
-tran 10p 250n
+tran 10p 250n 0 50p
 wrdata start_b0_02.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 
 * BAND 1, POINT 01
 alter eband gain=1
 alter vc dc=0.27
-tran 10p 250n
+tran 10p 250n 0 50p
 wrdata start_b1_01.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 
 * BAND 1, POINT 02
 alter eband gain=1
 alter vc dc=0.42
-tran 10p 250n
+tran 10p 250n 0 50p
 wrdata start_b1_02.dat v(out) v(vdd) v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.vring) v(band)
 destroy all
 .endc

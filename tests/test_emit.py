@@ -24,7 +24,7 @@ def benches(path=DESIGN):
 def points(text):
     """(label, band gain or None, control voltage, stop or None, wave) of every point, in order."""
     found = re.findall(r"^\* ((?:BAND \d, )?POINT \d\d)(?:, \w+ INJECTION)?\n(?:.*\n)*?(?:alter eband gain=(\d)\n)?"
-                       r"alter vc dc=(\S+)\n(?:tran \S+ (\S+)n\n|ac .*\n(?:let .*\n)*)wrdata (\S+) ", text, re.M)
+                       r"alter vc dc=(\S+)\n(?:tran \S+ (\S+)n(?: 0 \S+p)?\n|ac .*\n(?:let .*\n)*)wrdata (\S+) ", text, re.M)
     return [(label, None if gain == "" else int(gain), float(vc), float(stop) if stop else None, wave)
             for label, gain, vc, stop, wave in found]
 

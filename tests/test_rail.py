@@ -157,6 +157,55 @@ def test_the_short_start_window_must_be_shorter_than_the_full_ones(tmp_path, sho
         assert design_file.load(path).start.short_window_ns == short
 
 
+STEPS = "step_ps = [[25.0, 9.0], [13.0, 5.0]]"
+
+
+def test_each_band_has_its_own_tune_steps():
+    tune = design_file.load(BLOCK).tune
+    steps = tune.steps(0)
+    assert (steps[0], steps[5], steps[10]) == (25.0, 17.0, 9.0)
+    assert (tune.steps(1)[0], tune.steps(1)[10]) == (13.0, 5.0)
+    with pytest.raises(ValueError):
+        tune.steps(2)
+
+
+def test_one_tune_step_serves_every_point(tmp_path):
+    tune = design_file.load(block_variant(tmp_path, STEPS, "step_ps = 5.0")).tune
+    assert tune.steps(0) == tune.steps(1) == [5.0] * 11
+
+
+@pytest.mark.parametrize("steps", ["[[25.0, 9.0]]", "[[25.0, 9.0], [13.0]]", "[[25.0, 9.0], [0.0, 5.0]]", "0.0", "-5.0",
+                                   '"5"', "true"])
+def test_garbled_tune_steps_fail(tmp_path, steps):
+    with pytest.raises(DesignError, match="step_ps must be a positive number"):
+        design_file.load(block_variant(tmp_path, STEPS, f"step_ps = {steps}"))
+
+
+def test_tune_steps_of_each_band_on_one_band_fail(tmp_path):
+    path = tmp_path / "starved.toml"
+    text = STARVED.read_text()
+    start = text.index("[bench.tune]")
+    path.write_text(text[:start] + text[start:].replace("step_ps = 5.0", STEPS, 1))
+    with pytest.raises(DesignError, match="step_ps must be a positive number$"):
+        design_file.load(path)
+
+
+def test_the_tune_bench_takes_each_point_s_step():
+    text = (ROOT / "benches" / "tune.sp").read_text()
+    assert "* BAND 0, POINT 00\nalter eband gain=0\nalter vc dc=0.12\ntran 25p " in text
+    assert "* BAND 1, POINT 10\nalter eband gain=1\nalter vc dc=0.42\ntran 5p " in text
+
+
+@pytest.mark.parametrize("largest, fails", [(9.9, True), (10.0, False), (50.0, False), (50.1, True)])
+def test_the_largest_start_step_lies_from_the_step_to_the_noise_sample(tmp_path, largest, fails):
+    path = block_variant(tmp_path, "max_step_ps = 50.0", f"max_step_ps = {largest}")
+    if fails:
+        with pytest.raises(DesignError, match="max_step_ps"):
+            design_file.load(path)
+    else:
+        assert design_file.load(path).start.max_step_ps == largest
+
+
 def test_bands_as_a_float_fails(tmp_path):
     with pytest.raises(DesignError, match="bands must be one of"):
         design_file.load(rail_design(tmp_path, {"bands": 2.0}, [("switch", "gate")]))
@@ -243,7 +292,9 @@ def test_point_decks_of_one_band_hold_it_with_vband():
     assert "VBAND band 0 {vdd}\n" in emit.tune_point(loaded, 3, band=1)
     assert "VBAND band 0 0\n" in emit.tune_point(loaded, 3, band=0)
     # band 1's own floors set the stop
-    assert f"tran 5p {emit.stop_times(loaded, 1)[3]:g}n\nwrdata tune_03.dat" in emit.tune_point(loaded, 3, band=1)
+    step = loaded.tune.steps(1)[3]
+    assert step == 10.6
+    assert f"tran {step:g}p {emit.stop_times(loaded, 1)[3]:g}n\nwrdata tune_03.dat" in emit.tune_point(loaded, 3, band=1)
     assert "VBAND band 0 0\n" in emit.dut(loaded, 0) and "EBAND" in emit.dut(loaded)
 
 
@@ -474,9 +525,10 @@ def test_the_chosen_design_is_run_g8_of_the_study(tmp_path):
         {key: value for key, value in study.rail.items() if key not in ("taps", "restorers")}
     assert (study.rail["restorers"], chosen.rail["restorers"]) == ("vddo", "vdd")
     assert (chosen.vc_lo, chosen.vc_hi, chosen.stages) == (study.vc_lo, study.vc_hi, study.stages)
-    # the block's tune bench stops each band at its own floors; the study's harness set its own stop
-    assert replace(chosen.tune, f_floor_ghz=None) == replace(study.tune, f_floor_ghz=None)
+    # the block's tune bench stops each band at its own floors and steps; the study's harness set its own
+    assert replace(chosen.tune, f_floor_ghz=None, step_ps=None) == replace(study.tune, f_floor_ghz=None, step_ps=None)
     assert chosen.tune.f_floor_ghz == ((0.25, 1.05), (0.65, 1.8))
+    assert (study.tune.step_ps, chosen.tune.step_ps) == (5.0, ((25.0, 9.0), (13.0, 5.0)))
 
 
 def test_run_table_reads_rows_of_both_bands_and_of_one():

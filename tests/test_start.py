@@ -269,11 +269,17 @@ def test_the_start_decks_split_into_their_points():
     assert [(point.wave, point.stop_ns) for point in points] == [("start_b0_00.dat", 630.0), ("start_b1_00.dat", 630.0)]
 
 
+def test_a_point_without_a_largest_step_keeps_none():
+    head, points = runs.deck_points(START_RANGE.read_text().replace(" 0 50p\n", "\n"))
+    deck = runs.single_point(head, points[0], 140.0)
+    assert "tran 10p 140n\nwrdata start_b0_01.dat" in deck
+
+
 def test_one_point_as_a_deck_of_its_own():
     head, points = runs.deck_points(START_RANGE.read_text())
     deck = runs.single_point(head, points[2], 140.0)
     assert deck.startswith(head) and deck.endswith("destroy all\n.endc\n.end\n")
-    assert "tran 10p 140n\nwrdata start_b1_01.dat" in deck
+    assert "tran 10p 140n 0 50p\nwrdata start_b1_01.dat" in deck
     assert "alter eband gain=1\nalter vc dc=0.27\n" in deck
     assert deck.count("tran ") == 1 and "start_b0_01.dat" not in deck and "250n" not in deck
 
@@ -281,11 +287,14 @@ def test_one_point_as_a_deck_of_its_own():
 @pytest.mark.parametrize("change, says", [
     (lambda text: text.replace("* BAND", "* band"), "no '\\* POINT NN' lines"),
     (lambda text: text.replace(".endc\n.end\n", ".endc\n"), "does not end with .endc and .end"),
-    (lambda text: text.replace("tran 10p 250n\nwrdata start_b0_02", "tran 10p 250n\ntran 10p 9n\nwrdata start_b0_02"),
+    (lambda text: text.replace("tran 10p 250n 0 50p\nwrdata start_b0_02", "tran 10p 250n 0 50p\ntran 10p 9n\nwrdata start_b0_02"),
      "BAND 0, POINT 02: 2 tran lines"),
+    (lambda text: text.replace("tran 10p 250n 0 50p\nwrdata start_b0_02", "tran 10p 250n 1n 50p\nwrdata start_b0_02"),
+     "BAND 0, POINT 02: 0 tran lines"),
     (lambda text: text.replace("wrdata start_b1_01.dat", "print"), "BAND 1, POINT 01: 1 tran lines with a stop in ns and 0"),
-    (lambda text: text.replace("tran 10p 250n\nwrdata start_b1_02", "tran 10p 250u\nwrdata start_b1_02"), "0 tran lines"),
-    (lambda text: text.replace("tran 10p 250n\nwrdata start_b1_02", "tran 10p x250n\nwrdata start_b1_02"),
+    (lambda text: text.replace("tran 10p 250n 0 50p\nwrdata start_b1_02", "tran 10p 250u 0 50p\nwrdata start_b1_02"),
+     "0 tran lines"),
+    (lambda text: text.replace("tran 10p 250n 0 50p\nwrdata start_b1_02", "tran 10p x250n 0 50p\nwrdata start_b1_02"),
      "not a number"),
     (lambda text: text.replace("start_b1_02.dat", "start_b1_01.dat"), "share a file"),
 ])
@@ -357,7 +366,7 @@ FAKE_NGSPICE = """#!{python}
 import json, os, re, sys
 import numpy as np
 deck = open(sys.argv[-1]).read()
-stop = float(re.search(r"^tran \\S+ (\\S+)n$", deck, re.M).group(1)) * 1e-9
+stop = float(re.search(r"^tran \\S+ (\\S+)n(?: 0 \\S+p)?$", deck, re.M).group(1)) * 1e-9
 wave = re.search(r"^wrdata (\\S+) ", deck, re.M).group(1)
 if os.environ.get("FAKE_STATUS"):
     sys.exit(int(os.environ["FAKE_STATUS"]))
@@ -408,7 +417,7 @@ def test_both_bands_start_in_the_short_window(fake_bench):
     deck = (fake_bench / "run" / "start_b1_00_140ns" / "point.sp").read_text()
     assert deck.startswith(f"* start point run\n.include {fake_bench / 'header.spice'}\n"
                            f".include {fake_bench / 'cells.spice'}\n")
-    assert "alter eband gain=1\nalter vc dc=0.12\ntran 10p 140n\nwrdata start_b1_00.dat" in deck
+    assert "alter eband gain=1\nalter vc dc=0.12\ntran 10p 140n 0 50p\nwrdata start_b1_00.dat" in deck
 
 
 def test_a_late_band_runs_again_and_sets_the_row(fake_bench):

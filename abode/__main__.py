@@ -18,7 +18,6 @@ def main(argv=None):
     emit_command.add_argument("--out", default=".", help="folder that receives cells/ and benches/")
     emit_command.add_argument("--build", default="build", help="folder that receives layout/ and gds/")
     emit_command.add_argument("--no-layout", action="store_true", help="write the netlist and benches only")
-    emit_command.add_argument("--band", type=int, choices=(0, 1), help="the band of the benches, for a ring with bands")
     lut_command = commands.add_parser("lut", help="build the gm/ID, delay and rppd tables of every corner")
     lut_command.add_argument("spec", nargs="?", default="specs/lut.toml")
     lut_command.add_argument("--out", default="build/lut", help="folder that receives one folder per corner")
@@ -69,7 +68,7 @@ def main(argv=None):
         return table_slice(args, argv)
     try:
         design = design_file.load(args.design)
-        for path in emit.emit(design, args.out, args.build, with_layout=not args.no_layout, band=args.band):
+        for path in emit.emit(design, args.out, args.build, with_layout=not args.no_layout):
             print(f"wrote {path}")
     except (design_file.DesignError, KitError, ValueError) as error:
         print(f"abode: {error}", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 .subckt ringvco_stage IN OUT TAP VRING VBP BANDB VDD VDDO VSS
 XMPR VRING VBP VDD VDD sg13_lv_pmos w=8u l=0.3u ng=2
-XMPRB VRING VBP fs VDD sg13_lv_pmos w=10.4u l=0.3u ng=2
+XMPRB VRING VBP fs VDD sg13_lv_pmos w=12.4u l=0.3u ng=2
 XMSW fs BANDB VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XMP OUT IN VRING VRING sg13_lv_pmos w=8u l=0.13u ng=4
 XMN OUT IN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
@@ -22,8 +22,8 @@ XS2 n1 n2 tap2 VRING vbp bandb VDD VDDO VSS ringvco_stage
 * OUTPUT BUFFER, two inverters on tap0 as restored to VDDO in stage 0
 XMDP bo tap0 VDDO VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XMDN bo tap0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMBP OUT bo VDDO VDD sg13_lv_pmos w=10u l=0.13u ng=4
-XMBN OUT bo VSS VSS sg13_lv_nmos w=5u l=0.13u ng=4
+XMBP OUT bo VDDO VDD sg13_lv_pmos w=5u l=0.13u ng=2
+XMBN OUT bo VSS VSS sg13_lv_nmos w=2.5u l=0.13u ng=2
 * the same load on every other restored node
 XMDP1 bd1 tap1 VDDO VDD sg13_lv_pmos w=3u l=0.13u ng=1
 XMDN1 bd1 tap1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1

@@ -515,12 +515,16 @@ def test_variant_rail_key_outside_the_rail_table_fails():
         rail.variant_text(BASE.read_text(), {"name": "x", "rail": {"stages": 5}})
 
 
-def test_the_chosen_design_is_run_g8_of_the_study(tmp_path):
+def test_the_block_is_run_g8_of_the_study_with_its_changes_after_extraction(tmp_path):
     runs = {entry["name"]: entry for entry in tomllib.loads((ROOT / "study" / "rail_runs.toml").read_text())["run"]}
     path = tmp_path / "g8.toml"
     path.write_text(rail.variant_text(BASE.read_text(), runs["g8"]))
     study, chosen = design_file.load(path), design_file.load(ROOT / "designs" / "ringvco.toml")
-    assert chosen.devices == study.devices
+    changed = {"mprb": (10.4, 12.4), "mbp": (10.0, 5.0), "mbn": (5.0, 2.5)}  # design review cases 79 and 80
+    assert {name: (study.devices[name].w, chosen.devices[name].w) for name in changed} == changed
+    assert chosen.devices["mbp"].ng == chosen.devices["mbn"].ng == 2
+    assert {name: device for name, device in chosen.devices.items() if name not in changed} == \
+        {name: device for name, device in study.devices.items() if name not in changed}
     assert {key: value for key, value in chosen.rail.items() if key not in ("taps", "restorers")} == \
         {key: value for key, value in study.rail.items() if key not in ("taps", "restorers")}
     assert (study.rail["restorers"], chosen.rail["restorers"]) == ("vddo", "vdd")

@@ -458,7 +458,7 @@ def test_rail_device_missing_from_the_spec_exits_2(tmp_path, capsys):
     ('[fixed.cc]\nkind = "cmim"', '[fixed.cc]\nkind = "rppd"', "must be cmim"),
     ('[fixed.cc]\nkind = "cmim"', '[fixed.cc]\nkind = "cmim"\nng = 2', "unknown keys ['ng']"),
     ("[fixed.mpv]\nkind = \"pmos\"\nw = 40.0", "[fixed.mpv]\nkind = \"pmos\"\nw = \"40\"", "w must be a number"),
-    ("output = \"The buffer", "buffer = \"The buffer", "unknown keys ['buffer']"),
+    ("output = \"\"\"\nThe buffer", "buffer = \"\"\"\nThe buffer", "unknown keys ['buffer']"),
 ])
 def test_bad_rail_spec_exits_2_and_writes_nothing(tmp_path, capsys, old, new, says):
     out = tmp_path / "design.toml"
@@ -496,10 +496,12 @@ def test_garbled_rail_spec_exits_2(tmp_path, capsys, content):
 
 def test_note_of_a_section_without_devices_exits_2(tmp_path, capsys):
     text = RAIL_SPEC.read_text().replace("bands = 2", "bands = 1").replace('switch = "source"', 'switch = "none"')
+    text = text.replace("step_ps = [[25.0, 9.0], [13.0, 5.0]]", "step_ps = 5.0")
+    text = text.replace("f_floor_ghz = [[0.25, 1.05], [0.65, 1.8]]", "f_floor_ghz = [0.25, 1.05]")
     for device in ("mprb", "msw", "msp", "msn"):
         text = without(text, f"fixed.{device}")
     path = tmp_path / "spec.toml"
-    path.write_text(text.replace('output = "The buffer', 'band = "The band select."\noutput = "The buffer'))
+    path.write_text(text.replace('output = """\nThe buffer', 'band = "The band select."\noutput = """\nThe buffer'))
     out = tmp_path / "design.toml"
     assert main(["size", str(path), "--out", str(out)]) == 2
     assert "['band'] belong to sections that this rail has no device in" in capsys.readouterr().err

@@ -491,7 +491,11 @@ def build_rail_ties(sizes, heights, frame):
 
 
 def build_rail_out(sizes, heights, devices):
-    """The band select and the output buffer's second inverter, left of the stage row."""
+    """The band select and the output buffer's second inverter, left of the stage row.
+
+    MBP sits at MP's height in a VDD well that keeps NW.b1 from the stage row's VRING well, so
+    that the buffer's input is as short as the ring inverter's.
+    """
     canvas = Canvas(RAIL_OUT, sizes.deck)
     gap = DEVICE_GAP_NM
     msp, msn, mbp, mbn = (devices[name] for name in ("msp", "msn", "mbp", "mbn"))
@@ -500,11 +504,14 @@ def build_rail_out(sizes, heights, devices):
     wide = max(mbp.activ.width, mbn.activ.width)
     x_b = snap_down(x_d + sizes.pad + gap + wide // 2)
     x_in = x_b + snap(wide // 2 + gap)
-    width = 10 * math.ceil((x_in + sizes.pad // 2 + gap) / 10)
+    well_end = x_b + (mbp.activ.width + 1) // 2 + sizes.nwell_over_pactiv
+    width = 10 * math.ceil(max(x_in + sizes.pad // 2 + gap, well_end + sizes.well_apart) / 10)
     rail_frame(canvas, sizes, heights, devices, width, ring=False)
+    canvas.box("nwell_drw", 0, heights.vring_well[0], well_end, heights.well[0])
+    canvas.box("psd_drw", 0, heights.psd_ring[0], well_end, heights.psd_ring[1])
     sp = place_mos(canvas, sizes, msp, x_s, heights.y_q, True)
     sn = place_mos(canvas, sizes, msn, x_s, heights.y_n, False)
-    bp = place_mos(canvas, sizes, mbp, x_b, heights.y_q, True)
+    bp = place_mos(canvas, sizes, mbp, x_b, heights.y_p, True)
     bn = place_mos(canvas, sizes, mbn, x_b, heights.y_n, False)
     to_rail(canvas, sp, msp.sources, heights.tap_top_row)
     for placed in (sn, bn):
@@ -527,12 +534,12 @@ def build_rail_out(sizes, heights, devices):
     vline(canvas, sizes, "metal3", x_d, y_n, y_p)
 
     # OUTPUT
-    y_out = heights.y_q + 2 * sizes.grid
     x_out = bp.column_x(mbp.drains[0])
-    for placed, y in ((bp, y_out), (bn, heights.out_n)):
+    for placed, y in ((bp, heights.out_p), (bn, heights.out_n)):
         drain_row(canvas, sizes, placed, placed.device.drains, y, x_out)
+        hline(canvas, sizes, "metal2", x_out - sizes.grid // 2, x_out + sizes.grid // 2, y)
         via(canvas, sizes, 2, x_out, y)
-    out = vline(canvas, sizes, "metal3", x_out, heights.out_n, y_out)
+    out = vline(canvas, sizes, "metal3", x_out, heights.out_n, heights.out_p)
 
     # INPUT
     for placed in (bp, bn):

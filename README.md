@@ -1,6 +1,6 @@
 # abode
 
-`abode` sizes delay-cell rings on IHP SG13G2 1.2 V CMOS (`sg13_lv_nmos`, `sg13_lv_pmos`) and writes the netlist, the testbenches and a gdstk layout of the result. It is proved on `ringvco`, a three-stage current-starved ring VCO for a delay chain that locks to a 1.47 GHz reference. The block is laid out whole and judged after parasitic extraction at five corners.
+`abode` sizes delay-cell rings on IHP SG13G2 1.2 V CMOS (`sg13_lv_nmos`, `sg13_lv_pmos`) and writes the netlist, the testbenches and a gdstk layout of the result. It is proved on `ringvco`, a three-stage ring VCO for a delay chain that locks to a 1.47 GHz reference, whose stages share one current-starved rail with two bands (`doc/ringvco.md`). The block is laid out whole and judged after parasitic extraction at five corners in both bands.
 
 ## Set-up and use
 
@@ -21,21 +21,21 @@ make test   # the unit tests, then the same table build, sizing, emit and signof
 
 `abode check designs/ringvco_starved.toml --spec specs/ringvco_starved.toml` runs the same points through the tune bench in ngspice, one point per run and one thread per run, and prints the predicted and simulated frequency and current with their errors at every point, the median and worst error per corner, the tune bench's rows predicted and simulated, and every point where an error lies beyond 10 % or ngspice gives no figure. It checks the design on the schematic (2.5 fF on every ring node, as predicted). With `--extracted NETLIST` it also checks the prediction after layout against the extracted netlist, and the sizing's own prediction before layout against the same runs (the floorplan view), and `--extracted-runs` takes existing runs of the tune bench on that netlist after checking their netlist, their deck's steps and corner, and their age. With `--candidates 2` it also checks, on the schematic, the search's best candidate of each of two other P to N width ratios. It exits 1 on a miss that does not stand in `signoff/pending`, on a pending miss that has grown, on a pending row of a checked design and view whose point no longer misses, and on any run without a result, and 2 on input it cannot read or on the shared rail. A pending row names one point and figure and the error it was written for, as in `abode:check:ringvco_starved/schematic/ss_cold/p10/f   -12.3%   reason`. `make check` runs it on the starved design alone, on the schematic only: the starved ring is no longer laid out or signed off, so there are no extracted runs to read (abode:ci:extracted in `signoff/pending`). `make check CANDIDATES=2 REPORT=doc/check_runs.md` adds the two candidates (110 more schematic runs, 7 to 15 CPU-minutes as the machine's speed varies), which `make test` leaves out to stay within its budget of 100 CPU-minutes, and rewrites `doc/check_runs.md`.
 
-`abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds`. The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones.
+`abode emit designs/ringvco.toml` rewrites the committed views `cells/ringvco.spice` and `benches/*.sp` and builds `build/gds/ringvco.gds` (`--no-layout` skips the layout). The Makefile emits the text views into `build/emit/`, and signoff compares them with the committed ones. The layout is built in two passes: `abode/layout/devices.py` runs in `klayout -zz -r` and writes the kit's PCells of every device to `build/layout/devices.gds`, and `abode/layout/top.py` assembles the block with gdstk from its parts (`geometry.py`, `stage.py`, `bias.py`, `routing.py`). `emit` of the starved design writes its netlist as `cells/ringvco_starved.spice` but its benches under the same names as the block's, so give it its own `--out`.
 
-The benches are:
+The benches run both bands of the block in one deck, band 0 first:
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `tune.sp` | 11 control voltages at every corner, each from a ring held in a logic state | f_low, f_high, linearity, core current, V-to-I tracking, bias settling |
-| `start.sp`, `start_range.sp` | supplies ramped from 0 in 100 ns at VC_LO, mid-range and VC_HI, no kick | start-up time |
-| `loop.sp` | Tian's probe at the gate of MI2, AC at the DC operating point | phase margin and unity-gain frequency of the bias loop |
-| `ring.sp` | Tian's probe at the gates of stage 0 | whether the ring can rest at its DC point, and the gain margin of that verdict |
-| `step.sp` | a 20 mV VCTRL step with the ring running, at tt | damping from the overshoot against the loop bench |
+| `tune.sp` | 11 control voltages per band, each from a ring held in a logic state | each band's f_low, f_high, linearity and current, and the rows read over the bands: f_low of band 0, f_high of band 1, the worse linearity, the current at 1.47 GHz, the overlap, the duty cycle, the lock margin, V-to-I tracking, bias settling |
+| `start.sp`, `start_range.sp` | supplies ramped from 0 in 100 ns at VC_LO, mid-range and VC_HI, no kick; `benches/start.py` runs each point alone and stops it 50 ns after VDD reaches 90 % once the ring has started | start-up time, the slower band |
+| `loop.sp` | Tian's probe at the gate of MI2, AC at the DC operating point | phase margin and unity-gain frequency of the bias loop, the worse band |
+| `ring.sp` | Tian's probe at the gates of each stage in turn | whether the ring can rest at its DC point, and the gain margin of that verdict, the worse band |
+| `step.sp` | a 20 mV VCTRL step with the ring running, at tt in band 0 | damping from the overshoot against the loop bench |
 
 `make study` reruns the window study (`study/window.py` on the variants listed in `study/window.toml`) on the schematic and rewrites `doc/window_runs.md`. It is not part of `make test`.
 
-`make rail` reruns the rail study (`study/rail.py` on the runs listed in `study/rail_runs.toml`, every band at every corner) and rewrites `doc/rail_runs.md`, and `make rail-mismatch` its 30-sample spot check. The study's chosen design is `designs/ringvco_rail.toml`, a shared starved rail with two bands (`doc/rail_study.md`). `abode emit designs/ringvco_rail.toml --no-layout --band 0` (or `1`) writes its netlist and the benches of one band. Neither is part of `make test`, and the design is not laid out or signed off yet.
+`make rail` reruns the rail study (`study/rail.py` on the runs listed in `study/rail_runs.toml`, both bands at every corner) and rewrites `doc/rail_runs.md`, and `make rail-mismatch` its 30-sample spot check. The study chose run g8 (`doc/rail_study.md`), which became the block with its restorers moved to VDD. Neither is part of `make test`.
 
 `benches/probe.py` runs the three probe benches. It puts the probe into a copy of the netlist that signoff hands it (schematic or extracted), runs ngspice and prints the figures.
 
@@ -60,10 +60,10 @@ Every package that the project imports was served by PyPI, so no replacement is 
 
 | Path | Contents |
 |---|---|
-| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, the prediction and its curves, the sizing search, the prediction check, emit, point runs of ngspice, measurements, the start condition, loop figures, Tian's probe, `layout/` |
-| `specs/` | tool inputs (the grid of the lookup tables, the sizing spec) |
+| `abode/` | the package: kit paths, corners and the rppd model, the design reader, the lookup tables and their builder, the prediction and its curves, the sizing search and pass-through, the prediction check, emit, point runs of ngspice, measurements, the start condition, loop figures, Tian's probe, `layout/` (device cells, geometry, stage, bias, routing, top) |
+| `specs/` | tool inputs (the grid of the lookup tables, the block's sizing spec, the starved ring's sizing spec) |
 | `designs/` | design files written by `abode size` (sizes, control range, bench settings, predicted rows) |
-| `cells/`, `benches/` | emitted netlist and testbenches, their post scripts and the probe runner |
+| `cells/`, `benches/` | emitted netlist and testbenches, the tune post, the start runner and the probe runner |
 | `signoff/` | the signoff configuration, the locked limits and `pending` |
 | `tests/` | pytest; `cases/` holds inputs the project writes, `fixtures/` files from elsewhere |
 | `study/` | the window study harness, its list of runs and the design it starts from, the stage-count study harness, and the rail study harness with its runs, base design and mismatch post |

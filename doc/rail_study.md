@@ -2,7 +2,7 @@
 
 The three stages of the ring share one starved rail, VRING. Each stage cell carries a third of the rail's feed MPR and of the band fingers MPRB, whose gates sit on VBP, so the rail current follows VCTRL / RDEG through the mirror MPV. BAND selects the band: high turns on the switch MSW in the source of every band finger, which adds their current to the rail. The NMOS sources stay on VSS, and the ring nodes swing from 0 to V(VRING). Each ring node drives its own level restorer: a MIM capacitor CC into an inverter on VDDO that a long transmission gate (MFP, MFN) holds at its switching point. Stage 0's restored node drives OUT through two buffer inverters. The OTA is that of the signed-off block with its output branch at half the pair current. Every restored node drives a copy of the buffer's first inverter, so the three stages carry the same load.
 
-The chosen design is run g8 of `study/rail_runs.toml`, written out as `designs/ringvco_rail.toml`. `abode emit designs/ringvco_rail.toml --no-layout --band B` writes its netlist and the benches of band B. The signed-off block is unchanged until the layout issue.
+The chosen design is run g8 of `study/rail_runs.toml`. It became the block `designs/ringvco.toml`, with its restorers moved from VDDO to VDD, and was laid out and signed off after this study (`doc/ringvco.md`). The figures below are those of the study, on the schematic with 2.5 fF per ring node.
 
 | Device | Per | W/L (um), fingers | Note |
 |---|---|---|---|

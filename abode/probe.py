@@ -181,6 +181,19 @@ def _moves(element, gate_net, side_net):
     return side_net is None or side_net.lower() in (net_of(d), net_of(s))
 
 
+def move_coupling(elements, gate_net, node):
+    """Extracted coupling between gate_net and a drain or source net of the gates now on node, moved to node."""
+    ends = {net_of(e.nodes[k]) for e in elements if is_mos(e) and len(e.nodes) == 4 and e.nodes[1] == node for k in (0, 2)}
+    for index, element in enumerate(elements):
+        if element.name[0].upper() != "C" or len(element.nodes) != 2:
+            continue
+        a, b = element.nodes
+        if net_of(a) == gate_net.lower() and net_of(b) in ends:
+            elements[index] = Element(element.name, (node, b), element.model, element.params)
+        elif net_of(b) == gate_net.lower() and net_of(a) in ends:
+            elements[index] = Element(element.name, (a, node), element.model, element.params)
+
+
 def insert(text, top, gate_net, side_net=None, width=None, holds=()):
     """A flat copy of cell top with Tian's probe in place, and the number of gates moved.
 
@@ -191,7 +204,8 @@ def insert(text, top, gate_net, side_net=None, width=None, holds=()):
     moved device has its drain or source moves too: it acts as that device's own gate overlap,
     and left on the return side it would close a second loop around the break.
     Each of holds (width, gate net, side net) is a break held open: its gates move to a node
-    that an inductor ties to the old net at DC and a capacitor holds at AC ground.
+    that an inductor ties to the old net at DC and a capacitor holds at AC ground, and the
+    coupling of their net to their drains and sources moves with them, as at the probe.
     """
     cells = read_netlist(text)
     cell, elements = flatten(cells, top)
@@ -209,6 +223,7 @@ def insert(text, top, gate_net, side_net=None, width=None, holds=()):
                 source = g
         if not count:
             raise ProbeError(f"no MOS gate on net {hold_gate} with a drain or source on {hold_side} to hold open in {top}")
+        move_coupling(elements, hold_gate, node)
         held += [f"LHOLD{index} {source} {node} 1e12", f"CHOLD{index} {node} 0 1e3"]
     moved = []
     out = []
@@ -225,15 +240,7 @@ def insert(text, top, gate_net, side_net=None, width=None, holds=()):
         total = sum(width_um(e) for e in out if PROBE_NODE in e.nodes)
         if abs(total - width) > 1e-6 * width:
             raise ProbeError(f"the gates moved to the probe are {total:g} um wide, not the {width:g} um of the probe line")
-    ends = {net_of(e.nodes[k]) for e in out if PROBE_NODE in e.nodes for k in (0, 2)}
-    for index, element in enumerate(out):
-        if element.name[0].upper() != "C" or len(element.nodes) != 2:
-            continue
-        a, b = element.nodes
-        if net_of(a) == gate_net.lower() and net_of(b) in ends:
-            out[index] = Element(element.name, (PROBE_NODE, b), element.model, element.params)
-        elif net_of(b) == gate_net.lower() and net_of(a) in ends:
-            out[index] = Element(element.name, (a, PROBE_NODE), element.model, element.params)
+    move_coupling(out, gate_net, PROBE_NODE)
     lines = [f"* {top} with Tian's probe on the gates of net {gate_net}, written by abode probe",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     lines += [e.line() for e in out]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. A third reader with a note of the per-finger devices of the post-layout table added cases 58 and 59, from a ring of their own like the table's and from the extracted netlist with its wiring changed. The review of the shared starved rail with two bands, before the rail study, found cases 60 to 62. The rail study added cases 63 to 65 from our own runs, and a reader with the requirements, the architecture and a note of the study's changes added cases 66 to 78, from decks of their own on the chosen candidate of run g7 (schematic, 2.5 fF per ring node, about 28 CPU-minutes, no ring, loop or step bench as emitted, no extraction). The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
+Before any design work, readers who had only the requirements and the architecture of the ring VCO worked concrete cases through it and reported the faults they could show. A second reading of the architecture added cases 11 and 12. After the first block was built, a reader with the requirements, the architecture and a note of the changes worked cases through the block on the schematic and added cases 13 to 17. The start-up repair added cases 18 and 19 from our own runs, and a reader with the requirements, the architecture and a note of that change added cases 20 to 29. That reader ran small models of their own (ideal OTA, 3 fF of wiring per ring node) and no extracted netlist. The window study changed the stage and the OTA. A reader with the requirements, the architecture and a note of that change added cases 30 to 37, from schematic decks of their own (ideal V-to-I for the ring, the changed OTA with an ideal 20 uA tail, 3 fF of wiring per ring node, 30 fixed seeds for mismatch), and cases 38 and 39 come from our own runs. The sizing step added cases 40, 41 and 46 from our own runs, and a reader with the requirements, the architecture and a note of the sizing (tables, prediction, search and choice) added cases 42 to 45 from decks of their own (the ring with an ideal op-amp V-to-I, 2.5 fF per ring node, no extraction). The prediction check added case 47 from our own runs, and a reader with the requirements, the architecture and a note of the prediction and its check added cases 48 to 52, from decks of their own (a ring of the block's stages with ideal diode bias at VCTRL / RDEG, no OTA, wiring lumped on each ring node) and from reasoning. A second reader with a note of the changes that followed (the post-layout table, the weighting of coupling, the floorplan view and the exact pending rows) added cases 53 to 57, from decks of their own on a copy of the extracted netlist (its own tune deck at ss_cold and VC_HI and at ff_hot and VC_LO, with the wiring changed) and from reasoning. A third reader with a note of the per-finger devices of the post-layout table added cases 58 and 59, from a ring of their own like the table's and from the extracted netlist with its wiring changed. The review of the shared starved rail with two bands, before the rail study, found cases 60 to 62. The rail study added cases 63 to 65 from our own runs, and a reader with the requirements, the architecture and a note of the study's changes added cases 66 to 78, from decks of their own on the chosen candidate of run g7 (schematic, 2.5 fF per ring node, about 28 CPU-minutes, no ring, loop or step bench as emitted, no extraction). The layout and signoff of the shared-rail block added cases 79 to 81 and 83 to 85 from a reader with the requirements, the architecture and a note of that change, who ran decks of their own on the schematic and on the extracted netlist (about 22 CPU-minutes, no Monte Carlo, no ring or loop bench as emitted), and cases 82 and 86 to 88 come from our own runs. Cases 1 to 59 concern the per-stage starved block (``doc/starved_ring.md``), which is no longer laid out: where their cover names a bench after extraction, that bench now runs on the shared-rail block. The table keeps every finding, the fix, and the test or run that covers it today. "Not yet built" means that the part that carries the fix does not exist yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 13
      - The ring has a stable operating point with every node near mid-supply. From a 100 ns supply ramp at VC_LO the schematic stays there at tt (0.613 V) and ss_cold (0.545 V), and small kicks decay. The loop gain of the broken ring at that point returns across the positive real axis with a gain above 1, because the starved stages gain phase lead from their source nodes.
      - high
-     - The DC point is unstable at every corner and control voltage. The start-up repair did it with 0.22 um inverters and 0.8/0.4 um taps. The window study found that the capacitance on each inverter's source node decides the start at the ff corners, and keeps 0.13 um inverters with 8/0.13 and 4/0.13 um starving devices (the reasons are in ``designs/ringvco.toml``). The ring bench breaks the ring at the gates of stage 0 with Tian's probe and requires one net clockwise turn of T around -1 with 12 dB of gain margin at VC_LO, mid-range and VC_HI.
+     - The DC point is unstable at every corner and control voltage. The start-up repair did it with 0.22 um inverters and 0.8/0.4 um taps. The window study found that the capacitance on each inverter's source node decides the start at the ff corners, and keeps 0.13 um inverters with 8/0.13 and 4/0.13 um starving devices (the reasons are in ``designs/ringvco_starved.toml``). The ring bench breaks the ring at the gates of stage 0 with Tian's probe and requires one net clockwise turn of T around -1 with 12 dB of gain margin at VC_LO, mid-range and VC_HI.
      - Rows startup (start bench at VC_LO, no kick), startup_mid, startup_high and start_gain_margin (ring bench) at all five corners on the extracted netlist. ``tests/test_start.py`` holds the verdict either side of the gain condition and the model against the ngspice probe at tt and VC_LO, for this ring (starts) and the first one (rests).
    * - 14
      - With the starting ring no RDEG meets both ends. Even unstarved, the ring runs at only 2.12 GHz at ss_hot and 2.20 GHz at ss_cold on the schematic, while a smaller RDEG takes f_low at the ff corners past 1.0 GHz before f_high at ss reaches 2.0 GHz.
@@ -190,7 +190,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 36
      - The note claimed that the stage's share of VCTRL / RDEG grows with VCTRL and offsets compression. At ss_hot it peaks at 0.69 near 0.22 V and falls to 0.63 at VC_HI, so it does not help where the ring compresses most.
      - low
-     - The comment in ``designs/ringvco.toml`` now says so.
+     - The comment in ``designs/ringvco_starved.toml`` now says so.
      - The reader's sweep.
    * - 37
      - The OTA has little headroom at the ends of the range. At ss_cold and VC_HI the reader's tail (20 uA) has 11 mV above its saturation voltage and is in triode at 40 uA, and the pair is near triode at ff_hot and VC_LO.
@@ -221,7 +221,7 @@ Before any design work, readers who had only the requirements and the architectu
      - A saturation test on the mean voltage of the starving devices' source nodes fails every candidate, because a starving device carries current only during its own edge and its source node rests near the rail otherwise (a mean drop of 32 to 38 mV at the ss corners and VC_HI).
      - high
      - The table reads each source node where the stage output crosses VDD/2. MPS and MNS still miss the 50 mV margin there in every candidate of the search, by about 0.25 V on the design of commit 6951113, so the test stays printed as failed and the sizing cannot call a design feasible until case 31 is settled. MPV meets its margin.
-     - The sizing's shortfall table (``designs/ringvco.toml``, ``[[sizing.failed]]``) and the row abode:size:saturation of ``signoff/pending``.
+     - The sizing's shortfall table (``designs/ringvco_starved.toml``, ``[[sizing.failed]]``) and the row abode:size:saturation of ``signoff/pending``.
    * - 43
      - A 12 % margin on the predicted f_low is smaller than the known bias of the prediction at ff_hot. On the design of commit 6951113 the extracted f_low is 1.125 times the predicted one there, mostly from the OTA's offset at VC_LO, which the prediction leaves out, so a candidate at the target would extract near 0.99 GHz, and more at a VC_LO of 0.10 V.
      - high
@@ -236,22 +236,22 @@ Before any design work, readers who had only the requirements and the architectu
      - The core current of N f (q_rise + q_fall) would count the charge of the whole ring N times.
      - low
      - No fault. The table's charges are those of the measured stage's own supply, without the bias diodes. On the design of commit 6951113 the prediction gives 0.464 to 0.522 mA at 1.47 GHz against 0.440 to 0.499 mA after extraction.
-     - ``abode check`` in CI: the core current at every point within -4.8 to +5.0 % on the schematic and after extraction (``doc/check_runs.md``).
+     - ``abode check`` in CI on the starved ring's schematic. Its extracted view last ran in the ``.ci/run`` of commit dab53c9, with the core current within -4.8 to +5.0 % (``doc/check_runs.md``), and returns under abode:ci:extracted.
    * - 46
      - With wide2 in the search, the sizing chose wide2 at a mirror ratio of 2, RDEG of 1 by 7.25 um and 0.14 V to 0.45 V, with a predicted f_low of 0.833 GHz at ff_hot. After extraction (our own ``make signoff`` run of that design) f_low was 1.002 (tt), 1.037 (ff_cold) and 1.083 GHz (ff_hot), so tuning_low failed, while f_high reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold. The ring bench found that the ring can rest at VC_LO at tt, ff_cold and ff_hot (0 net turns, 18 to 26 dB from -1), although the start benches started within 14 ns. On the schematic the same design ran at 0.939 GHz at ff_hot and VC_LO, so the prediction was 11 % low there and extraction added 15 %, against 5 % and 7 % on the ringvco stage.
      - high
-     - wide2 is left out of the search, with the reason in ``specs/ringvco.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. It measures ringvco, ratio15 and ratio3 today, and wide2 is no longer tabled, to keep ``make test`` within its budget. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
-     - Rows tuning_low and start_gain_margin after extraction, and the row abode:size:geometries of ``signoff/pending``.
+     - wide2 is left out of the search, with the reason in ``specs/ringvco_starved.toml``. The error of the prediction depends on the stage, and a margin that covers wide2 would rule out the signed-off design. ``abode check`` must measure the error of every geometry before it returns to the search. It measures ringvco, ratio15 and ratio3 today, and wide2 is no longer tabled, to keep ``make test`` within its budget. The start table holds VBP and VBN ideal, so a stage whose ring bench differs from it is not caught by the search.
+     - Our own signoff run of that design, and the row abode:size:geometries of ``signoff/pending``.
    * - 47
      - The prediction after extraction read each ring node's extracted capacitance (4.86 to 5.03 fF, coupling counted once) with the table of the kit's schematic devices, and missed every point of every corner, by -11.4 to -21.5 % (our first full ``abode check``). The kit's models take ``pre_layout=1`` by default and then hold an estimate of the overlap and fringe capacitance that Magic writes into the extracted netlist as capacitors, so that capacitance was counted twice. With ``pre_layout=0`` the emitted netlist plus the extracted capacitance ran +8.2 to +13.5 % faster than the extracted block, and -1.0 to +4.8 % with the coupling to the ring nodes, taps and OUT counted twice (our own runs at points 00, 05 and 10 of every corner).
      - high
      - ``abode lut`` measures the geometries listed under ``layout`` a second time with their stage devices written as Magic writes them (one ``ng=1`` instance per finger, diffusion given, ``pre_layout=0``) into ``delay_layout.npz``, and ``abode predict --extracted`` reads that table with each node's extracted capacitance, every capacitor counted once. The first version of this fix kept one instance per device and counted the coupling to the ring twice (case 53). The capacitance axis is now 2.5 and 8 fF.
-     - ``abode check`` in CI, extracted view: -4.6 to +3.9 % in frequency (``doc/check_runs.md``). ``tests/test_characterise.py`` holds the post-layout rings, their fingers and their table, ``tests/test_curves.py`` the extracted capacitance against a hand sum.
+     - The extracted view of ``abode check``, which last ran in the ``.ci/run`` of commit dab53c9: -4.6 to +3.9 % in frequency (``doc/check_runs.md``). It returns under abode:ci:extracted. ``tests/test_characterise.py`` holds the post-layout rings, their fingers and their table, ``tests/test_curves.py`` the extracted capacitance against a hand sum.
    * - 48
      - The sizing predicts with 2.5 fF per ring node, the block carries about 5 fF, and the schematic view of the check adds the same 2.5 fF in ngspice. Nothing holds the prediction that the sizing acts on against the block. In the reader's ring of schematic devices, 2.5 fF ran 13.7 to 15.8 % faster than 5 fF at every point, so a design with less margin than that would miss after layout unnoticed.
      - high
      - The check has a floorplan view, which holds the sizing's own prediction against the extracted runs. It measures -11.3 % at ff_hot and VC_LO, where the OTA's offset adds to the error, -9.6 % at the next point, and within -8.8 to +1.6 % at every other corner (``doc/check_runs.md``). The reader's fix of 5 fF is not taken. With schematic devices, which already carry the layout's overlap and fringe capacitance (case 47), the extracted block runs like the schematic with about 2 fF per node at tt (our own runs of point 00).
-     - ``abode check`` in CI, floorplan view, and the row abode:check:ringvco/floorplan/ff_hot/p00/f of ``signoff/pending``. The floorplan estimate itself stands as abode:predict:floorplan.
+     - The floorplan view of ``abode check``, which last ran in the ``.ci/run`` of commit dab53c9 (``doc/check_runs.md``). The view and its miss stand under abode:ci:extracted, the floorplan estimate itself as abode:predict:floorplan.
    * - 49
      - The check holds frequency and current point by point only. Point errors of 1.7 to 2.5 % with a bow over the range moved the reader's linearity by a factor of about 2 (3.88 % simulated against 1.44 or 6.28 % predicted at tt), and the printed saturation margins of MPS and MNS have no second method. At ss_cold and VC_HI the reader's MPS saw 0.168 V against a saturation voltage of 0.245 V.
      - high
@@ -276,12 +276,12 @@ Before any design work, readers who had only the requirements and the architectu
      - The weight of 2 on coupling to nets that swing is not derived. On the extracted netlist, the reader replaced every capacitor of a ring node by one to ground: weighted by 2 the ring ran 5.5 % (ss_cold, VC_HI) and 6.5 % (ff_hot, VC_LO) slower than with its real coupling, weighted by 1 it ran 1.7 and 1.4 % faster, so the effective factor is near 1.2. The extracted view agrees within -4.2 to +5.3 % partly because the weight cancels a fast bias: the emitted netlist with ``pre_layout=0`` and the weighted capacitance ran +4.8 % and +0.8 % against the extracted block at those points (our own runs), where the reader's extracted devices with the same lumped wiring ran -3.7 % and -6.4 %, so the two sets of devices differ by about 8 %.
      - high
      - Fixed. The 8 % came from the devices. Magic writes one ``ng=1`` instance per finger, and the kit's model gives those more fringe capacitance than one instance of two fingers (its parameter file divides ``cfrw`` by ``ng``). Our own runs at tt (VC_LO): the emitted netlist with ``pre_layout=0`` 1.360 GHz, the same devices written per finger with their diffusion 1.185 GHz, the extracted netlist without its wiring 1.191 GHz. The post-layout table now writes the devices per finger, and every extracted capacitor counts once. The extracted view then lies within -4.6 to +3.9 %, and the weight is gone.
-     - ``abode check`` in CI, extracted view. ``tests/test_characterise.py`` (the fingers of the post-layout ring, and z1 and z2 against the kit's model file).
+     - The extracted view of ``abode check``, which last ran in the ``.ci/run`` of commit dab53c9; it returns under abode:ci:extracted. ``tests/test_characterise.py`` (the fingers of the post-layout ring, and z1 and z2 against the kit's model file).
    * - 54
      - The prediction takes the top of RDEG at VCTRL at both ends. At ss_cold and VC_HI the reader's deck put it 16 mV below VCTRL (3.8 % less current) at the extracted view's worst point, and at ff_hot and VC_LO 5.0 mV above.
      - medium
      - Not fixed. The tune bench after extraction reads -8.9 mV (ss_cold, VC_HI) and +7.7 mV (ff_hot, VC_LO), which the own row vtoi_tracking holds within 10 mV. A DC run of the V-to-I per corner would give the prediction its own VR. The pending row of the floorplan miss names both the offset and the table's part of that miss.
-     - The own row vtoi_tracking after extraction, and the row abode:check:ringvco/floorplan/ff_hot/p00/f of ``signoff/pending``.
+     - The own row vtoi_tracking after extraction (10.75 mV on the shared-rail block, in ``signoff/pending``), and abode:ci:extracted.
    * - 55
      - The delay was interpolated as its logarithm, linearly in the capacitance. Between 2.5 and 8 fF that read the frequency 1.0 % (ss_cold) and 1.2 % (ff_hot) high at 6.29 fF in the reader's runs, and only the extracted view reads between grid points.
      - low
@@ -301,17 +301,17 @@ Before any design work, readers who had only the requirements and the architectu
      - The plain sum of the extracted capacitance counts coupling to the other ring nodes and to the taps once, although those nets move against the node. On the extracted netlist, those couplings moved to ground made the ring 3.1 % (tt, VC_LO), 3.3 % (ss_cold, VC_HI) and 4.8 % (ff_hot, VC_LO) faster, and the wiring resistance shorted 2.4 % faster at ss_cold. With the OTA's tracking error and the source-node capacitance, four terms of 2 to 6 % each enter the extracted view, and some of them cancel.
      - medium
      - Not fixed. The extracted view lies within -4.6 to +3.9 % with these terms in it, and the check prints the error at every point. A table ring with coupling between its nodes, or a weight per class of capacitor calibrated from one ring run, and the V-to-I's own VR (case 54) would separate them. We judged that work larger than this step.
-     - ``abode check`` in CI, extracted view.
+     - The extracted view of ``abode check``, which last ran in the ``.ci/run`` of commit dab53c9; it returns under abode:ci:extracted.
    * - 59
      - The sizing's table of schematic devices (``pre_layout=1``, one instance per device) runs 17 to 22 % slower than the devices as Magic writes them at equal wiring, on every geometry and corner the reader ran. For the block this cancels against the 2.5 fF figure (the layout carries about 5 fF), and the reader found the sizing within -1.7 to -7.0 % of the per-finger devices at 5 fF. For the geometry with every width doubled it was -10.1 to -14.8 %, so the search ranks wider stages too low and skews the window test between ff_hot and ss_cold.
      - medium
      - Not fixed. The per-finger devices need only the widths, finger counts and the kit's z1 and z2, so every geometry of the search can be tabled that way, with the wiring before layout from the floorplan. That is the work of the row abode:predict:floorplan. The floorplan view measures the sizing's own figure against the block (-11.3 to +1.6 %), and a geometry without a post-layout table is refused after extraction rather than read from the schematic table.
-     - The floorplan view of ``abode check`` in CI, and the row abode:predict:floorplan of ``signoff/pending``.
+     - The floorplan view of ``abode check``, which last ran in the ``.ci/run`` of commit dab53c9 (abode:ci:extracted), and the row abode:predict:floorplan of ``signoff/pending``.
    * - 60
      - A shared rail that must reach 2.3 GHz at ss_cold runs out of headroom in its feed, so the top band bends. In the review's band-1 run at 1.0 of MPV the rail sat at 0.948 V at VC_HI, MPR had 0.132 V across it against a VDsat of 0.233 V, and the band's linearity was 5.64 % at ss_cold.
      - high
      - Inverters twice as wide and MP's well on the rail bring the rail needed for 2.3 GHz at ss_cold down to about 0.89 V with 2.5 fF per node, and the feed at 0.3 um and five times the signed-off width of MPV lowers its VDsat. The top band's linearity is 4.07 % at ss_cold in the chosen design (run g8), within 5 % and past the 2.5 % aim. The 50 mV headroom is not met at the ss corners (-27 mV at ss_cold, -73 mV at ss_hot in run g8), and stands in ``signoff/pending`` with the best figure.
-     - The rail study's runs (``doc/rail_runs.md``), which print the headroom from an operating point of the feed at every corner, and the tune bench in both bands on the schematic.
+     - The rail study's runs (``doc/rail_runs.md``), which print the headroom from an operating point of the feed at every corner, and the tune bench in both bands after extraction in the ``.ci/run`` of commit b68e66e (band 1's linearity 3.98 % at ss_cold and 4.15 % at ss_hot). The headroom was not measured on the block.
    * - 61
      - The band margins took the mismatch sigma of today's circuit (3.1 % at tt), but the rail follows one mirror ratio, MPV to MPR and the fingers, whose sigma by Pelgrom scaling is about 4.3 %.
      - medium
@@ -326,32 +326,32 @@ Before any design work, readers who had only the requirements and the architectu
      - The ring bench breaks the ring at stage 0's gates and counts the turns of T around -1, which holds only where the broken circuit has no growing modes of its own. With a shared rail every stage's source is on the rail, so loops through the rail pass no single break. In run g2 the bench read 0 turns (the ring can rest) at every corner while the start bench saw the ring start within 23 ns.
      - high
      - For the rail the ring bench breaks every stage in turn, each with the breaks before it held open by an inductor to the old net and a capacitor to ground, and adds the growing modes of each break, a DC start beyond -1 counting as one real mode. The gain margin is that of the ring's own break. Held breaks are an approximation: the return side of a held break carries no gate load. The ring bench now decides at every corner, band and control point of the chosen design, and says 2 or 4 modes where the start bench starts.
-     - ``tests/test_probe_rail.py`` (mode counts of known responses, the sum over breaks, the held gates), and the ring bench and the start bench in both bands of the chosen design.
+     - ``tests/test_probe_rail.py`` (mode counts of known responses, the sum over breaks, the held gates), and the ring bench and the start bench in both bands of the chosen design. After extraction the ring bench's counts scatter at the ff corners (case 82).
    * - 64
      - Band fingers switched at their gates through a transmission gate leave the fingers behind VBP at ss_cold, where VBP sits near 0.56 V and both devices of the gate are barely on. Band 1 of runs d1, g1 and g2 drifted by 2 to 3 % between the two windows at VC_LO.
      - medium
      - The fingers' gates stay on VBP and a PMOS switch in each finger's source selects the band. The switch takes a few mV of the feed's headroom.
-     - The tune bench's rows bias_settled and bias_settle_time in both bands.
+     - The tune bench's rows bias_settled and bias_settle_time in both bands after extraction (window drift at most 0.103 %, settling margin at least 5.6 ns, the ``.ci/run`` of commit b68e66e).
    * - 65
      - Tap inverters on the rail swing only to VRING and drive their restorer's CC slowly. Above about 2 GHz at ss_cold the restorer no longer turns over and OUT stops (run g5, band 1 from VCTRL 0.27 V up).
      - high
      - Each ring node drives its own CC and restorer, so every node carries the same load and the rail feeds no tap.
-     - The tune and start benches in band 1 at ss_cold.
+     - The tune and start benches in band 1 at ss_cold after extraction (f_high 2.211 GHz, start at VC_HI 9.6 ns, the ``.ci/run`` of commit b68e66e).
    * - 66
      - Neither band meets both tuning rows alone. Band 0 misses tuning_high at four corners (1.381 GHz at ss_cold) and band 1 misses tuning_low at four corners (1.509 GHz at ff_hot), so the rows pass only if f_low is read from band 0 and f_high from band 1.
      - high
      - That is how the rows are read over bands (the datasheet of the rail block will say so, with the coverage of 1.0 to 2.0 GHz and the overlap as figures of their own). The study's window table reads them so, and ``signoff sim`` per band prints each band's own rows, which the study lists as they are.
-     - ``doc/rail_study.md`` (window and rows per band). The combined post of the tune bench is not built yet and stands under rail:block in ``signoff/pending``.
+     - The tune post's rows over the bands (``tests/test_tune_post.py``) and the tune bench after extraction in the ``.ci/run`` of commit b68e66e (datasheet, section Results).
    * - 67
      - No band holds 1.47 GHz at every corner, and the change gives no rule for BAND. A fixed preference loses lock as the temperature moves: band 0 at ss ends at 1.534 GHz hot and 1.381 GHz cold, and band 1 at ff starts at 1.163 GHz cold and 1.509 GHz hot.
      - high
      - The band is chosen per die so that the lock's VCTRL lies nearest mid-range: band 1 at the ss corners and at tt, band 0 at the ff corners. The chosen band then holds 1.47 GHz at both temperatures of each process corner (``doc/rail_study.md``, section Band choice). A bench that shows this with the mismatch margin is not built.
-     - The study's window table. The band rule's bench stands under rail:block in ``signoff/pending``.
+     - The own row lock_margin after extraction (at least 46.5 mV, at tt, the ``.ci/run`` of commit b68e66e). The band's hold over both temperatures of a process corner has no bench.
    * - 68
      - The restorers sit on VDDO and draw current at their switching point, so the tune bench's core current leaves them out. Near 1.47 GHz they draw 0.298 mA at ff_hot, 0.206 at ff_cold, 0.093 at tt and 0.06 at the ss corners, which would take ff_hot from 0.422 to 0.720 mA. Before the ring starts they draw 0.875 mA at ff_hot.
      - medium
-     - Not fixed. The sum stays within 1 mA. A restorer on VDD, or one with no static current, is the layout issue's choice, and the core current's definition with it.
-     - The row rail:study:current of ``signoff/pending``.
+     - The restorers sit on VDD in the block (MIP's source and MFN's gate), so the core current counts them. VDDO feeds the buffer and its copies alone.
+     - The row core_current after extraction (0.747 mA at ff_hot, the ``.ci/run`` of commit b68e66e).
    * - 69
      - VDDO moves the ring's frequency through the restorers' load on the ring nodes: -19.1 %/V at ss_cold in band 1 and -21.3 %/V at ff_cold in band 0 for VDDO alone plus and minus 50 mV. A push bench that moves VDD alone cannot see it.
      - medium
@@ -375,13 +375,13 @@ Before any design work, readers who had only the requirements and the architectu
    * - 73
      - Every band doubles the tune and start benches. On the schematic the tune bench simulates 614 ns and the start benches 1130 ns per band and corner, about 26 and 21 CPU-minutes for both bands before extraction.
      - medium
-     - The layout issue holds ``make test`` within its budget and measures the benches' cost after extraction.
-     - rail:block in ``signoff/pending``.
+     - Measured after extraction and cut (case 86).
+     - The CPU time that ``.ci/run`` prints, and the datasheet's section Simulation cost.
    * - 74
      - Only stage 0's restored node drives the buffer, so the stages are not identical: the reader found a stage delay spread of 2.28 % at tt in band 0 with no mismatch, and 0.65 % with the same inverter as a dummy on the other two nodes.
      - medium
      - Every restored node drives a copy of the buffer's first inverter (run g8, the chosen design).
-     - ``study/rail.py --mismatch`` (nominal spread), ``tests/test_rail.py`` (the design file is run g8).
+     - ``study/rail.py --mismatch`` (nominal spread), ``tests/test_rail.py`` (the block is run g8 with the changes of cases 79 and 80), and the stage cell, which holds the copy on every stage (``tests/test_layout.py``).
    * - 75
      - The change's note claimed 1 to 3 % linearity per band. The tune points give 4.09 % at ss_cold and 3.85 % at ss_hot in band 1.
      - low
@@ -396,10 +396,59 @@ Before any design work, readers who had only the requirements and the architectu
      - The loop bench runs at the DC point with the ring idle.
      - low
      - As for the signed-off block, the step bench cross-checks the margin with the ring running at mid-range. The reader's VCTRL steps with the ring running overshot by 6.4 to 10.9 %, which agrees with 45 deg or more. The study did not run the step bench.
-     - The step bench (row loop_step_agreement) of the rail block, not yet run.
+     - The step bench (row loop_step_agreement) after extraction, at tt in band 0: a damping ratio of 0.819 against the window of 0.8 to 1.25 (the ``.ci/run`` of commit b68e66e).
    * - 78
      - The PMOS of the restorers and the buffer have their wells on VDD and their sources on VDDO, so a VDDO above VDD would forward-bias the junction.
      - low
-     - Not fixed. As in the signed-off block's buffer, VDDO must not exceed VDD. The datasheet of the rail block must say so, or the wells move to VDDO.
-     - rail:block in ``signoff/pending``.
-
+     - As in the starved block's buffer, VDDO must never exceed VDD, and the datasheet says so (section Ports). With the restorers on VDD (case 68) only the buffer and its copies have their sources on VDDO.
+     - The datasheet. The benches ramp VDD and VDDO together.
+   * - 79
+     - After extraction the buffer's first inverter (3/0.13 and 1.5/0.13 um) drives 15 um of the second inverter's gate and 8.5 fF of wiring. At ss_cold in band 1 the duty at OUT is 67.2 % at 0.36 V, 70.0 % at 0.39 V and 72.5 % at 0.42 V, and OUT swings only from 0.265 to 1.128 V at VC_HI, so the own row duty_cycle fails and the output is not rail to rail.
+     - high
+     - The second inverter is halved (5/0.13 and 2.5/0.13 um, two fingers) and drawn at MP's height in a VDD well of its own, so that its input is as short as the ring inverter's. Our deck on the extracted netlist at ss_cold, band 1, VC_HI then gave 56.7 % and a full swing.
+     - The own row duty_cycle after extraction (at most 7.1 % from 50 %, the ``.ci/run`` of commit b68e66e).
+   * - 80
+     - The layout gives each ring node 7.27 to 7.49 fF of wiring, past the 5.8 fF that the architecture names for a 10 % margin, and f_high at ss_cold in band 1 is 2.115 GHz. With a mismatch sigma of 3.1 % a die two sigma slow reads 1.984 GHz.
+     - medium
+     - Inputs that rise to the upper track take Metal3, which cut the coupling of n1 to n2 from 1.17 to 0.78 fF, and the band finger MPRB is 12.4 um rather than 10.4 um. f_high at ss_cold is 2.211 GHz after extraction, 10.5 % above the limit. The wiring itself is not reduced, because much of it lies in the devices' own contact columns and gate straps. The study measured a sigma of 1.3 % at VC_HI in band 1 at tt, not 3.1 %.
+     - Row tuning_high after extraction (the ``.ci/run`` of commit b68e66e). Mismatch after extraction: not yet built (abode:bench:stages).
+   * - 81
+     - The start benches count full-swing periods at OUT. Where OUT stays above 25 % of VDDO (ss_cold, band 1, VC_HI, before case 79) the bench reads no start for a ring that runs, and a looser threshold would pass an output that never reaches logic levels.
+     - medium
+     - No change. The row counts full-swing periods at OUT, below 10 % and above 90 % of the supply, as the specification's row says. An output that does not reach the rails fails it, as it should, because OUT is the block's output. With case 79 fixed OUT swings fully at every point.
+     - ``tests/test_measure.py`` (an output that stays above a quarter of the supply never starts), and the rows startup, startup_mid and startup_high after extraction (the ``.ci/run`` of commit b68e66e).
+   * - 82
+     - After extraction the ring bench's counts scatter at the ff corners: 0, 4 and 6 growing modes in band 0 at ff_cold, so no gain margin at VC_LO there, while the start bench starts at that point in 18.2 ns, and a gain margin of 0.8 dB in band 0 at ff_hot. At ss_cold it counts 2 modes with 25 dB at every point. At ff_hot, VC_LO, band 0, T of break 0 runs from 6.9 to 29 to 25 between 398 and 631 MHz, a feature that the sweep's 20 points a decade do not resolve.
+     - medium
+     - Not fixed. The held breaks now move their own net's coupling to their drains and sources, as break 0 does, and a rerun at ff_hot still counts no mode at VC_LO in band 0. The row start_gain_margin stands in ``signoff/pending``, and the start benches stand in for it.
+     - ``tests/test_probe_rail.py`` (a held break takes its coupling), the row start_gain_margin of ``signoff/pending``, and the start benches after extraction.
+   * - 83
+     - The routing is not symmetric. n0 runs on a track of its own below the input row and carries 2.93 fF to VSS against 2.28 and 2.34 fF for n1 and n2, and only stage 0's buffer copy drives the second inverter. In the reader's decks this gave a stage delay spread of 1.98 to 2.38 % before mismatch, with the earlier buffer.
+     - low
+     - Partly. The second inverter is halved (case 79), which halves the load that only stage 0's copy carries. A track for n0 like that of n1 and n2 would put every track above the plates and lengthen every ring wire by about 7.5 um, and copies of the second inverter on the other copies would add their gates and current. Not done.
+     - Not yet built (abode:bench:stages, the stage delay spread).
+   * - 84
+     - The step bench cross-checks the loop bench at tt in band 0 at 0.27 V, where the reader's step overshoots by 4 %. At ss_cold in band 1 from 0.40 to 0.42 V it overshoots by 13 %, a damping of about 0.54.
+     - low
+     - No change. The row checks the loop bench's method at one point, and the loop bench itself runs every corner, band and control point after extraction (54.8 deg at worst).
+     - The own rows loop_stability, loop_stability_mid and loop_step_agreement (the ``.ci/run`` of commit b68e66e).
+   * - 85
+     - ``abode check`` now runs on the starved ring's schematic, so the prediction line in CI says nothing of the block as built.
+     - low
+     - Not fixed. The tool cannot predict the rail yet, and a check that fails on every landing would gate nothing. CI prints the rows abode:rail:tool and abode:ci:extracted.
+     - ``signoff/pending``.
+   * - 86
+     - Two bands double the tune bench, and the rc-extracted netlist runs at 0.73 CPU-s per simulated ns with 5 ps steps (our own deck at ss_cold), so the tune bench alone would take about 74 CPU-minutes of the 100.
+     - high
+     - Each tune point's largest step is about a fiftieth of the fastest corner's period at its end of its band (band 0 25 to 9 ps, band 1 13 to 5 ps), where a 25th moved f by 0.3 % at ss_cold. Start points stop 50 ns after VDD reaches 90 % once the ring has started, and ngspice takes steps of up to the noise's 50 ps. The figures before and after, on the same commit, are in the datasheet's section Simulation cost.
+     - The CPU time that ``.ci/run`` prints.
+   * - 87
+     - In one ngspice process the start bench's trrandom noise carries on from one point to the next, so the start at VC_HI and every band-1 point depended on the points run before them. On the schematic the start figures moved by up to 0.36 ns between the old decks and separate runs.
+     - medium
+     - ``benches/start.py`` runs every point and band as a deck of its own.
+     - ``tests/test_start.py`` (the decks split into their points).
+   * - 88
+     - After extraction the top of RDEG sits 10.75 mV above VCTRL at ff_hot and VC_LO, past the own row's 10 mV, because VBP sits 0.945 V high there and the output branch's drains differ from its diodes' by 0.19 V.
+     - medium
+     - Not fixed. An output branch twice as long at the same W/L took 1.2 mV off at the DC point on the schematic, for four times the gate area on d1, d2 and d3, and was not run against the loop's margin. A wider MO4 alone needs a design entry of its own.
+     - The row vtoi_tracking of ``signoff/pending`` (the ``.ci/run`` of commit b68e66e).

@@ -582,6 +582,15 @@ def test_a_small_period_starts_the_count_again():
     assert measure.startup_time(time, out, vdd) == pytest.approx(21e-9, abs=5e-12)
 
 
+def test_an_output_that_stays_above_a_quarter_of_the_supply_never_starts():
+    # design review case 81: OUT running from 25 % to 100 % of VDD is no full-swing period
+    time, out, vdd = start_wave(20e-9)
+    high = np.clip(out, 0.25 * VDD, None)
+    with pytest.raises(NoFigure, match="0 full-swing periods"):
+        measure.startup_time(time, high, vdd)
+    assert measure.startup_time(time, np.clip(out, 0.09 * VDD, None), vdd) == pytest.approx(10e-9, abs=5e-12)
+
+
 def test_a_ring_running_before_the_ramp_ends_counts_from_90_percent():
     time, out, vdd = start_wave(20e-9, delay=0.25e-9)
     assert measure.startup_time(time, out, vdd) == pytest.approx(10.25e-9, abs=5e-12)

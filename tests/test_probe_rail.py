@@ -149,6 +149,19 @@ def test_held_breaks_tie_their_gates_through_an_inductor():
     assert any(line.startswith("Xxs2_XMP n2 probe_x ") for line in lines)
 
 
+def test_held_breaks_take_the_coupling_of_their_net_to_their_drains():
+    rail = design.load(RAIL)
+    netlist = emit.netlist(rail, "study/rail.toml").replace(
+        ".ends ringvco\n", "Cc0 n2__1 n0__2 1f\nCc1 n2 tap0 1f\nCc2 n0__3 n1 1f\n.ends ringvco\n")
+    width = rail.devices["mp"].w + rail.devices["mn"].w
+    probes = [(width, "n2", "n0"), (width, "n0", "n1"), (width, "n1", "n2")]
+    lines = probe.insert(netlist, "ringvco", "n1", "n2", width, holds=probes[:2])[0].splitlines()
+    # n2 to n0 is stage 0's own overlap and n0 to n1 stage 1's, so both move with their breaks
+    assert "Cc0 hold_0 n0__2 1f" in lines and "Cc2 hold_1 n1 1f" in lines
+    # n2 to tap0 couples to no drain or source of stage 0's ring devices, so it stays
+    assert "Cc1 n2 tap0 1f" in lines
+
+
 def test_a_hold_with_no_gate_is_refused():
     rail = design.load(RAIL)
     netlist = emit.netlist(rail, "study/rail.toml")

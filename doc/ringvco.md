@@ -1,135 +1,140 @@
 # ringvco
 
-`ringvco` is a three-stage current-starved inverter ring on IHP SG13G2 1.2 V devices, biased by an OTA V-to-I converter, with a buffered output. It serves a delay chain that locks to a 1.47 GHz reference. The control voltage is forced across the rppd resistor RDEG, so the reference current is VCTRL / RDEG and does not start at a threshold. The PMOS MPV feeds RDEG, and its gate VBP is also the gate of the three starving PMOS devices MPS. MPM copies the current into the NMOS diode MND, whose gate VBN drives the starving NMOS devices MNS.
+`ringvco` is a three-stage ring VCO on IHP SG13G2 1.2 V devices for a delay chain that locks to a 1.47 GHz reference. The PMOS sources of the three ring inverters share one rail, VRING, so the ring's frequency follows the current fed into that rail. An OTA forces VCTRL across the rppd resistor RDEG, and the PMOS MPV that feeds RDEG is the reference of the mirror into the rail. Each stage carries its share of the rail's feed: MPR for band 0, and the band finger MPRB behind the switch MSW, which BAND turns on for band 1. The NMOS sources sit on VSS, and the wells of the ring PMOS sit on VRING.
 
-The OTA has a PMOS input pair on its own well, NMOS diode loads, and an output branch that mirrors both diode currents onto VBP (a PMOS mirror on VDD and an NMOS mirror on VSS) at a quarter of the pair current. VBP can therefore swing to within a saturation voltage of either rail, which the ff_hot corner needs at VC_LO. The tail current comes from a resistor and a diode, so the bias needs no start-up circuit. The gate capacitance on VBP is the dominant pole of the loop.
+A ring node swings from 0 to VRING, whose mean lies between 0.51 and 0.94 V over the tune bench's points, so each node drives its own level restorer: the MIM capacitor CC into an inverter on VDD that a long transmission gate holds at its switching point. Each restored node drives a copy of the output buffer's first inverter on VDDO, so that the three stages carry the same load, and stage 0's copy drives the second inverter into OUT. The OTA and its tail are those of the earlier block (`doc/starved_ring.md`), with the output branch at half the pair current.
 
-Every stage has its own tap inverter on VDDO, of the same small size on every stage, so that every ring node carries the same load. Only the tap of stage 0 drives the output buffer.
+The design is the rail study's run g8 (`doc/rail_study.md`) with three changes made for the layout: the restorers moved from VDDO to VDD, so that the core current counts them (design review case 68); the buffer's second inverter halved and drawn close to its driver (case 79); the band finger 12.4 um wide rather than 10.4 um, for the wiring that the layout gives each ring node (case 80).
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | VCTRL | input | control voltage, 0.12 V to 0.42 V, gate load only |
+| BAND | input | low for band 0, high (VDD) for band 1; a die keeps one band over temperature |
 | OUT | output | buffered output, rail to rail on VDDO, drives 20 fF |
-| VDD | supply | ring and bias supply, 1.2 V nominal |
-| VDDO | supply | tap inverters and output buffer, kept apart so that core current is measured alone |
+| VDD | supply | ring, restorers and bias, 1.2 V nominal |
+| VDDO | supply | output buffer and its copies on the other restored nodes, kept apart so that the core current is measured alone |
 | VSS | ground | the only ground and substrate tie |
+
+The buffer's PMOS have their wells on VDD and their sources on VDDO, so VDDO must never exceed VDD, also while the supplies ramp (design review case 78). The benches ramp both together.
 
 ## Devices
 
-`abode size` writes every size into `designs/ringvco.toml` from `specs/ringvco.toml` and the lookup tables (`doc/sizing.md`). It finds no design that meets every row, and the closest one it writes has the sizes that the window study (`doc/window_study.md`) chose before the tool existed, so the figures below still hold. Widths and lengths are in um. The OTA and the output buffer pass through the sizing from the spec.
+`abode size specs/ringvco.toml` writes `designs/ringvco.toml`. The search does not cover the shared rail yet, so every size passes through from the spec, which gives the reasons (`doc/sizing.md`). Widths and lengths are in um.
 
-| Device | Type | W / L | Fingers |
-|---|---|---|---|
-| MP (ring inverter) | sg13_lv_pmos | 4 / 0.13 | 2 |
-| MN (ring inverter) | sg13_lv_nmos | 2 / 0.13 | 2 |
-| MTP, MTN (tap inverter) | sg13_lv_pmos, sg13_lv_nmos | 0.8 / 0.13, 0.4 / 0.13 | 1 |
-| MBP, MBN (output buffer) | sg13_lv_pmos, sg13_lv_nmos | 2 / 0.13, 1 / 0.13 | 1 |
-| MPS, MPV, MPM | sg13_lv_pmos | 8 / 0.13 | 2 |
-| MNS, MND | sg13_lv_nmos | 4 / 0.13 | 2 |
-| RDEG | rppd | 1 / 6 | |
-| MPB (bias diode), MPT (tail) | sg13_lv_pmos | 16 / 0.5, 32 / 0.5 | 2, 4 |
-| RB | rppd | 0.5 / 15, three bends | |
-| MI1, MI2 (input pair) | sg13_lv_pmos | 5 / 0.3 | 2 |
-| ML1, ML2 (diode loads) | sg13_lv_nmos | 4 / 1 | 2 |
-| MO1, MO2 (output branch) | sg13_lv_nmos | 1 / 1 | 2 |
-| MO3, MO4 (output branch) | sg13_lv_pmos | 2.5 / 1 | 2 |
+| Device | Per | Type | W / L | Fingers |
+|---|---|---|---|---|
+| MP, MN (ring inverter) | stage | sg13_lv_pmos, sg13_lv_nmos | 8 / 0.13, 4 / 0.13 | 4, 4 |
+| MPR (feed, band 0) | stage | sg13_lv_pmos | 8 / 0.3 | 2 |
+| MPRB (band finger), MSW (its source switch) | stage | sg13_lv_pmos | 12.4 / 0.3, 10 / 0.13 | 2, 2 |
+| CC (restorer coupling) | stage | cap_cmim | 3 x 3 | |
+| MIP, MIN (restorer inverter) | stage | sg13_lv_pmos, sg13_lv_nmos | 3 / 0.13, 1.5 / 0.13 | 1 |
+| MFP, MFN (restorer bias) | stage | sg13_lv_pmos, sg13_lv_nmos | 0.3 / 1 | 1 |
+| MDP, MDN (buffer's first inverter and its copies) | restored node | sg13_lv_pmos, sg13_lv_nmos | 3 / 0.13, 1.5 / 0.13 | 1 |
+| MBP, MBN (buffer's second inverter) | block | sg13_lv_pmos, sg13_lv_nmos | 5 / 0.13, 2.5 / 0.13 | 2 |
+| MSP, MSN (BANDB from BAND) | block | sg13_lv_pmos, sg13_lv_nmos | 0.5 / 0.13, 0.3 / 0.13 | 1 |
+| MPV (V-to-I, mirror reference) | block | sg13_lv_pmos | 40 / 0.3 | 10 |
+| RDEG | block | rppd | 1 / 6 | |
+| MPB, MPT (tail bias and tail) | block | sg13_lv_pmos | 16 / 0.5, 32 / 0.5 | 2, 4 |
+| RB | block | rppd | 0.5 / 15, three bends | |
+| MI1, MI2 (input pair) | block | sg13_lv_pmos | 5 / 0.3 | 2 |
+| ML1, ML2 (diode loads) | block | sg13_lv_nmos | 4 / 1 | 2 |
+| MO1, MO2 and MO3, MO4 (output branch) | block | sg13_lv_nmos, sg13_lv_pmos | 2 / 1, 5 / 1 | 2 |
 
-## Start-up
+Band 0 feeds the rail with 3 x 8 / 40 = 0.6 of VCTRL / RDEG, band 1 with 0.6 + 3 x 12.4 / 40 = 1.53.
 
-A ring of inverting stages always has a DC operating point with every node near mid-supply. The ring starts by itself only if that point is unstable. The first ring (0.13 um inverters, taps as large as the inverters) rested there at tt and ss_cold after a supply ramp (design review case 13). We size the stage so that the point is unstable at every corner and control voltage. The start-up repair made the inverters 0.22 um long. The window study found that the capacitance on each inverter's source node decides the start at the ff corners as much as the inverter length does, and with 8/0.13 and 4/0.13 um starving devices the 0.13 um inverters start with margin. The taps are 0.8/0.4 um, and the reasons are in the design file.
+## Bands
 
-The ring bench checks this on the extracted netlist. It breaks the ring at the gates of stage 0 with Tian's probe and takes the loop gain T at the DC point. The ring cannot rest there when T turns clockwise around -1 (crossings of the negative real axis beyond -1, counted with their sense), and we require one net turn at VC_LO, mid-range and VC_HI with 12 dB of gain margin, so that no gain error of that size would undo it. The sizing step reads the same verdict from the start table of `abode lut`, which holds the stage's two-port admittances at that point with VBP and VBN ideal (Lookup tables, section Start table).
+A band spans about 3 to 1 in frequency over the control range, and at equal control voltage ff_hot runs about twice as fast as ss_cold, so one band cannot cover 1.0 to 2.0 GHz at every corner. The rows are read over the bands: f_low from band 0 at VC_LO, f_high from band 1 at VC_HI, linearity from the worse band, and the core current from the larger of the bands that hold 1.47 GHz. The bands must overlap at every corner, which is stricter than coverage needs, because at ss_cold and ff_hot one band alone covers 1.0 to 2.0 GHz.
 
-The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL already at its value. They use no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % of its final value to the end of the tenth full-swing period in a row at OUT. A full-swing period goes below 10 % and above 90 % of the supply. The VC_LO run of the row startup lasts 630 ns. The runs at mid-range and VC_HI last 250 ns, so their own rows ask for 150 ns.
-
-One point was compared three ways, at tt and VC_LO on the schematic, before the window study. The start and probe figures come from `signoff sim signoff/ringvco.toml start ring --corner tt --schematic`, run on the design of the start-up repair (commit bd6ad02, the ring with 0.22 um inverters) and on the design of commit ddb6506 with the same benches.
-
-| Reading | Start-up repair ring | First ring |
-|---|---|---|
-| start bench | starts, t_osc 11.2 ns | no full-swing period by 630 ns, ring nodes at 0.613 V within 7 mV |
-| ngspice probe, gain margin of the verdict | cannot rest, 32.6 dB | can rest, 0.7 dB |
-| `abode.start` from the operating-point figures | cannot rest, 31.0 dB | one turn with 10.1 dB, below the 12 dB rule |
-
-The model holds VBP and VBN ideal and leaves out the output buffer on tap 0. It put the gain at the first ring's return crossing 10.9 dB below that of ngspice (0.311 against 1.085), which sets the 12 dB rule. Its crossing for the start-up repair ring lies at 619 MHz against 560 MHz in ngspice. On the ring of the window study the model errs the other way. At tt and VC_LO it puts the crossing at 583 MHz with |T| 16.7 against 938 MHz and 7.9 in ngspice, 6.5 dB too optimistic, so the 12 dB rule does not yet cover the model's error on this stage. `tests/cases/start` holds the three points and `tests/test_start.py` compares them, with the last as a listed miss.
-
-The alternative is a power-on kick: a device that pulls one ring node towards a rail while VDD rises and then lets go, with an identical device on every other ring node so that the stages stay the same. We did not take it, because it leaves the stable DC point in place, where a supply glitch can park the ring, and because its timing must track the supply ramp at every corner.
-
-## Bias loop
-
-The loop bench breaks the V-to-I loop at the gate of MI2 with Tian's probe, so the DC operating point is that of the whole block with the probe at zero. Everything that hangs on VBP and VBN stays in place. The AC analysis runs at the DC point, where the ring sits at its mid-supply point. The row loop_stability takes the smaller phase margin of VC_LO and VC_HI, and our own row asks the same at mid-range. `benches/probe.py` puts the probe into a copy of the netlist that signoff hands it. It moves every gate on VR, checks that the pair's 5 um of gate moved, and moves the extracted coupling between VR and the nets of MI2 with them.
-
-The step bench cross-checks the margin with the ring running. At tt it takes the probe at VCTRL 0.27 V and then steps VCTRL from 0.26 to 0.28 V at 40 ns. It reads the overshoot of V(vr), averaged over each ring period, as a damping ratio and compares it with the damping that a second-order loop of the same phase margin has. Our own row asks for a ratio of 0.8 to 1.25.
+A die picks the band whose 1.47 GHz control voltage lies nearest mid-range, and the lock margin is that voltage's distance from the nearer end of the range. Three sigma of the frequency's mismatch spread at mid-range (rail study, section Mismatch) over the slope of band 0 at tt is 24 mV, so the row asks for 30 mV. The band that a corner picks is not yet held to both temperatures of its process corner by any bench.
 
 ## Layout
 
-The block is one row, 70.36 um by 18.5 um (1301.7 um2). The output buffer sits at the left, then the stage row with one dummy stage at each end, then the V-to-I, the OTA and the two resistors. The five stage positions hold one device cell. The three live stages get one wiring cell, in the folded order 0, 2, 1, and the dummies get a tie cell that puts every PMOS terminal on VDD and every NMOS terminal on VSS. Each ring wire is 11.21 um long and is drawn at two or more times the minimum metal space (Mn.b) from other wires. VBP and VBN run as full-width Metal2 rails.
+The block is one row, 112.65 um by 19.78 um (2228.2 um2). From the left it holds the band select and the buffer's second inverter, five positions of one stage cell (a dummy at each end, live stages in the folded order 0, 2, 1), a 2.3 um gap that keeps the wells apart, and the bias cell with MPV, the OTA, RDEG and RB. The device cells are the kit's PCells, drawn by `abode/layout/devices.py` in KLayout, and `abode/layout/top.py` assembles the row with gdstk.
 
-In the extracted netlist of the signoff run of the Results, the capacitors on the pieces of the three ring nets add up to 5.03, 4.91 and 4.86 fF, and all extracted capacitors of the block to 92.5 fF.
+The stage cell is 11.9 um wide. From the bottom it holds the VSS rail and its taps, the NMOS (MN, MFN, MIN, MDN), the channel with the ring input's via stack, MP in an NWell strip on VRING, and the VRING rail with its taps. The strip and the rail run along the whole stage row, so that VRING is one net along the row. A 1.8 um gap (NW.b1) carries the VBP and BANDB rails, then the VDD well holds MPR, MPRB, MSW, MFP, MIP and MDP, with the VDDO rail and the VDD rail at the top. CC's Metal5 plate lies over MP, left of the output column. Dummy stages have every PMOS terminal on the rail above it (VRING for MP, VDD for the rest) and every NMOS terminal on VSS.
+
+The ring wires are Metal5 tracks. Every ring net is 26.35 um long: n0 runs 0.82 um below the input's via row, and n1 and n2 share a track 7.7 um above it, which they can because each stage's output column lies left of its input column. Outputs reach their tracks on Metal4. Inputs that rise to the upper track take Metal3, so that they never run beside their own stage's output on the same metal. Stage 0's buffer copy reaches the second inverter on a Metal4 line below the ring.
+
+After rc extraction each ring node carries 7.27 to 7.49 fF of wiring, about 2.3 to 2.9 fF to VSS, 1.7 to 2.0 fF to VRING, and 0.78 to 1.03 fF to each other ring node (extraction of commit b68e66e). Much of it lies in the devices' own contact columns and gate straps, which a schematic does not see. The rail study had assumed 2.5 fF, and at 7.5 fF its table puts f_high at ss_cold near 2.1 GHz, which the wider band finger restores. n0, on its own track, has 0.6 fF more to VSS than n1 and n2.
 
 ## Results
 
-The figures below come from `signoff run signoff/ringvco.toml` on the extracted netlist with rc parasitics, in the `.ci/run` of commit 6951113, and the `.ci/run` of commit 3e3f552 gave the same figures for the sized design (its sizes are the same). The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V at every corner. Each point starts from an operating point with the ring held in a logic state, and is measured from 15 ns over two windows of 10 periods, which must agree within 0.2 %.
+The figures come from `signoff run signoff/ringvco.toml` in the `.ci/run` of commit b68e66e, on the rc-extracted netlist at the five corners, in both bands. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V in each band. Each point starts from an operating point with the ring held in a logic state and is measured from 25 ns over two windows of 10 periods.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
-| f_low (GHz) | at most 1.0 | 0.796 | 0.730 | 0.557 | 0.819 | 0.891 | yes |
-| f_high (GHz) | at least 2.0 | 2.257 | 1.775 | 1.610 | 2.720 | 2.842 | no |
-| linearity (%) | at most 5 | 3.63 | 4.37 | 4.27 | 3.36 | 3.37 | yes |
-| core current at 1.47 GHz (mA) | at most 1.0 | 0.440 | 0.449 | 0.499 | 0.481 | 0.495 | yes |
-| area (um2) | at most 5000 | 1301.7 | | | | | yes |
-| start-up at VC_LO (ns) | at most 500 | 12.37 | 14.36 | 19.08 | 12.42 | 10.29 | yes |
-| phase margin, smaller of VC_LO and VC_HI (deg) | at least 45 | 52.0 | 56.3 | 57.8 | 49.7 | 49.2 | yes |
-| start-up at mid-range (ns) | at most 150 | 6.80 | 7.90 | 8.94 | 5.66 | 5.17 | yes |
-| start-up at VC_HI (ns) | at most 150 | 4.83 | 7.38 | 7.18 | 3.82 | 3.78 | yes |
-| phase margin at mid-range (deg) | at least 45 | 55.0 | 56.9 | 56.9 | 53.3 | 54.0 | yes |
-| start gain margin, least of three points (dB) | at least 12 | 15.6 | 19.4 | 24.0 | 18.8 | 19.4 | yes |
-| V-to-I tracking (mV) | within 10 | -4.95 | -8.14 | -8.91 | 3.04 | 7.72 | yes |
-| bias settling time (ns) | at most 15, the start of the windows | 7.65 | 10.43 | 9.32 | 5.23 | 7.11 | yes |
-| window drift (%) | at most 0.2 | 0.0002 | 0.0006 | 0.0002 | 0.0002 | 0.0005 | yes |
+| f_low, band 0 (GHz) | at most 1.0 | 0.471 | 0.465 | 0.353 | 0.540 | 0.697 | yes |
+| f_high, band 1 (GHz) | at least 2.0 | 2.928 | 2.354 | 2.211 | 3.423 | 3.652 | yes |
+| linearity, worse band (%) | at most 5 | 3.51 | 4.19 | 4.28 | 3.98 | 2.81 | yes |
+| core current at 1.47 GHz (mA) | at most 1.0 | 0.588 | 0.407 | 0.425 | 0.735 | 0.747 | yes |
+| area (um2) | at most 5000 | 2228.2 | | | | | yes |
+| start-up at VC_LO, slower band (ns) | at most 500 | 20.5 | 21.3 | 26.4 | 18.2 | 14.5 | yes |
+| phase margin, VC_LO and VC_HI, worse band (deg) | at least 45 | 60.6 | 63.9 | 62.7 | 54.8 | 55.6 | yes |
+| band overlap (%) | at least 0 | 43.0 | 32.8 | 43.4 | 46.4 | 31.7 | yes |
+| duty at OUT, largest distance from 50 % (%) | at most 15 | 7.1 | 6.8 | 7.0 | 6.8 | 5.1 | yes |
+| lock margin (mV) | at least 30 | 46.5 | 71.4 | 106.4 | 50.2 | 129.2 | yes |
+| band picked for 1.47 GHz, at VCTRL (V) | | 1, 0.166 | 1, 0.191 | 1, 0.226 | 0, 0.370 | 0, 0.291 | |
+| V-to-I tracking (mV) | within 10 | 4.96 | 5.25 | -2.64 | 5.45 | 10.75 | no |
+| ring bench gain margin (dB) | at least 12 | 24.1 | 24.7 | 25.4 | none | 0.8 | no |
 
-The rows from start-up at mid-range down are the project's own. The loop margins at each control point and their unity-gain frequencies are:
+The rows from the band overlap down are the project's own, as are those of the next table. The V-to-I tracking and the ring bench's gain margin stand in `signoff/pending` (section Limits of the design). The step bench at tt, band 0 and 0.27 V read a damping of 0.587 from a 10.2 % overshoot, against 0.717 from the loop bench's 66.0 deg, a ratio of 0.819 against the window of 0.8 to 1.25.
 
-| Corner | VC_LO | mid-range | VC_HI |
-|---|---|---|---|
-| tt | 63.7 deg, 119 MHz | 55.0 deg, 165 MHz | 52.0 deg, 184 MHz |
-| ss_hot | 66.5 deg, 77 MHz | 56.9 deg, 110 MHz | 56.3 deg, 120 MHz |
-| ss_cold | 63.6 deg, 106 MHz | 56.9 deg, 136 MHz | 57.8 deg, 144 MHz |
-| ff_cold | 63.3 deg, 162 MHz | 53.3 deg, 236 MHz | 49.7 deg, 268 MHz |
-| ff_hot | 68.5 deg, 103 MHz | 54.0 deg, 172 MHz | 49.2 deg, 202 MHz |
+Every figure per band:
 
-At tt and 0.27 V the loop bench gives 55.0 degrees, a damping ratio of 0.540 for a second-order loop. The 20 mV step overshoots by 14.9 %, a damping ratio of 0.518 (53.3 degrees), so the ratio is 0.959 against the window of 0.8 to 1.25.
+| Figure | Band | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| f_low (GHz) | 0 | 0.471 | 0.465 | 0.353 | 0.540 | 0.697 |
+| f_low (GHz) | 1 | 1.101 | 1.056 | 0.886 | 1.146 | 1.518 |
+| f_high (GHz) | 0 | 1.575 | 1.402 | 1.271 | 1.678 | 2.000 |
+| f_high (GHz) | 1 | 2.928 | 2.354 | 2.211 | 3.423 | 3.652 |
+| linearity (%) | 0 | 1.11 | 4.19 | 4.28 | 1.27 | 1.04 |
+| linearity (%) | 1 | 3.51 | 4.15 | 3.98 | 3.98 | 2.81 |
+| core current at 1.47 GHz (mA) | 0 | 0.588 | below band | below band | 0.735 | 0.747 |
+| core current at 1.47 GHz (mA) | 1 | 0.459 | 0.407 | 0.425 | 0.599 | above band |
+| start-up at VC_LO (ns) | 0 | 20.5 | 21.3 | 26.4 | 18.2 | 14.5 |
+| start-up at VC_LO (ns) | 1 | 8.6 | 9.6 | 11.1 | 8.2 | 6.5 |
+| start-up at mid-range (ns) | 0 | 9.7 | 9.8 | 11.6 | 9.6 | 7.4 |
+| start-up at mid-range (ns) | 1 | 4.7 | 6.0 | 6.1 | 4.4 | 3.7 |
+| start-up at VC_HI (ns) | 0 | 6.2 | 7.4 | 6.6 | 5.7 | 5.1 |
+| start-up at VC_HI (ns) | 1 | 3.8 | 4.8 | 9.6 | 3.2 | 2.9 |
+| phase margin, VC_LO and VC_HI (deg) | 0 | 64.6 | 66.3 | 64.2 | 54.8 | 55.6 |
+| phase margin, VC_LO and VC_HI (deg) | 1 | 60.6 | 63.9 | 62.7 | 58.6 | 59.4 |
+| phase margin at mid-range (deg) | 0 | 66.0 | 69.3 | 65.2 | 58.0 | 60.5 |
+| phase margin at mid-range (deg) | 1 | 64.3 | 66.1 | 63.1 | 61.2 | 63.8 |
+| V-to-I tracking (mV) | 0 | 4.96 | 5.25 | -2.62 | 5.45 | 10.74 |
+| V-to-I tracking (mV) | 1 | 4.94 | 5.12 | -2.64 | 5.45 | 10.75 |
+| bias settling margin (ns) | 0 | 15.8 | 5.6 | 12.1 | 17.9 | 15.4 |
+| bias settling margin (ns) | 1 | 15.9 | 13.2 | 15.4 | 18.5 | 16.6 |
+| window drift (%) | 0 | 0.016 | 0.103 | 0.032 | 0.008 | 0.022 |
+| window drift (%) | 1 | 0.003 | 0.001 | 0.001 | 0.005 | 0.007 |
+| duty at OUT (%) | 0 | 50.3 to 57.0 | 54.9 to 56.8 | 50.5 to 57.0 | 49.4 to 55.7 | 52.2 to 55.0 |
+| duty at OUT (%) | 1 | 56.2 to 57.1 | 55.9 to 56.8 | 56.2 to 57.0 | 53.4 to 56.8 | 54.8 to 55.1 |
+| ring bench growing modes, VC_LO / mid / VC_HI | 0 | 4 / 4 / 4 | 4 / 4 / 4 | 2 / 2 / 2 | 0 / 4 / 6 | 2 / 4 / 6 |
+| ring bench growing modes, VC_LO / mid / VC_HI | 1 | 4 / 4 / 2 | 4 / 2 / 2 | 2 / 2 / 2 | 6 / 2 / 2 | 4 / 4 / 4 |
+| ring bench gain margin (dB) | 0 | 24.1 | 24.7 | 25.7 | none | 0.8 |
+| ring bench gain margin (dB) | 1 | 26.7 | 25.9 | 25.4 | 26.1 | 5.6 |
 
-Against the start-up repair (the `.ci/run` of commit edcd4a5), f_high rises at every corner (from 1.233 to 1.775 GHz at ss_hot and from 1.328 to 1.610 GHz at ss_cold), linearity and core current now hold at every corner, and the block is 122 um2 smaller. The start gain margin falls from 28.5 to 15.6 dB at its worst point, and the loop margin from 53.5 to 49.2 degrees. The V-to-I tracking, bias settling and window drift rows hold the OTA to VCTRL and require the bias loop to settle before the first measured period. The settling time is taken from the same waveforms, as the end of the last period whose mean of V(vr) is further from its final value than exp(-5) of the first period's error (or 0.1 mV). The stretch rows (jitter, phase noise, supply pushing, delay spread) have no benches yet.
+The core current counts VDD alone: the ring, the restorers and the bias. The tune bench does not measure VDDO.
+
+## Start-up and bias loop
+
+The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL at its value and BAND following VDD, with no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % to the end of the tenth full-swing period in a row at OUT, a full-swing period going below 10 % and above 90 % of the supply. `benches/start.py` runs each point and band as a deck of its own, first to 140 ns. Only a point that has not started by then runs again to its full stop, 630 ns at VC_LO, where the locked row of 500 ns is judged, and 250 ns elsewhere, where our own rows ask for 150 ns. In one ngspice process the noise source carries on from one point to the next, so a point's figure depended on the points before it, which the separate decks avoid.
+
+The ring bench breaks the ring at each stage's gates in turn with Tian's probe, the earlier breaks held open, and sums the growing modes. At ss_cold it counts 2 modes at every point with 25 dB of margin, as it did on the schematic. At the ff corners after extraction its counts scatter (0 to 6) and its margins fall to 0.8 dB, while the start benches see the ring start at every corner, band and control point, so the start benches stand in (`signoff/pending`, design review case 82).
+
+The loop bench breaks the V-to-I loop at the gate of MI2 and runs at the DC operating point. Its worst phase margin is 54.8 deg at ff_cold in band 0 at VC_HI.
 
 ## Limits of the design
 
-The ring compresses at the ss corners. Frequency follows 1/f = Q/I + T, where T is the part of the period that no current shortens. With 0.13 um inverters T is still about 220 ps at ss_hot (run o24 of the window study), so 2.0 GHz there sits near half of the ceiling, where the curve bends too far for 5 % linearity over a control range wide enough to keep ff_hot below 1.0 GHz. The window study (`doc/window_study.md`) gives the runs and proposes a coarse band select as the next step.
-
-The sizing step confirms this over its search (`doc/sizing.md`). No stage of the tables, no mirror ratio from 0.8 to 2 and no RDEG from 4 to 8 squares meets tuning_high at the ss corners while f_low, linearity and current keep their margins. A ring of wide2 stages (every width doubled) reached 2.032 GHz at ss_hot and 1.863 GHz at ss_cold after extraction, but its f_low rose to 1.083 GHz at ff_hot and the ring bench found that it can rest at VC_LO, so it is not kept. By the sizing's prediction, MPS and MNS also have 0.12 to 0.19 V less drain voltage than their saturation voltage at VC_HI at the ss corners, against the 50 mV above it that the architecture asks for (design review cases 31 and 42).
-
-The 0.13 um starving devices and mirrors match worse than the 0.3 um ones of the start-up repair. No mismatch run has been made on them, and the stages bench is not built.
-
-The V-to-I tracking row holds by about 1 mV at both ends of the VBP swing after extraction (ss_cold at VC_HI, ff_hot at VC_LO). The OTA's random offset is not in that row, because it runs at the corners only.
-
-## Prediction
-
-`abode predict` gives the curves of the block from the tables. Against the tune bench (`doc/check_runs.md`) its frequency lies within -5.4 to +2.6 % of the schematic and within -4.6 to +3.9 % of the extracted block at every point, and its core current within -4.8 to +5.0 %. The sizing's own prediction before layout reads 11.3 % below the extracted block at ff_hot and VC_LO, which stands in `signoff/pending` (Sizing, section Prediction check).
-
-In that run of `abode check`, the prediction of the 11 points at five corners took 18.7 ms, and the 55 schematic runs of the same points took 432 s of ngspice added up, about 23 000 times as long. The two were timed side by side in the one run, and the 165 runs of the check took 162 s of wall time on 8 cores. Across our runs of the check the prediction took 11 to 29 ms and the 55 runs 214 to 451 s, as the machine's speed varied.
+- The V-to-I tracking misses its own 10 mV at ff_hot and VC_LO (10.75 mV). VBP sits there within 0.37 V of VDD, and the output branch's drains differ from its diodes' by 0.19 V. A longer output branch took 1.2 mV off on the schematic and has not been run against the loop's margin. The error gives about 9 % more current at VC_LO there, which f_low's margin at ff_hot (0.697 GHz against 1.0) holds.
+- The feed's headroom at the top of band 1 at the ss corners, which the rail study measured at -27 and -73 mV against its 50 mV, was not measured again on the block.
+- Linearity is 4.28 % at ss_cold in band 0, within 5 % and past the study's 2.5 % aim. The expansive V-to-I branch was not studied.
+- n0 carries 0.6 fF more to VSS than n1 and n2. Stage delay spread and mismatch have no bench yet (issue of the stages bench).
+- The tool cannot predict the rail (abode:rail:tool), so `abode check` runs on the starved ring's schematic only.
 
 ## Simulation cost
 
-The tune bench's stop times now follow the prediction of the sizing (floors of 0.4 and 1.2 GHz), so it simulates 504.6 ns per corner against the 561.9 ns below. In our `.ci/run` of commit fb4ea79 on a clean clone, with the prediction check and the table of the devices as extracted, `make test` took 667 s of wall time and 62.5 CPU-minutes on 8 cores: the tables 235 to 256 s per corner, the sizing 33.6 s and `abode check` 28 s for its 55 schematic runs. Our five runs of this change with that table grid measured 62.5 to 105.4 CPU-minutes, because the machine's speed varied (the same sizing took 33.6 to 63.7 s) and other jobs ran beside one of them. We then dropped the table's 0 fF points and the wide2 geometry, which cut the tables from 276 to 299 s to 200 to 214 s per corner at about the same speed of the machine (sizing 50.7 s against 53.6 s). In the `.ci/run` of commit 3e3f552, the first with the sizing, `make test` took 851 s of wall time and 83.1 CPU-minutes on 8 cores: the tables 235 to 254 s per corner, the sizing 62 s and the spec check 497 s.
-
-In the `.ci/run` of commit 2c4a485 the spec check took 858 s of wall time on 8 cores and the whole run 1285 s. In the run of commit edcd4a5, on the design of the start-up repair, they took 826 s and 1204 s, and the benches took, per corner, in wall time with every core busy (an upper bound on their CPU time):
-
-| Bench | Simulated per corner | Seconds per corner | All corners |
-|---|---|---|---|
-| tune | 561.9 ns of transients | 466 to 482 | 2375 s |
-| start | 630 ns | 395 to 414 | 2029 s |
-| start_range | 2 times 250 ns | 288 to 310 | 1488 s |
-| loop | 6 AC sweeps | 4 to 13 | 42 s |
-| ring | 6 AC sweeps | 4 to 5 | 22 s |
-| step (tt only) | 2 AC sweeps and 80 ns | 72 | 72 s |
+COST

@@ -31,7 +31,7 @@ The figures come from the `.ci/run` of commit edcd4a5 (start-up repair) and of c
 | start gain margin (own) | at least 12 dB | 28.5 dB, ff_hot | 15.6 dB, tt |
 | V-to-I tracking (own) | within 10 mV | 8.69 mV, ff_hot | -8.91 mV, ss_cold |
 
-`doc/ringvco.md` gives every corner.
+`doc/starved_ring.md` gives every corner.
 
 tuning_low, linearity and core current now hold at every corner, and tuning_high holds at tt and at both ff corners. f_high at ss_cold and ss_hot stays short of 2.0 GHz and stands in `signoff/pending`.
 

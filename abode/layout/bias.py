@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from .geometry import (BIAS_GAP_NM, RESISTOR_GAP_NM, ROW_CLEARANCE_NM, Box, Canvas, LayoutError, bounding, column_via,
-                       hline, place_mos, rows_inside, tap_strip, to_rail, via, vline, widen_pad)
+from .geometry import (BIAS_GAP_NM, RESISTOR_GAP_NM, ROW_CLEARANCE_NM, Box, Canvas, LayoutError, column_via, hline,
+                       place_mos, rows_inside, supply_rails, tap_strip, to_rail, via, vline, widen_pad)
 from .routing import Pins, Router, grid_strap, route_all
 
 BIAS = "ringvco_bias"
@@ -74,11 +74,7 @@ def build_bias(sizes, heights, devices, columns=BIAS_COLUMNS, rails=("VBP", "VBN
     pins = Pins(router)
 
     # FRAME
-    keep = (sizes.nbl_space + 1) // 2 + (devices["ntap"].activ.x0 - bounding(devices["ntap"].cell.polygons).x0)
-    canvas.box("metal1_drw", 0, 0, width, heights.tap)
-    tap_strip(canvas, sizes, devices["ptap"], 0, width, 0, keep)
-    canvas.box("metal1_drw", 0, heights.tap_top_row, well_end, heights.height)
-    tap_strip(canvas, sizes, devices["ntap"], 0, well_end, heights.tap_top_row, keep)
+    supply_rails(canvas, sizes, heights, devices, width, top_end=well_end)
     canvas.box("nwell_drw", 0, heights.nwell_bottom, well_end, heights.nwell_top)
     canvas.box("psd_drw", 0, heights.psd_bottom, well_end, heights.psd_top)
     canvas.box("nwell_drw", tl_start, heights.nwell_bottom, tl_end, heights.nwell_top)

@@ -437,13 +437,24 @@ def tap_strip(canvas, sizes, tap, x0, x1, y, keep):
     return [start, start + length]
 
 
-def row_frame(canvas, sizes, heights, devices, width, bias_rails=True):
-    """Supply rails, taps, well and implant of a block of the row, from x = 0 to width."""
-    keep = (sizes.nbl_space + 1) // 2 + (devices["ntap"].activ.x0 - bounding(devices["ntap"].cell.polygons).x0)
+def tap_keep(sizes, devices):
+    """How far a strip of taps keeps from a cell's edge, so that neighbouring strips keep NBL.b."""
+    return (sizes.nbl_space + 1) // 2 + (devices["ntap"].activ.x0 - bounding(devices["ntap"].cell.polygons).x0)
+
+
+def supply_rails(canvas, sizes, heights, devices, width, top_end=None):
+    """The VSS rail with substrate taps along the bottom and the VDD rail with well taps along the top."""
+    keep = tap_keep(sizes, devices)
+    top_end = width if top_end is None else top_end
     canvas.box("metal1_drw", 0, 0, width, heights.tap)
     tap_strip(canvas, sizes, devices["ptap"], 0, width, 0, keep)
-    canvas.box("metal1_drw", 0, heights.tap_top_row, width, heights.height)
-    tap_strip(canvas, sizes, devices["ntap"], 0, width, heights.tap_top_row, keep)
+    canvas.box("metal1_drw", 0, heights.tap_top_row, top_end, heights.height)
+    tap_strip(canvas, sizes, devices["ntap"], 0, top_end, heights.tap_top_row, keep)
+
+
+def row_frame(canvas, sizes, heights, devices, width, bias_rails=True):
+    """Supply rails, taps, well and implant of a block of the row, from x = 0 to width."""
+    supply_rails(canvas, sizes, heights, devices, width)
     canvas.box("nwell_drw", 0, heights.nwell_bottom, width, heights.nwell_top)
     canvas.box("psd_drw", 0, heights.psd_bottom, width, heights.psd_top)
     canvas.box("metal2_drw", 0, heights.vddo - sizes.pad_long // 2, width, heights.vddo + sizes.pad_long // 2)

@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass
 
 from .geometry import (DEVICE_GAP_NM, ROW_CLEARANCE_NM, TOP_CLEARANCE_NM, Canvas, LayoutError, bounding, column_via,
-                       hline, layer_polygons, place_mos, row_frame, rows_inside, snap, snap_down, stack, tap_strip, to_rail,
-                       to_vddo, via, vline, widen_pad)
+                       hline, layer_polygons, place_mos, row_frame, rows_inside, snap, snap_down, stack, supply_rails,
+                       tap_keep, tap_strip, to_rail, to_vddo, via, vline, widen_pad)
 
 STAGE = "ringvco_stage"
 STAGE_WIRES = "ringvco_stage_wires"
@@ -255,18 +255,14 @@ def rail_heights(sizes, devices):
 
 def rail_frame(canvas, sizes, heights, devices, width, ring=True):
     """Supply rails, taps, wells and implants of a cell of the rail row; ring adds the VRING well and rail."""
-    keep = (sizes.nbl_space + 1) // 2 + (devices["ntap"].activ.x0 - bounding(devices["ntap"].cell.polygons).x0)
-    canvas.box("metal1_drw", 0, 0, width, heights.tap)
-    tap_strip(canvas, sizes, devices["ptap"], 0, width, 0, keep)
-    canvas.box("metal1_drw", 0, heights.tap_top_row, width, heights.height)
-    tap_strip(canvas, sizes, devices["ntap"], 0, width, heights.tap_top_row, keep)
+    supply_rails(canvas, sizes, heights, devices, width)
     canvas.box("nwell_drw", 0, heights.well[0], width, heights.well[1])
     canvas.box("psd_drw", 0, heights.psd_upper[0], width, heights.psd_upper[1])
     canvas.box("metal2_drw", 0, heights.vddo - sizes.pad_long // 2, width, heights.vddo + sizes.pad_long // 2)
     canvas.box("metal2_drw", 0, heights.bandb - sizes.wire // 2, width, heights.bandb + sizes.wire // 2)
     if ring:
         canvas.box("metal1_drw", 0, heights.vring_tap, width, heights.vring_top)
-        tap_strip(canvas, sizes, devices["ntap"], 0, width, heights.vring_tap, keep)
+        tap_strip(canvas, sizes, devices["ntap"], 0, width, heights.vring_tap, tap_keep(sizes, devices))
         canvas.box("nwell_drw", 0, heights.vring_well[0], width, heights.vring_well[1])
         canvas.box("psd_drw", 0, heights.psd_ring[0], width, heights.psd_ring[1])
         canvas.box("metal2_drw", 0, heights.vbp - sizes.wire // 2, width, heights.vbp + sizes.wire // 2)

@@ -68,6 +68,23 @@ def assemble(design_path, devices_path, out_path):
             "rules": deck.report()}
 
 
+def place_stages(top, stage, wires, ties, x0, width):
+    """The stage cell at five positions from x0, wired in the folded order between two dummies.
+
+    Returns the x of each live stage by its index and the x where the row ends.
+    """
+    slots = [x0 + slot * width for slot in range(5)]
+    for x in slots:
+        top.place(stage.cell, x, 0)
+    top.place(ties.cell, slots[0], 0)
+    top.place(ties.cell, slots[4], 0)
+    stage_slot = {}
+    for slot, index in enumerate(RING_ORDER, start=1):
+        top.place(wires.cell, slots[slot], 0)
+        stage_slot[index] = slots[slot]
+    return stage_slot, slots[4] + width
+
+
 def assemble_starved(sizes, deck, devices, design):
     heights = row_heights(sizes, devices)
 
@@ -79,16 +96,7 @@ def assemble_starved(sizes, deck, devices, design):
 
     top = Canvas(TOP, deck)
     top.place(buffer.cell, 0, 0)
-    slots = [buffer_width + slot * frame.width for slot in range(5)]
-    for x in slots:
-        top.place(stage.cell, x, 0)
-    top.place(ties.cell, slots[0], 0)
-    top.place(ties.cell, slots[4], 0)
-    stage_slot = {}
-    for slot, index in enumerate(RING_ORDER, start=1):
-        top.place(wires.cell, slots[slot], 0)
-        stage_slot[index] = slots[slot]
-    x_bias = slots[4] + frame.width
+    stage_slot, x_bias = place_stages(top, stage, wires, ties, buffer_width, frame.width)
     top.place(bias.cell, x_bias, 0)
 
     # RING
@@ -152,16 +160,7 @@ def assemble_rail(sizes, deck, devices, design):
 
     top = Canvas(TOP, deck)
     top.place(out.cell, 0, 0)
-    slots = [out_width + slot * frame.width for slot in range(5)]
-    for x in slots:
-        top.place(stage.cell, x, 0)
-    top.place(ties.cell, slots[0], 0)
-    top.place(ties.cell, slots[4], 0)
-    stage_slot = {}
-    for slot, index in enumerate(RING_ORDER, start=1):
-        top.place(wires.cell, slots[slot], 0)
-        stage_slot[index] = slots[slot]
-    row_end = slots[4] + frame.width
+    stage_slot, row_end = place_stages(top, stage, wires, ties, out_width, frame.width)
     x_bias = snap(row_end + sizes.well_apart + sizes.grid)
     top.place(bias.cell, x_bias, 0)
 

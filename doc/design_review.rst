@@ -440,7 +440,7 @@ Before any design work, readers who had only the requirements and the architectu
    * - 86
      - Two bands double the tune bench, and the rc-extracted netlist runs at 0.73 CPU-s per simulated ns with 5 ps steps (our own deck at ss_cold), so the tune bench alone would take about 74 CPU-minutes of the 100.
      - high
-     - Each tune point's largest step is about a fiftieth of the fastest corner's period at its end of its band (band 0 25 to 9 ps, band 1 13 to 5 ps), where a 25th moved f by 0.3 % at ss_cold. Start points stop 50 ns after VDD reaches 90 % once the ring has started, and ngspice takes steps of up to the noise's 50 ps. The figures before and after, on the same commit, are in the datasheet's section Simulation cost.
+     - Each tune point's largest step is about a fiftieth of the fastest corner's period at its end of its band (band 0 25 to 9 ps, band 1 13 to 5 ps), where a 25th moved f by 0.3 % at ss_cold. Start points stop 50 ns after VDD reaches 90 % once the ring has started, and ngspice takes steps of up to the noise's 50 ps. On commit b68e66e after extraction the three benches took 6643 CPU-s before and 3539 after, no tune frequency moved by more than 0.09 % and no start time by more than 0.47 ns (datasheet, section Simulation cost).
      - The CPU time that ``.ci/run`` prints.
    * - 87
      - In one ngspice process the start bench's trrandom noise carries on from one point to the next, so the start at VC_HI and every band-1 point depended on the points run before them. On the schematic the start figures moved by up to 0.36 ns between the old decks and separate runs.

@@ -137,4 +137,18 @@ The loop bench breaks the V-to-I loop at the gate of MI2 and runs at the DC oper
 
 ## Simulation cost
 
-COST
+signoff runs the benches side by side and gives no CPU time for each, so we timed each bench alone with `signoff sim signoff/ringvco.toml BENCH` on commit b68e66e, the commit of the `.ci/run` above, at all five corners after extraction, with /usr/bin/time (user plus system CPU seconds of all five corners). The same runs with the steps of before the cut gave the column Before.
+
+| Bench | What runs per corner | Before (s) | CPU (s) |
+|---|---|---|---|
+| tune | 22 transients, 1220 ns in all | | 2034 |
+| start | 2 ramps to 140 ns | | 471 |
+| start_range | 4 ramps to 140 ns | | 1034 |
+| tune, start and start_range together | | 6643 | 3539 |
+| loop | 6 AC sweeps | | 40 |
+| ring | 18 AC sweeps over 3 breaks | | 121 |
+| step (tt only) | 2 AC sweeps and 80 ns | | 62 |
+
+Before, every tune point took steps of 5 ps and every start run steps of 10 ps. The cut makes each tune point's largest step about a fiftieth of the fastest corner's period at its end of its band, and lets ngspice take steps of up to 50 ps, the noise's own sample time, on the start runs. After extraction at every corner it moved no tune frequency by more than 0.09 %, no current by more than 0.05 % and no duty cycle by more than 0.15 points. 28 of the 30 start times moved by 0.12 ns or less, and the start at VC_HI in band 1 at ss_cold by 0.47 ns (9.13 to 9.60 ns). Every start point started within its first 140 ns, so none ran again to its full stop. Our earlier run of the start benches on the schematic with the full windows (630 and 250 ns) gave the same 30 figures as with the stop at 140 ns.
+
+In the `.ci/run` of commit b68e66e on a clean clone (8 cores), `make test` took 797 s of wall time and 4624 CPU-s (77 CPU-minutes), without the prediction check, which did not run because signoff failed there on two rows that now stand in `signoff/pending`. The check's 55 schematic runs of the starved ring add about 9 CPU-minutes (the architecture, section Budgets), so `make test` comes to about 86 of its 100 CPU-minutes.

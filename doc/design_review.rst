@@ -418,9 +418,9 @@ Before any design work, readers who had only the requirements and the architectu
      - No change. The row counts full-swing periods at OUT, below 10 % and above 90 % of the supply, as the specification's row says. An output that does not reach the rails fails it, as it should, because OUT is the block's output. With case 79 fixed OUT swings fully at every point.
      - ``tests/test_measure.py`` (an output that stays above a quarter of the supply never starts), and the rows startup, startup_mid and startup_high after extraction (the ``.ci/run`` of commit b68e66e).
    * - 82
-     - After extraction the ring bench's counts scatter at the ff corners: 0, 4 and 6 growing modes in band 0 at ff_cold, so no gain margin at VC_LO there, while the start bench starts at that point in 18.2 ns, and a gain margin of 0.8 dB in band 0 at ff_hot. At ss_cold it counts 2 modes with 25 dB at every point. At ff_hot, VC_LO, band 0, T of break 0 runs from 6.9 to 29 to 25 between 398 and 631 MHz, a feature that the sweep's 20 points a decade do not resolve.
+     - After extraction the ring bench's counts scattered: 0 to 6 growing modes at VC_LO, mid-range and VC_HI, no gain margin in band 0 at ff_cold, where the start bench starts at VC_LO in 18.2 ns, and 0.8 dB in band 0 at ff_hot. At ff_hot, VC_LO, band 0, T of break 0 runs from 6.9 to 29 to 25 between 398 and 631 MHz, a feature that the sweep's 20 points a decade do not resolve.
      - medium
-     - Not fixed. The held breaks now move their own net's coupling to their drains and sources, as break 0 does, and a rerun at ff_hot still counts no mode at VC_LO in band 0. The row start_gain_margin stands in ``signoff/pending``, and the start benches stand in for it.
+     - Partly. The held breaks now move their own net's coupling to their drains and sources, as break 0 does. The bench then counts 2 modes at every point and band at tt, ss_hot and ss_cold with at least 24.1 dB, but still none at VC_LO in band 0 at ff_cold and ff_hot (the ``.ci/run`` of commit 94e90fe). The row start_gain_margin stands in ``signoff/pending``, and the start benches stand in for it.
      - ``tests/test_probe_rail.py`` (a held break takes its coupling), the row start_gain_margin of ``signoff/pending``, and the start benches after extraction.
    * - 83
      - The routing is not symmetric. n0 runs on a track of its own below the input row and carries 2.93 fF to VSS against 2.28 and 2.34 fF for n1 and n2, and only stage 0's buffer copy drives the second inverter. In the reader's decks this gave a stage delay spread of 1.98 to 2.38 % before mismatch, with the earlier buffer.
@@ -451,4 +451,4 @@ Before any design work, readers who had only the requirements and the architectu
      - After extraction the top of RDEG sits 10.75 mV above VCTRL at ff_hot and VC_LO, past the own row's 10 mV, because VBP sits 0.945 V high there and the output branch's drains differ from its diodes' by 0.19 V.
      - medium
      - Not fixed. An output branch twice as long at the same W/L took 1.2 mV off at the DC point on the schematic, for four times the gate area on d1, d2 and d3, and was not run against the loop's margin. A wider MO4 alone needs a design entry of its own.
-     - The row vtoi_tracking of ``signoff/pending`` (the ``.ci/run`` of commit b68e66e).
+     - The row vtoi_tracking of ``signoff/pending`` (the ``.ci/run`` of commit 94e90fe).

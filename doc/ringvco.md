@@ -62,7 +62,7 @@ After rc extraction each ring node carries 7.27 to 7.49 fF of wiring, about 2.3 
 
 ## Results
 
-The figures come from `signoff run signoff/ringvco.toml` in the `.ci/run` of commit b68e66e, on the rc-extracted netlist at the five corners, in both bands. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V in each band. Each point starts from an operating point with the ring held in a logic state and is measured from 25 ns over two windows of 10 periods.
+The figures come from `signoff run signoff/ringvco.toml` in the `.ci/run` of commit 94e90fe, on the rc-extracted netlist at the five corners, in both bands. The run of commit b68e66e gave the same figures within 0.001 in every row but the ring bench's, whose held breaks did not yet take their coupling. The tune bench sweeps 11 control voltages from 0.12 V to 0.42 V in each band. Each point starts from an operating point with the ring held in a logic state and is measured from 25 ns over two windows of 10 periods.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Met |
 |---|---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The figures come from `signoff run signoff/ringvco.toml` in the `.ci/run` of com
 | lock margin (mV) | at least 30 | 46.5 | 71.4 | 106.4 | 50.2 | 129.2 | yes |
 | band picked for 1.47 GHz, at VCTRL (V) | | 1, 0.166 | 1, 0.191 | 1, 0.226 | 0, 0.370 | 0, 0.291 | |
 | V-to-I tracking (mV) | within 10 | 4.96 | 5.25 | -2.64 | 5.45 | 10.75 | no |
-| ring bench gain margin (dB) | at least 12 | 24.1 | 24.7 | 25.4 | none | 0.8 | no |
+| ring bench gain margin (dB) | at least 12 | 24.1 | 24.7 | 25.4 | none | none | no |
 
 The rows from the band overlap down are the project's own, as are those of the next table. The V-to-I tracking and the ring bench's gain margin stand in `signoff/pending` (section Limits of the design). The step bench at tt, band 0 and 0.27 V read a damping of 0.587 from a 10.2 % overshoot, against 0.717 from the loop bench's 66.0 deg, a ratio of 0.819 against the window of 0.8 to 1.25.
 
@@ -109,13 +109,13 @@ Every figure per band:
 | bias settling margin (ns) | 0 | 15.8 | 5.6 | 12.1 | 17.9 | 15.4 |
 | bias settling margin (ns) | 1 | 15.9 | 13.2 | 15.4 | 18.5 | 16.6 |
 | window drift (%) | 0 | 0.016 | 0.103 | 0.032 | 0.008 | 0.022 |
-| window drift (%) | 1 | 0.003 | 0.001 | 0.001 | 0.005 | 0.007 |
+| window drift (%) | 1 | 0.003 | 0.001 | 0.001 | 0.004 | 0.007 |
 | duty at OUT (%) | 0 | 50.3 to 57.0 | 54.9 to 56.8 | 50.5 to 57.0 | 49.4 to 55.7 | 52.2 to 55.0 |
 | duty at OUT (%) | 1 | 56.2 to 57.1 | 55.9 to 56.8 | 56.2 to 57.0 | 53.4 to 56.8 | 54.8 to 55.1 |
-| ring bench growing modes, VC_LO / mid / VC_HI | 0 | 4 / 4 / 4 | 4 / 4 / 4 | 2 / 2 / 2 | 0 / 4 / 6 | 2 / 4 / 6 |
-| ring bench growing modes, VC_LO / mid / VC_HI | 1 | 4 / 4 / 2 | 4 / 2 / 2 | 2 / 2 / 2 | 6 / 2 / 2 | 4 / 4 / 4 |
-| ring bench gain margin (dB) | 0 | 24.1 | 24.7 | 25.7 | none | 0.8 |
-| ring bench gain margin (dB) | 1 | 26.7 | 25.9 | 25.4 | 26.1 | 5.6 |
+| ring bench growing modes, VC_LO / mid / VC_HI | 0 | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 | 0 / 2 / 4 | 0 / 2 / 6 |
+| ring bench growing modes, VC_LO / mid / VC_HI | 1 | 2 / 2 / 2 | 2 / 2 / 2 | 2 / 2 / 2 | 4 / 2 / 2 | 2 / 2 / 2 |
+| ring bench gain margin (dB) | 0 | 24.1 | 24.7 | 25.7 | none | none |
+| ring bench gain margin (dB) | 1 | 26.7 | 25.9 | 25.4 | 26.1 | 5.2 |
 
 The core current counts VDD alone: the ring, the restorers and the bias. The tune bench does not measure VDDO.
 
@@ -123,7 +123,7 @@ The core current counts VDD alone: the ring, the restorers and the bias. The tun
 
 The start benches ramp VDD and VDDO from 0 in 100 ns with VCTRL at its value and BAND following VDD, with no `.ic`, no `uic` and no kick. A fixed-seed random current of 0.1 uA rms, with a new value every 50 ps, on each ring node stands in for device noise. The start-up time runs from VDD at 90 % to the end of the tenth full-swing period in a row at OUT, a full-swing period going below 10 % and above 90 % of the supply. `benches/start.py` runs each point and band as a deck of its own, first to 140 ns. Only a point that has not started by then runs again to its full stop, 630 ns at VC_LO, where the locked row of 500 ns is judged, and 250 ns elsewhere, where our own rows ask for 150 ns. In one ngspice process the noise source carries on from one point to the next, so a point's figure depended on the points before it, which the separate decks avoid.
 
-The ring bench breaks the ring at each stage's gates in turn with Tian's probe, the earlier breaks held open, and sums the growing modes. At ss_cold it counts 2 modes at every point with 25 dB of margin, as it did on the schematic. At the ff corners after extraction its counts scatter (0 to 6) and its margins fall to 0.8 dB, while the start benches see the ring start at every corner, band and control point, so the start benches stand in (`signoff/pending`, design review case 82).
+The ring bench breaks the ring at each stage's gates in turn with Tian's probe, the earlier breaks held open with their own coupling, and sums the growing modes. At tt, ss_hot and ss_cold it counts 2 modes at every point and band with at least 24.1 dB of margin, as it did on the schematic. At ff_cold and ff_hot after extraction its counts scatter (0 to 6) and it gives no margin in band 0, while the start benches see the ring start at every corner, band and control point, so the start benches stand in (`signoff/pending`, design review case 82).
 
 The loop bench breaks the V-to-I loop at the gate of MI2 and runs at the DC operating point. Its worst phase margin is 54.8 deg at ff_cold in band 0 at VC_HI.
 
@@ -137,7 +137,7 @@ The loop bench breaks the V-to-I loop at the gate of MI2 and runs at the DC oper
 
 ## Simulation cost
 
-signoff runs the benches side by side and gives no CPU time for each, so we timed each bench alone with `signoff sim signoff/ringvco.toml BENCH` on commit b68e66e, the commit of the `.ci/run` above, at all five corners after extraction, with /usr/bin/time (user plus system CPU seconds of all five corners). The same runs with the steps of before the cut gave the column Before.
+signoff runs the benches side by side and gives no CPU time for each, so we timed each bench alone with `signoff sim signoff/ringvco.toml BENCH` on commit b68e66e, whose netlist, layout and benches are those of the `.ci/run` above but for the ring bench's held coupling, at all five corners after extraction, with /usr/bin/time (user plus system CPU seconds of all five corners). The same runs with the steps of before the cut gave the column Before.
 
 | Bench | What runs per corner | Before (s) | CPU (s) |
 |---|---|---|---|
@@ -151,4 +151,4 @@ signoff runs the benches side by side and gives no CPU time for each, so we time
 
 Before, every tune point took steps of 5 ps and every start run steps of 10 ps. The cut makes each tune point's largest step about a fiftieth of the fastest corner's period at its end of its band, and lets ngspice take steps of up to 50 ps, the noise's own sample time, on the start runs. After extraction at every corner it moved no tune frequency by more than 0.09 %, no current by more than 0.05 % and no duty cycle by more than 0.15 points. 28 of the 30 start times moved by 0.12 ns or less, and the start at VC_HI in band 1 at ss_cold by 0.47 ns (9.13 to 9.60 ns). Every start point started within its first 140 ns, so none ran again to its full stop. Our earlier run of the start benches on the schematic with the full windows (630 and 250 ns) gave the same 30 figures as with the stop at 140 ns.
 
-In the `.ci/run` of commit b68e66e on a clean clone (8 cores), `make test` took 797 s of wall time and 4624 CPU-s (77 CPU-minutes), without the prediction check, which did not run because signoff failed there on two rows that now stand in `signoff/pending`. The check's 55 schematic runs of the starved ring add about 9 CPU-minutes (the architecture, section Budgets), so `make test` comes to about 86 of its 100 CPU-minutes.
+In the `.ci/run` of commit 94e90fe on a clean clone with an empty HOME (8 cores), `make test` took 794 s of wall time and 4648 CPU-s (77.5 CPU-minutes) of its 100, the prediction check's 55 schematic runs of the starved ring included. The run of commit b68e66e, which stopped before the check, took 797 s and 4624 CPU-s. On two cores the benches alone need about 31 minutes at these rates, so `.ci/run` should end within its 60 minutes there too, which we have not run.

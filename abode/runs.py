@@ -30,6 +30,17 @@ def run_deck(job):
     return result.returncode
 
 
+# SIGNOFF COMMANDS
+
+SIGNOFF_KEYS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+
+
+def signoff_environment(environ):
+    """The header, netlist and run folder that signoff gives a command bench, and the keys it left unset."""
+    found = {key: environ.get(key) for key in SIGNOFF_KEYS}
+    return found, [key for key, value in found.items() if not value]
+
+
 # POINTS OF A BENCH DECK
 
 POINT_LINE = re.compile(r"^\* (?:BAND \d+, )?POINT \d\d$", re.M)

@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from abode import characterise, probe  # noqa: E402
+from abode.runs import signoff_environment  # noqa: E402
 from abode.design import DesignError, load  # noqa: E402
 from abode.measure import print_figures  # noqa: E402
 
@@ -16,8 +17,7 @@ def main():
     parser.add_argument("--cell", default="ringvco")
     parser.add_argument("--design", help="the design file of the deck, for its bands (the step bench runs band 0 alone)")
     args = parser.parse_args()
-    environment = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-    missing = [key for key, value in environment.items() if not value]
+    environment, missing = signoff_environment(os.environ)
     if missing:
         print(f"probe: {', '.join(missing)} not set", file=sys.stderr)
         return 2

@@ -16,8 +16,7 @@ def main():
     parser.add_argument("deck", help="benches/start.sp or benches/start_range.sp")
     parser.add_argument("--design", required=True, help="the design file of the deck: bands, periods and the short window")
     args = parser.parse_args()
-    environment = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-    missing = [key for key, value in environment.items() if not value]
+    environment, missing = runs.signoff_environment(os.environ)
     if missing:
         print(f"start: {', '.join(missing)} not set", file=sys.stderr)
         return 2

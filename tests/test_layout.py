@@ -29,30 +29,25 @@ def entry(name, **sizes):
     return design.Device(name=name, **sizes)
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("layout")
+def assemble(design_path, folder):
     cells = folder / "devices.gds"
-    result = build_devices(DESIGN, cells)
+    result = build_devices(design_path, cells)
     assert result.returncode == 0, result.stderr
     gds = folder / "ringvco.gds"
-    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(DESIGN), str(cells), str(gds)],
+    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(design_path), str(cells), str(gds)],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     return cells, gds, run.stdout
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return assemble(DESIGN, tmp_path_factory.mktemp("layout"))
 
 
 @pytest.fixture(scope="module")
 def rail_built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("rail")
-    cells = folder / "devices.gds"
-    result = build_devices(RAIL, cells)
-    assert result.returncode == 0, result.stderr
-    gds = folder / "ringvco.gds"
-    run = subprocess.run([sys.executable, "-m", "abode.layout.top", str(RAIL), str(cells), str(gds)],
-                         cwd=ROOT, capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return cells, gds, run.stdout
+    return assemble(RAIL, tmp_path_factory.mktemp("rail"))
 
 
 def top_cell(gds):

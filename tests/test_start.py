@@ -462,3 +462,9 @@ def test_one_band_keeps_its_names(fake_bench):
                                     design="designs/ringvco_starved.toml")
     assert result.returncode == 0, result.stderr
     assert figures == pytest.approx({"t_osc_mid_ns": 16.0, "t_osc_hi_ns": 14.0}, abs=0.05)
+
+
+def test_the_signoff_environment_names_what_is_unset():
+    found, missing = runs.signoff_environment({"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "", "OTHER": "x"})
+    assert found == {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "", "SIGNOFF_DIR": None}
+    assert missing == ["SIGNOFF_NETLIST", "SIGNOFF_DIR"]

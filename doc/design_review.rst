@@ -452,3 +452,8 @@ Before any design work, readers who had only the requirements and the architectu
      - medium
      - Not fixed. An output branch twice as long at the same W/L took 1.2 mV off at the DC point on the schematic, for four times the gate area on d1, d2 and d3, and was not run against the loop's margin. A wider MO4 alone needs a design entry of its own.
      - The row vtoi_tracking of ``signoff/pending`` (the ``.ci/run`` of commit 94e90fe).
+   * - 89
+     - A tt die that picks band 0 at 125 C misses 1.47 GHz in band 0 at -40 C and 1.32 V.
+     - medium
+     - Datasheet: the band is picked again as temperature or supply moves.
+     - No bench; not run here.

@@ -11,7 +11,7 @@ The design is the rail study's run g8 (`doc/rail_study.md`) with three changes m
 | Port | Direction | Description |
 |---|---|---|
 | VCTRL | input | control voltage, 0.12 V to 0.42 V, gate load only |
-| BAND | input | low for band 0, high (VDD) for band 1; a die keeps one band over temperature |
+| BAND | input | low for band 0, high (VDD) for band 1; picked at the die's present temperature and supply (section Bands) |
 | OUT | output | buffered output, rail to rail on VDDO, drives 20 fF |
 | VDD | supply | ring, restorers and bias, 1.2 V nominal |
 | VDDO | supply | output buffer and its copies on the other restored nodes, kept apart so that the core current is measured alone |
@@ -48,7 +48,7 @@ Band 0 feeds the rail with 3 x 8 / 40 = 0.6 of VCTRL / RDEG, band 1 with 0.6 + 3
 
 A band spans about 3 to 1 in frequency over the control range, and at equal control voltage ff_hot runs about twice as fast as ss_cold, so one band cannot cover 1.0 to 2.0 GHz at every corner. The rows are read over the bands: f_low from band 0 at VC_LO, f_high from band 1 at VC_HI, linearity from the worse band, and the core current from the larger of the bands that hold 1.47 GHz. The bands must overlap at every corner, which is stricter than coverage needs, because at ss_cold and ff_hot one band alone covers 1.0 to 2.0 GHz.
 
-A die picks the band whose 1.47 GHz control voltage lies nearest mid-range, and the lock margin is that voltage's distance from the nearer end of the range. Three sigma of the frequency's mismatch spread at mid-range (rail study, section Mismatch) over the slope of band 0 at tt is 24 mV, so the row asks for 30 mV. The band that a corner picks is not yet held to both temperatures of its process corner by any bench.
+A die picks the band whose 1.47 GHz control voltage lies nearest mid-range, and the lock margin is that voltage's distance from the nearer end of the range. Three sigma of the frequency's mismatch spread at mid-range (rail study, section Mismatch) over the slope of band 0 at tt is 24 mV, so the row asks for 30 mV. One band does not hold over temperature and supply. A tt die that picks band 0 at 125 C by this rule fails to reach 1.47 GHz in band 0 at -40 C and 1.32 V, so the band is picked again whenever the temperature or the supply has moved.
 
 ## Layout
 
@@ -132,7 +132,7 @@ The loop bench breaks the V-to-I loop at the gate of MI2 and runs at the DC oper
 - The V-to-I tracking misses its own 10 mV at ff_hot and VC_LO (10.75 mV). VBP sits there within 0.37 V of VDD, and the output branch's drains differ from its diodes' by 0.19 V. A longer output branch took 1.2 mV off on the schematic and has not been run against the loop's margin. The error gives about 9 % more current at VC_LO there, which f_low's margin at ff_hot (0.697 GHz against 1.0) holds.
 - The feed's headroom at the top of band 1 at the ss corners, which the rail study measured at -27 and -73 mV against its 50 mV, was not measured again on the block.
 - Linearity is 4.28 % at ss_cold in band 0, within 5 % and past the study's 2.5 % aim. The expansive V-to-I branch was not studied.
-- n0 carries 0.6 fF more to VSS than n1 and n2. Stage delay spread and mismatch have no bench yet (issue of the stages bench).
+- n0 carries 0.6 fF more to VSS than n1 and n2. Stage delay spread misses its stretch row in mismatch at tt, and phase noise misses its stretch row from the bias path's noise alone. Neither has a bench of ours yet.
 - The tool cannot predict the rail (abode:rail:tool), so `abode check` runs on the starved ring's schematic only.
 
 ## Simulation cost
